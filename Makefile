@@ -1,0 +1,48 @@
+#------------------------------------------------------------------------------
+# Makefile    Builds every view and runs sign-off
+#------------------------------------------------------------------------------
+
+SHELL      := /bin/bash
+MAGIC      := tools/magic.sh
+TCLSH      := tclsh
+SIGNOFF    := signoff
+
+PRIM_CASES := $(wildcard tests/cases/primitives/*.params)
+PRIM_CELLS := $(basename $(notdir $(PRIM_CASES)))
+PRIM_GDS   := $(PRIM_CELLS:%=build/primitives/%.gds)
+LIB_TCL    := $(wildcard lib/*.tcl)
+CONFIGS    := $(wildcard signoff/*.toml)
+CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all primitives test signoff clean
+
+all: primitives
+	$(MAKE) signoff
+
+#------------------------------------------------------------------------------
+# primitive library
+#------------------------------------------------------------------------------
+
+primitives: $(PRIM_GDS)
+
+build/primitives/%.gds: tests/cases/primitives/%.params $(LIB_TCL) tools/build_primitive.tcl
+	@mkdir -p build/primitives
+	DIVMAG_PARAMS=$< DIVMAG_OUT=build/primitives $(MAGIC) tools/build_primitive.tcl \
+		> build/primitives/$*.log 2>&1 || { tail -n 20 build/primitives/$*.log; exit 1; }
+
+#------------------------------------------------------------------------------
+# tests and sign-off
+#------------------------------------------------------------------------------
+
+test:
+	$(TCLSH) tests/run.tcl
+
+# Every configuration is run whole; the target fails when any run fails.
+signoff: primitives
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

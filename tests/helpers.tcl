@@ -1,0 +1,52 @@
+#------------------------------------------------------------------------------
+# helpers.tcl    Shared procedures for the test files
+#------------------------------------------------------------------------------
+
+# Runs batch Magic on a script with extra environment, returns its output.
+# A non-zero exit raises an error that holds the output.
+proc run_magic {script env_pairs} {
+    set saved [array get ::env]
+    foreach {key value} $env_pairs {
+        set ::env($key) $value
+    }
+    set status [catch {exec [file join $::divmag_root tools magic.sh] $script 2>@1} output]
+    array unset ::env
+    array set ::env $saved
+    if {$status} {
+        error $output
+    }
+    return $output
+}
+
+# Builds one primitive from a parameter file into a scratch folder.
+proc build_case {params_path out} {
+    run_magic [file join $::divmag_root tools build_primitive.tcl] \
+        [list DIVMAG_PARAMS $params_path DIVMAG_OUT $out]
+    return [file join $out [file rootname [file tail $params_path]]]
+}
+
+proc read_info {path} {
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set info [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {continue}
+        dict set info [lindex $line 0] [lindex $line 1]
+    }
+    return $info
+}
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+    return $path
+}
+
+proc scratch {name} {
+    set dir [file join $::divmag_scratch $name]
+    file mkdir $dir
+    return $dir
+}
