@@ -11,8 +11,7 @@ PRIM_CASES := $(wildcard tests/cases/primitives/*.params)
 PRIM_CELLS := $(basename $(notdir $(PRIM_CASES)))
 PRIM_GDS   := $(PRIM_CELLS:%=build/primitives/%.gds)
 LIB_TCL    := $(wildcard lib/*.tcl)
-CONFIGS    := $(wildcard signoff/*.toml)
-CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS    := signoff/primitives.toml
 
 .PHONY: all primitives test signoff clean
 

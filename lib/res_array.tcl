@@ -165,7 +165,8 @@ proc divmag::res_array {params} {
     set pad       [expr {$via + 2 * [divmag::rule v1_surround]}]
     set track_pitch [expr {$pad + 0.28}]
     set tap_w     [expr {[divmag::rule contact_size] + 2 * [divmag::rule tap_surround]}]
-    set tap_gap   0.6
+    # an n+ tap needs more room from the resistor's implant than a p+ tap
+    set tap_gap   [expr {[dict get $checked body] eq "psub" ? 0.6 : 0.9}]
 
     # units
     set width [dict get $checked width]

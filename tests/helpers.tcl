@@ -5,14 +5,12 @@
 # Runs batch Magic on a script with extra environment, returns its output.
 # A non-zero exit raises an error that holds the output.
 proc run_magic {script env_pairs} {
-    set saved [array get ::env]
+    set assignments {}
     foreach {key value} $env_pairs {
-        set ::env($key) $value
+        lappend assignments $key=$value
     }
-    set status [catch {exec [file join $::divmag_root tools magic.sh] $script 2>@1} output]
-    array unset ::env
-    array set ::env $saved
-    if {$status} {
+    set magic [file join $::divmag_root tools magic.sh]
+    if {[catch {exec env {*}$assignments $magic $script 2>@1} output]} {
         error $output
     }
     return $output

@@ -25,10 +25,10 @@ if {[llength $files] == 0} {
 
 # A file that fails to load counts as one failure.
 set load_failures 0
-foreach path $files {
-    puts "== [file tail $path]"
-    if {[catch {uplevel #0 [list source $path]} message]} {
-        puts "LOAD FAILED [file tail $path]: $message"
+foreach test_file $files {
+    puts "== [file tail $test_file]"
+    if {[catch {uplevel #0 [list source $test_file]} message]} {
+        puts "LOAD FAILED [file tail $test_file]: $message"
         incr load_failures
     }
 }

@@ -1,0 +1,116 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst    Design review findings and their cover
+   ----------------------------------------------------------------------------
+
+Design review
+=============
+
+The plan was read in three passes, one each for ordinary operation, limits and
+mode changes, and budgets. The table lists every finding that held, with the
+case that fails, its severity, the fix taken into the architecture, and the
+test or run that covers it. Where that test or run belongs to a part that is
+not built yet, the entry says so and names the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1
+     - Rf of 1.3 kOhm with a loop gain of 6 gives 1.87 kOhm at ff_m40c, below
+       the 2 kOhm row, because res_high_po falls to 0.84 of typical there.
+     - high
+     - Rf of 1.9 kOhm sized at ff and low resistance, loop gain near 3.5,
+       resistor and MIM tables per corner in the sizing.
+     - Not built yet. Waits for the device tables, the grid search and the
+       schematic's ac bench at ff_m40c.
+   * - 2
+     - With the input pole dominant (1.2 GHz) and Cherry-Hooper poles at 2.3 to
+       5.8 GHz, no phantom zero gives a positive phase margin at a loop gain
+       of 6.
+     - high
+     - One deliberate dominant pole at 100 to 150 MHz, the input pole second,
+       Cf trims the margin; the grid search bounds crossover and margin at
+       three corners.
+     - Not built yet. Waits for the schematic's loopgain bench at ss_125c and
+       ff_m40c.
+   * - 3
+     - A MOS input sink at ss and 125 C gives 262 nA rms differential from the
+       sink alone, over the 250 nA row.
+     - high
+     - Resistor sink with a replica-biased CG gate; noise budgeted term by
+       term from the kit at three corners, 1/f included.
+     - Not built yet. Waits for the noise tables and the schematic's noise
+       bench.
+   * - 4
+     - A MOS sink at 0.45 V is in triode at ss and 125 C (Vdsat 0.48 V,
+       current 25 percent low).
+     - medium
+     - Resistor sink; the input node level and the DC current in Rf are
+       counted in the bias.
+     - Not built yet. Waits for the schematic's op bench at ss_125c, which
+       prints the least Vds - Vdsat.
+   * - 5
+     - Halving the CG width moves gm_cg by 14 to 17 percent and the input pole
+       by about 10 percent, while the bandwidth margin is over 40 percent, so
+       the cg_w_halved fault cannot fail bw_3db.
+     - high
+     - The patched schematic is measured at three corners before the entry is
+       written; if the row holds, the entry stays and is listed as a miss.
+       The design is never slowed to catch it.
+     - Not built yet. Waits for the schematic's ac bench.
+   * - 6
+     - The kit's generators draw a ring around every unit by default, so a
+       flood fill stops at a unit's own ring and an opened or removed guard
+       ring passes.
+     - high
+     - Only the named ring instance's own tap counts as wall, and units
+       inside protected instances are drawn without their own ring.
+     - Partly built. res_array and cap_array draw every unit without a ring
+       (``make primitives``). The rule and its cases wait for the guard_ring
+       primitive.
+   * - 7
+     - The report's headroom inequalities let an nfet Cherry-Hooper input sit
+       at 0.9 V, which leaves a sky130 tail in triode, and an nfet stage 2
+       would need stage 1's output at 1.97 V.
+     - medium
+     - The report's inequalities are reproduced and the design's own level
+       chain is added, with a pfet stage 2.
+     - Not built yet. Waits for the grid search and its test that rejects
+       the report's own final point.
+   * - 8
+     - The report's pick depends on the loop order, and with no feasible point
+       its code fails on an undefined variable.
+     - medium
+     - One total order for the pick; no feasible point gives a non-zero exit,
+       no proposal and the binding inequality.
+     - Not built yet. Waits for the grid search tests on a two-point grid in
+       both orders and on an empty grid.
+   * - 9
+     - Table lookups inside the loops make the grid search take 7.4 minutes
+       for three corners.
+     - medium
+     - Lookups once per current, device and corner before the loops.
+     - Not built yet. Waits for the grid search's full-grid test.
+   * - 10
+     - Magic's resistance extraction can fail on the feedback cell, which
+       holds no MOS, and that would void the loop-gain bench.
+     - medium
+     - Parasitics "c" on tia_fb, "rc" on tia_amp and tia; the split's phase
+       margin compared once with the peaking of the whole tia.
+     - Not built yet. Waits for the amplifier layout. On the primitives, "rc"
+       extraction of res_array, which holds no MOS either, succeeded in
+       ``signoff run signoff/primitives.toml``.
+   * - 11
+     - CI does not close on a 2-core machine, because each ngspice start loads
+       the kit for about 5 s and the amplifier alone needs over 100 starts.
+     - medium
+     - Budget in CPU-minutes, at most 100; each fault rebuilds only its cell;
+       ``.ci/run`` logs each step's wall time.
+     - ``.ci/run`` prints each step's wall time. The full run under two cores
+       waits for the amplifier.
