@@ -114,3 +114,51 @@ not built yet, the entry says so and names the part.
        ``.ci/run`` logs each step's wall time.
      - ``.ci/run`` prints each step's wall time. The full run under two cores
        waits for the amplifier.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found the cases below.
+Cases 2 and 3 were worked on the plan's pole list (T0 of 3.5, poles at 0.13,
+0.5, 2.5, 3.5, 4 and 5 GHz, phantom zero at 1 GHz) with
+``tclsh tools/plan_cases.tcl``. Case 1 needs the amplifier and was not
+simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 12
+     - A crossing study that runs only the op bench passes ss transistors with
+       low resistance at 125 C, although the Cherry-Hooper gain falls to about
+       0.67 of nominal and Tz to about 1.95 kOhm, below the 2 kOhm row.
+     - high
+     - The study runs op, ac, noise and loopgain at every crossing case and
+       compares every binding row.
+     - Not built yet. The rule stands in the crossing study's pending row and
+       the case as ``crossing:ss_125c_res_low``; both wait for the amplifier.
+   * - 13
+     - One photodiode wired across inp and inn loads each side with 4 pF and
+       leaves the diode without reverse bias. The plan's input pole falls from
+       0.5 to 0.28 GHz and its peaking rises from 0.44 to 1.24 dB, while the
+       benches, with grounded capacitors, still pass.
+     - high
+     - The datasheet and port table state the photodiode connection (each
+       diode to its own bias node, at most 2 pF to ground per input), and the
+       benches build that source network.
+     - Not built yet. The rule stands in the pending rows of the ac bench and
+       the datasheet.
+   * - 14
+     - A model with Tz0, natural frequency and Q alone cannot meet both model
+       rows. On the plan's pole list the best such model within 10 degrees of
+       phase up to 350 MHz is 1.12 dB out up to 700 MHz.
+     - medium
+     - A fitted right-half-plane zero in the model, the fit and the table,
+       which brings the same fit to 0.17 dB and 9.3 degrees.
+     - ``tools/polelist.tcl`` fit tests in ``make test``; the model itself
+       waits for step 7, and the rule stands in its pending row.
