@@ -13,9 +13,9 @@ PRIM_GDS   := $(PRIM_CELLS:%=build/primitives/%.gds)
 LIB_TCL    := $(wildcard lib/*.tcl)
 CONFIGS    := signoff/primitives.toml
 
-.PHONY: all primitives test signoff clean
+.PHONY: all primitives tables test signoff clean
 
-all: primitives
+all: primitives tables
 	$(MAKE) signoff
 
 #------------------------------------------------------------------------------
@@ -28,6 +28,16 @@ build/primitives/%.gds: tests/cases/primitives/%.params $(LIB_TCL) tools/build_p
 	@mkdir -p build/primitives
 	DIVMAG_PARAMS=$< DIVMAG_OUT=build/primitives $(MAGIC) tools/build_primitive.tcl \
 		> build/primitives/$*.log 2>&1 || { tail -n 20 build/primitives/$*.log; exit 1; }
+
+#------------------------------------------------------------------------------
+# device tables
+#------------------------------------------------------------------------------
+
+tables: build/tables/.done
+
+build/tables/.done: tools/gmid.tcl tools/corners.tcl signoff/tia.limits.toml
+	$(TCLSH) tools/gmid.tcl build/tables
+	@touch $@
 
 #------------------------------------------------------------------------------
 # tests and sign-off

@@ -27,8 +27,11 @@ not built yet, the entry says so and names the part.
      - high
      - Rf of 1.9 kOhm sized at ff and low resistance, loop gain near 3.5,
        resistor and MIM tables per corner in the sizing.
-     - Not built yet. Waits for the device tables, the grid search and the
-       schematic's ac bench at ff_m40c.
+     - Partly built. ``gmid-check-5`` in ``make test`` holds the kit's
+       res_high_po ratio to typical at ff_m40c and ss_125c within 3 percent of
+       0.84 and 1.19 for every width, and ``gmid-check-3`` checks the tabled
+       sheet resistance against a separate run. The grid search and the
+       schematic's ac bench at ff_m40c are not built yet.
    * - 2
      - With the input pole dominant (1.2 GHz) and Cherry-Hooper poles at 2.3 to
        5.8 GHz, no phantom zero gives a positive phase margin at a loop gain
@@ -45,8 +48,12 @@ not built yet, the entry says so and names the part.
      - high
      - Resistor sink with a replica-biased CG gate; noise budgeted term by
        term from the kit at three corners, 1/f included.
-     - Not built yet. Waits for the noise tables and the schematic's noise
-       bench.
+     - Partly built. The drain noise tables (white, 1 MHz and 100 MHz) are
+       checked against a separate .noise run of one device by
+       ``gmid-check-1`` and ``gmid-check-2`` in ``make test``; at ss_125c they
+       give gamma 1.58 for the nfet at gm/ID 11 and L 0.15 um (``make
+       tables``). The schematic's noise bench and the one-device comparison
+       with the sink's budget row wait for the schematic.
    * - 4
      - A MOS sink at 0.45 V is in triode at ss and 125 C (Vdsat 0.48 V,
        current 25 percent low).

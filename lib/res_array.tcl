@@ -47,7 +47,7 @@ proc divmag::res_array_check {params} {
 # Placement and connection plan
 #------------------------------------------------------------------------------
 
-# Columns run left to right: dummies, the pattern, dummies. Each resistor's
+# Columns run left to right: dummies (marked "."), the pattern, dummies. Each resistor's
 # units are chained in column order, joined alternately at the top and the
 # bottom head. Returns columns, joins and terminals; pure Tcl, no drawing.
 proc divmag::res_array_plan {checked} {
@@ -56,9 +56,9 @@ proc divmag::res_array_plan {checked} {
     set count [dict get $checked count]
 
     set columns {}
-    for {set k 0} {$k < $dummies} {incr k} {lappend columns D}
+    for {set k 0} {$k < $dummies} {incr k} {lappend columns .}
     foreach letter [split $pattern ""] {lappend columns $letter}
-    for {set k 0} {$k < $dummies} {incr k} {lappend columns D}
+    for {set k 0} {$k < $dummies} {incr k} {lappend columns .}
 
     set joins {}
     set terminals {}
@@ -89,7 +89,7 @@ proc divmag::res_array_plan {checked} {
         set last_side [expr {$n % 2 == 1 ? "top" : "bottom"}]
         lappend terminals [list $last_side [lindex $where end] "b$index"]
     }
-    foreach col [lsearch -all -exact $columns D] {
+    foreach col [lsearch -all -exact $columns .] {
         lappend devices [list $col body body]
     }
     set devices [lsort -integer -index 0 $devices]
@@ -195,7 +195,7 @@ proc divmag::res_array {params} {
     # dummy heads tied to the nearer tap on metal1
     set ncol [llength $columns]
     for {set c 0} {$c < $ncol} {incr c} {
-        if {[lindex $columns $c] ne "D"} {continue}
+        if {[lindex $columns $c] ne "."} {continue}
         set x [lindex $xs $c]
         foreach y [list $head_mid [expr {-$head_mid}]] {
             if {$c < $ncol / 2} {

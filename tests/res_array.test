@@ -188,7 +188,7 @@ tcltest::test res_array-plan-3 {dummies sit at both ends with every pin on body}
         if {$upper eq "body"} {lappend out $col $lower}
     }
     return [list [dict get $plan columns] $out]
-} -result {{D D A B B A D D} {0 body 1 body 6 body 7 body}}
+} -result {{. . A B B A . .} {0 body 1 body 6 body 7 body}}
 
 tcltest::test res_array-plan-4 {track assignment does not depend on input order} -body {
     set intervals {{0 3 x} {1 2 y} {4 6 z} {2 5 w}}
@@ -196,6 +196,11 @@ tcltest::test res_array-plan-4 {track assignment does not depend on input order}
     set backward [divmag::assign_tracks [lreverse $intervals]]
     list [expr {$forward eq $backward}] $forward
 } -result {1 {{0 3 x 0} {1 2 y 1} {2 5 w 2} {4 6 z 0}}}
+
+tcltest::test res_array-plan-5 {a fourth resistor D is not taken for a dummy} -body {
+    set plan [divmag::res_array_plan [res_try {count 4 units 1 dummies 1}]]
+    list [dict get $plan columns] [chain_units $plan 4] [dict get $plan devices]
+} -result {{. A B C D .} 1 {{0 body body} {1 b1 a1} {2 b2 a2} {3 b3 a3} {4 b4 a4} {5 body body}}}
 
 #------------------------------------------------------------------------------
 # built layouts
