@@ -8,7 +8,9 @@ package require tcltest 2.5
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set ::divmag_root $root
-set ::divmag_scratch [file join $root build tests]
+# Each run has a scratch folder of its own, so that runs side by side never
+# delete each other's files.
+set ::divmag_scratch [file join $root build tests [pid]]
 file delete -force $::divmag_scratch
 file mkdir $::divmag_scratch
 
