@@ -22,7 +22,7 @@ proc cf_deck {name} {
 #------------------------------------------------------------------------------
 
 # EE214 design project report, Part 1 section i) Phantom Zero Compensation,
-# worked by hand:
+# the arithmetic:
 #   |p1| |p2|             = 1.53e9 * 1.778e9       = 2.72034e18 Hz^2
 #   T0 |p1| |p2| / 2      = 14.44 * 2.72034e18 / 2 = 1.96409e19 Hz^2
 #   |Zf|                  = sqrt(1.96409e19)       = 4.43180e9 Hz
@@ -104,7 +104,7 @@ tcltest::test cf-cli-garbled {command line fails on a garbled number} -body {
 # root locus, two-pole loop
 #------------------------------------------------------------------------------
 
-# loop_2pole.sp by hand. G1 = 1/rin = 1 mS, C1 = cin = 1 pF, Gf = 1/Rf = 1 mS,
+# loop_2pole.sp in closed form. G1 = 1/rin = 1 mS, C1 = cin = 1 pF, Gf = 1/Rf = 1 mS,
 # gm ra = 1 and tau2 = ra ca = 100 ps, so v(out) = -A v(in)/(1 + s tau2)
 # with A = a0 = 20. KCL at in, with e1 driving out:
 #   Iin = v(in) [G1 + s C1 + (Gf + s Cf)(1 + A/(1 + s tau2))]

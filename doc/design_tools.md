@@ -188,4 +188,4 @@ At Cf = 0 the pair matches the roots that the report computes for the uncompensa
 
 ### 2.3 Tests
 
-`tests/cf.test` checks the formula on the report's case within 1 percent, with p1 and p2 in both orders, and its failure on an Rf or T0 of zero or below and on garbled input. On `tests/cases/cf/loop_2pole.sp`, whose dominant pair is solved by hand in the test, the sweep from 12 to 82 fF in 5 fF steps picks 47 fF against the hand value of 44.97 fF. A deck with a floating node and a deck with no operating point fail, and a sweep range with no qualifying Cf exits non-zero.
+`tests/cf.test` checks the formula on the report's case within 1 percent, with p1 and p2 in both orders, and its failure on an Rf or T0 of zero or below and on garbled input. On `tests/cases/cf/loop_2pole.sp`, whose dominant pair is solved in closed form in the test, the sweep from 12 to 82 fF in 5 fF steps picks 47 fF against the closed-form value of 44.97 fF. A deck with a floating node and a deck with no operating point fail, and a sweep range with no qualifying Cf exits non-zero.
