@@ -215,6 +215,21 @@ proc divmag::add_port {name layer llx lly urx ury index} {
     return [list $name $layer [list $llx $lly $urx $ury]]
 }
 
+# Labels every port of a dict name -> {layer llx lly urx ury}, numbered in
+# the given order, and returns the port list.
+proc divmag::add_ports {port_boxes order} {
+    set ports {}
+    set index 0
+    foreach name $order {
+        if {![dict exists $port_boxes $name]} {
+            error "port $name has no shape to label"
+        }
+        lassign [dict get $port_boxes $name] layer x0 y0 x1 y1
+        lappend ports [divmag::add_port $name $layer $x0 $y0 $x1 $y1 [incr index]]
+    }
+    return $ports
+}
+
 proc divmag::fmt {box} {
     set out {}
     foreach v $box {

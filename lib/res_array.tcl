@@ -271,13 +271,7 @@ proc divmag::res_array {params} {
         set extent [divmag::union $extent $nw]
     }
 
-    # ports in netlist order
-    set ports {}
-    set index 0
-    foreach name [dict get $plan ports] {
-        lassign [dict get $port_boxes $name] layer x0 y0 x1 y1
-        lappend ports [divmag::add_port $name $layer $x0 $y0 $x1 $y1 [incr index]]
-    }
+    set ports [divmag::add_ports $port_boxes [dict get $plan ports]]
 
     set devices [divmag::res_array_devices $checked $plan]
     return [dict create bbox $extent ports $ports \

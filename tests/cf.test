@@ -314,3 +314,28 @@ tcltest::test cf-parse-short {log that ends early fails} -body {
 tcltest::test cf-parse-load-error {error while loading the deck fails} -body {
     cf::parse_log "Error on line 12\ncf_done\n" {1e-15}
 } -returnCodes error -result {ngspice while loading the deck: Error on line 12}
+
+#------------------------------------------------------------------------------
+# picks in both orders
+#------------------------------------------------------------------------------
+
+proc cf_step {cf ok} {
+    return [dict create index 0 cf $cf poles {} pair {} angle [expr {$ok ? 40.0 : 50.0}] ok $ok]
+}
+
+tcltest::test cf-pick-order {the least qualifying Cf wins whichever order the steps come in} -body {
+    set steps [list [cf_step 30e-15 1] [cf_step 20e-15 0] [cf_step 25e-15 1] [cf_step 40e-15 1]]
+    list [dict get [cf::pick $steps] cf] [dict get [cf::pick [lreverse $steps]] cf]
+} -result {25e-15 25e-15}
+
+tcltest::test cf-pick-none {no qualifying step is an error naming the nearest} -body {
+    cf::pick [list [cf_step 20e-15 0] [cf_step 10e-15 0]]
+} -returnCodes error -match glob -result {no Cf in the sweep puts the dominant pair within 45 degrees*}
+
+# Poles in rad/s: a pair at -1 +/- j2 (magnitude 2.24) and a real pole at -5.
+tcltest::test cf-dominant-order {the pair nearest the origin is taken in either order} -body {
+    set poles {{-5.0 0.0} {-1.0 2.0} {-1.0 -2.0}}
+    set a [cf::dominant $poles]
+    set b [cf::dominant [lreverse $poles]]
+    list [expr {$a eq $b}] [lindex $a 0] [format %.2f [lindex $a 1]] [lindex $a 2]
+} -result {1 {{-1.0 2.0} {-1.0 -2.0}} 63.43 0}

@@ -18,9 +18,11 @@ proc corners::is_number {text} {
 # TOML subset
 #------------------------------------------------------------------------------
 
-# Splits the text of a value at the first top-level character in stops,
-# honouring quoted strings and brackets. Returns {head rest}.
-proc corners::split_at {text stops} {
+# Walks a text, honouring quoted strings and brackets, up to the first
+# character of stops at the top level; a "#" in stops is a comment and ends
+# the walk at any depth. Returns {index depth quote}, index -1 when no stop
+# was met and quote the open string's quote character or "".
+proc corners::walk {text stops} {
     set depth 0
     set quote ""
     set length [string length $text]
@@ -34,8 +36,8 @@ proc corners::split_at {text stops} {
             }
             continue
         }
-        if {$depth == 0 && [string first $c $stops] >= 0} {
-            return [list [string range $text 0 [expr {$i - 1}]] [string range $text $i end]]
+        if {[string first $c $stops] >= 0 && ($depth == 0 || $c eq "#")} {
+            return [list $i $depth ""]
         }
         switch -- $c {
             "\"" - "'" { set quote $c }
@@ -43,31 +45,23 @@ proc corners::split_at {text stops} {
             "\]" - "\}" { incr depth -1 }
         }
     }
-    return [list $text ""]
+    return [list -1 $depth $quote]
 }
 
-# Nesting depth at the end of a text, or -1 inside an open string.
-proc corners::depth {text} {
-    set depth 0
-    set quote ""
-    set length [string length $text]
-    for {set i 0} {$i < $length} {incr i} {
-        set c [string index $text $i]
-        if {$quote ne ""} {
-            if {$c eq "\\" && $quote eq "\""} {
-                incr i
-            } elseif {$c eq $quote} {
-                set quote ""
-            }
-            continue
-        }
-        switch -- $c {
-            "\"" - "'" { set quote $c }
-            "\[" - "\{" { incr depth }
-            "\]" - "\}" { incr depth -1 }
-            "#" { break }
-        }
+# Splits a text at the first stop character that walk meets. Returns
+# {head rest}, with rest starting at the stop.
+proc corners::split_at {text stops} {
+    set i [lindex [walk $text $stops] 0]
+    if {$i < 0} {
+        return [list $text ""]
     }
+    return [list [string range $text 0 [expr {$i - 1}]] [string range $text $i end]]
+}
+
+# Nesting depth at the end of a text, comments left out, or -1 inside an
+# open string.
+proc corners::depth {text} {
+    lassign [walk $text "#"] i depth quote
     if {$quote ne ""} {
         return -1
     }
