@@ -76,6 +76,14 @@ tcltest::test cf-formula-empty {empty input fails} -body {
     cf::formula 14.44 1.53e9 1.778e9 ""
 } -returnCodes error -result {Rf is not a number: ""}
 
+tcltest::test cf-number-leading-point {a number with no digit before its point} -body {
+    list [cf::number x .5p] [cf::number x -.25k]
+} -result {5e-13 -250.0}
+
+tcltest::test cf-number-lone-point {a lone point fails} -body {
+    cf::number x .
+} -returnCodes error -result {x is not a number: "."}
+
 tcltest::test cf-formula-missing {missing argument fails} -body {
     cf::formula 14.44 1.53e9 1.778e9
 } -returnCodes error -match glob -result {wrong # args*}

@@ -48,6 +48,26 @@ tcltest::test polelist-figures-4 {a phantom zero raises the margin} -body {
     expr {$with > $without + 10}
 } -result 1
 
+# Three poles of 100 MHz and T0 of 27: |T| = 1 where
+# (1 + (f/100 MHz)^2)^1.5 = 27, so f = 100 MHz x sqrt(8) = 282.8 MHz. The
+# loop phase there is -3 atan(sqrt 8) = -211.59 degrees, past -180 before
+# crossover, so the margin is 180 - 211.59 = -31.59 degrees. The wrapped
+# phase jumps by +360 on the way; a wrong unwrap moves the margin by 720.
+tcltest::test polelist-figures-5 {loop phase past -180 before crossover} -body {
+    set fig [polelist::figures 27 {100e6 100e6 100e6} 0]
+    list [near [dict get $fig crossover_hz] 282.84e6 0.01] \
+         [expr {abs([dict get $fig pm_deg] - (-31.59)) <= 1.0 ? "ok" : [dict get $fig pm_deg]}]
+} -result {ok ok}
+
+# Five poles of 100 MHz and T0 of 32: |T| = 1 where (1 + x^2)^2.5 = 32,
+# so x = sqrt(3), f = 173.2 MHz, and the phase there is -5 x 60 = -300
+# degrees, so the margin is -120 degrees.
+tcltest::test polelist-figures-6 {five poles, margin of -120 degrees} -body {
+    set fig [polelist::figures 32 {100e6 100e6 100e6 100e6 100e6} 0]
+    list [near [dict get $fig crossover_hz] 173.21e6 0.01] \
+         [expr {abs([dict get $fig pm_deg] - (-120.0)) <= 1.0 ? "ok" : [dict get $fig pm_deg]}]
+} -result {ok ok}
+
 #------------------------------------------------------------------------------
 # bad input
 #------------------------------------------------------------------------------

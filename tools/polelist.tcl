@@ -121,9 +121,13 @@ proc polelist::figures {t0 poles zero} {
         }
         set loop [polelist::loop $t0 $poles $zero $f]
         set phase [polelist::deg $loop]
+        # The wrapped phase jumps by +360 where the loop phase falls through
+        # -180 degrees. It never rises through -180 for a loop of LHP poles
+        # and at most one LHP zero: there the poles' phase slope always
+        # exceeds the zero's (doc/design_tools.md, section 3), so no -360
+        # jump needs undoing.
         set step [expr {$phase - $last_phase}]
         if {$step > 180} {set step [expr {$step - 360}]}
-        if {$step < -180} {set step [expr {$step + 360}]}
         set phase_unwrap [expr {$phase_unwrap + $step}]
         set last_phase $phase
         set tdb [polelist::db $loop]

@@ -189,3 +189,21 @@ At Cf = 0 the pair matches the roots that the report computes for the uncompensa
 ### 2.3 Tests
 
 `tests/cf.test` checks the formula on the report's case within 1 percent, with p1 and p2 in both orders, and its failure on an Rf or T0 of zero or below and on garbled input. On `tests/cases/cf/loop_2pole.sp`, whose dominant pair is solved in closed form in the test, the sweep from 12 to 82 fF in 5 fF steps picks 47 fF against the closed-form value of 44.97 fF. A deck with a floating node and a deck with no operating point fail, and a sweep range with no qualifying Cf exits non-zero.
+
+## 3. Pole-list model
+
+`tools/polelist.tcl` computes the closed-loop figures of a loop gain T(s) = T0 (1 + s/z) / prod(1 + s/p) with left-half-plane poles p and at most one left-half-plane zero z: peaking, −3 dB bandwidth, loop crossover and phase margin, on a grid of 200 points per decade from 1 MHz to 100 GHz. Bandwidth and crossover are interpolated between grid points; the phase margin is taken at the first grid point past crossover, so it is within about 1 degree for the loops in the tests.
+
+### 3.1 Phase unwrap
+
+The phase of T comes from `atan2`, wrapped to (−180, 180] degrees. Where the loop phase falls through −180 degrees the wrapped value jumps by +360, and the unwrap subtracts 360 from any step above 180. It has no branch for a step below −180, because the loop phase of this model never rises through −180 (or any odd multiple of 180) degrees:
+
+- Write θ = atan(f/z) and θi = atan(f/pi), each in (0, 90) degrees. The phase is θ − Σθi, and it is at −180 degrees where Σθi = 180 + θ.
+- Against ln f, each term changes as sin(2θ)/2 and sin(2θi)/2. The phase rises there only if sin 2θ > Σ sin 2θi.
+- sin 2x is concave on [0, 90] degrees and zero at both ends, so for a fixed sum Σθi = 180 + θ the least value of Σ sin 2θi is at the corner with two θi at 90 degrees, one at θ and the rest at 0, where it equals sin 2θ. That corner needs poles at zero or infinite frequency, which `polelist::check` refuses, so Σ sin 2θi > sin 2θ and the phase is falling at every crossing.
+
+A random search of 20 000 loops of 2 to 6 poles and one zero between 1 MHz and 10 GHz found no upward crossing either (run with a short tclsh script during the work on this section, not kept). The grid resolves a step only while the phase changes by less than 180 degrees between two grid points; that holds up to several hundred coincident poles.
+
+### 3.2 Tests
+
+`tests/polelist.test` checks one and two poles against closed-form bandwidth, crossover, margin and peaking, pole order, the phantom zero, and bad input. Two cases have the phase past −180 degrees before crossover, with margins worked out in the test: three poles of 100 MHz with T0 = 27 (crossover 282.8 MHz, margin −31.59 degrees) and five poles of 100 MHz with T0 = 32 (173.2 MHz, −120 degrees). Both fail when the unwrap adds 360 in place of subtracting it. `tests/cf.test` checks a number with a leading point (`.5p` is 0.5e-12) and a lone point, which fails.
