@@ -202,7 +202,7 @@ The phase of T comes from `atan2`, wrapped to (−180, 180] degrees. Where the l
 - Against ln f, each term changes as sin(2θ)/2 and sin(2θi)/2. The phase rises there only if sin 2θ > Σ sin 2θi.
 - sin 2x is concave on [0, 90] degrees and zero at both ends, so for a fixed sum Σθi = 180 + θ the least value of Σ sin 2θi is at the corner with two θi at 90 degrees, one at θ and the rest at 0, where it equals sin 2θ. That corner needs poles at zero or infinite frequency, which `polelist::check` refuses, so Σ sin 2θi > sin 2θ and the phase is falling at every crossing.
 
-A random search of 20 000 loops of 2 to 6 poles and one zero between 1 MHz and 10 GHz found no upward crossing either (run with a short tclsh script during the work on this section, not kept). The grid resolves a step only while the phase changes by less than 180 degrees between two grid points; that holds up to several hundred coincident poles.
+The grid resolves a step only while the phase changes by less than 180 degrees between two grid points; that holds up to several hundred coincident poles.
 
 ### 3.2 Tests
 
