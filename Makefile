@@ -13,9 +13,9 @@ PRIM_GDS   := $(PRIM_CELLS:%=build/primitives/%.gds)
 LIB_TCL    := $(wildcard lib/*.tcl)
 CONFIGS    := signoff/primitives.toml
 
-.PHONY: all primitives tables test signoff clean
+.PHONY: all primitives tables sizing bench-sizing test signoff clean
 
-all: primitives tables
+all: primitives tables sizing
 	$(MAKE) signoff
 
 #------------------------------------------------------------------------------
@@ -38,6 +38,28 @@ tables: build/tables/.done
 build/tables/.done: tools/gmid.tcl tools/corners.tcl signoff/tia.limits.toml
 	$(TCLSH) tools/gmid.tcl build/tables
 	@touch $@
+
+#------------------------------------------------------------------------------
+# grid search
+#------------------------------------------------------------------------------
+
+SIZE_TCL   := tools/size_tia.tcl tools/size_report.tcl tools/size_design.tcl tools/polelist.tcl
+
+sizing: build/sizing/proposal.tcl
+
+# The report runs print to report.txt; the design run writes the proposal
+# only when it finds a feasible point.
+build/sizing/proposal.tcl: build/tables/.done $(SIZE_TCL) signoff/tia.limits.toml
+	@mkdir -p build/sizing
+	$(TCLSH) tools/size_tia.tcl report -model both > build/sizing/report.txt \
+		|| { cat build/sizing/report.txt; exit 1; }
+	$(TCLSH) tools/size_tia.tcl design -out build/sizing > build/sizing/design.txt 2> build/sizing/design.log \
+		|| { cat build/sizing/design.txt; tail -n 5 build/sizing/design.log; exit 1; }
+	@cat build/sizing/report.txt build/sizing/design.txt
+
+# A benchmark for the doc, never a timed test.
+bench-sizing: build/tables/.done
+	$(TCLSH) tools/size_tia.tcl report -bench 200
 
 #------------------------------------------------------------------------------
 # tests and sign-off

@@ -30,8 +30,10 @@ not built yet, the entry says so and names the part.
      - Partly built. ``gmid-check-5`` in ``make test`` holds the kit's
        res_high_po ratio to typical at ff_m40c and ss_125c within 3 percent of
        0.84 and 1.19 for every width, and ``gmid-check-3`` checks the tabled
-       sheet resistance against a separate run. The grid search and the
-       schematic's ac bench at ff_m40c are not built yet.
+       sheet resistance against a separate run. ``design-tz-1`` in
+       ``tests/size_design.test`` rejects Rf of 1.3 kOhm with T0 of 6 at
+       ff_m40c and checks the printed Tz against 2 Rf T/(1+T) computed in the
+       test. The schematic's ac bench at ff_m40c is not built yet.
    * - 2
      - With the input pole dominant (1.2 GHz) and Cherry-Hooper poles at 2.3 to
        5.8 GHz, no phantom zero gives a positive phase margin at a loop gain
@@ -88,22 +90,32 @@ not built yet, the entry says so and names the part.
      - medium
      - The report's inequalities are reproduced and the design's own level
        chain is added, with a pfet stage 2.
-     - Not built yet. Waits for the grid search and its test that rejects
-       the report's own final point.
+     - ``design-chain-1`` and ``design-chain-2`` in ``tests/size_design.test``
+       reject a Cherry-Hooper input at 0.9 V at ss_125c on its tail's
+       Vds - Vdsat and accept a point just inside; ``report-point-published``
+       in ``tests/size_report.test`` shows the report's own point failing its
+       gain bound. The op run of the schematic at three corners waits for the
+       schematic.
    * - 8
      - The report's pick depends on the loop order, and with no feasible point
        its code fails on an undefined variable.
      - medium
      - One total order for the pick; no feasible point gives a non-zero exit,
        no proposal and the binding inequality.
-     - Not built yet. Waits for the grid search tests on a two-point grid in
-       both orders and on an empty grid.
+     - ``report-pick-first``, ``report-pick-current``, ``report-pick-rank``,
+       ``report-empty``, ``report-infeasible`` and ``report-no-proposal`` in
+       ``tests/size_report.test``; ``design-pick-1``, ``design-pick-2`` and
+       ``design-chain-3`` in ``tests/size_design.test``.
    * - 9
      - Table lookups inside the loops make the grid search take 7.4 minutes
        for three corners.
      - medium
      - Lookups once per current, device and corner before the loops.
-     - Not built yet. Waits for the grid search's full-grid test.
+     - ``report-full-grid`` in ``tests/size_report.test`` checks the full
+       grid's 48 739 600 visits and 5 474 085 survivors, and
+       ``report-tables-lookups`` counts 39 lookups for the whole grid.
+       ``make bench-sizing`` logs 2.05 s for the full grid against about
+       57 000 times as long per survivor with the lookups in the loop.
    * - 10
      - Magic's resistance extraction can fail on the feedback cell, which
        holds no MOS, and that would void the loop-gain bench.

@@ -260,7 +260,7 @@ tcltest::test gmid-lookup-15 {a hump in gm/ID is left out} -body {
 tcltest::test gmid-tool-1 {tables of three corners at one length are written} -body {
     set dir [gmid_tables]
     lsort [lmap path [glob -directory $dir *.tbl] {file tail $path}]
-} -result {cap_mim_m3_1_ff_m40c.tbl cap_mim_m3_1_ss_125c.tbl cap_mim_m3_1_tt.tbl nfet_01v8_ff_m40c.tbl nfet_01v8_ss_125c.tbl nfet_01v8_tt.tbl pfet_01v8_ff_m40c.tbl pfet_01v8_ss_125c.tbl pfet_01v8_tt.tbl res_high_po_ff_m40c.tbl res_high_po_ss_125c.tbl res_high_po_tt.tbl}
+} -result {cap_mim_m3_1_ff_m40c.tbl cap_mim_m3_1_ss_125c.tbl cap_mim_m3_1_tt.tbl nfet_01v8_body_ff_m40c.tbl nfet_01v8_body_ss_125c.tbl nfet_01v8_body_tt.tbl nfet_01v8_ff_m40c.tbl nfet_01v8_ss_125c.tbl nfet_01v8_tt.tbl pfet_01v8_ff_m40c.tbl pfet_01v8_ss_125c.tbl pfet_01v8_tt.tbl res_high_po_ff_m40c.tbl res_high_po_ss_125c.tbl res_high_po_tt.tbl}
 
 tcltest::test gmid-tool-2 {every transistor table holds the whole grid} -body {
     set counts {}
@@ -404,6 +404,49 @@ tcltest::test gmid-check-1 {nfet table at tt against a 13 um device, every colum
 
 tcltest::test gmid-check-2 {pfet table at tt against a 13 um device, every column within 2 percent} -body {
     gmid_compare_mos pfet_01v8 0.9 0.4
+} -result {}
+
+# Body effect: a 13 um nfet with its source raised 0.6 V above the bulk,
+# so the table's "bulk vsb below the source" is checked in the other form.
+# gm from the gate driven, gmb from the bulk driven, both at the terminals.
+tcltest::test gmid-check-body {body table at ss_125c against a raised-source 13 um device} -body {
+    set corner [lindex [corners::pick [corners::read $gmid_limits] ss_125c] 0]
+    set m "@m.x1.msky130_fd_pr__nfet_01v8"
+    set dir [gmid_run body_ss_125c "* divmag body-effect check\n[corners::header $corner]
+vg  g   0 1.4 ac 1
+vd  d   0 1.5
+vs  s   0 0.6
+vb  b   0 0 ac 0
+vx  d   dx 0
+x1  dx g s b sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 nrd=0.0223 nrs=0.0223 sa=0 sb=0 sd=0 mult=1
+.control
+set wr_singlescale
+set wr_vecnames
+op
+wrdata op.txt $m\[id\] $m\[vdsat\]
+ac lin 1 1e3 1e3
+let gm = abs(real(vx#branch))
+wrdata gm.txt gm
+alter vg ac = 0
+alter vb ac = 1
+ac lin 1 1e3 1e3
+let gmb = abs(real(vx#branch))
+wrdata gmb.txt gmb
+.endc
+.end
+"]
+    set op [lindex [gmid::read_blocks [file join $dir op.txt]] 0]
+    set id [lindex [dict get $op "$m\[id\]"] 0]
+    set vdsat [lindex [dict get $op "$m\[vdsat\]"] 0]
+    set gm [lindex [dict get [lindex [gmid::read_blocks [file join $dir gm.txt]] 0] gm] 0]
+    set gmb [lindex [dict get [lindex [gmid::read_blocks [file join $dir gmb.txt]] 0] gmb] 0]
+    set table [gmid_table nfet_01v8_body_ss_125c]
+    set pairs {}
+    foreach {name value} [list id_w [expr {$id / 13}] gm_id [expr {$gm / $id}] \
+            gmb_id [expr {$gmb / $id}] vdsat [expr {abs($vdsat)}]] {
+        lappend pairs $name [gmid::lookup $table $name 0.8 -vsb 0.6 -vds 0.9] $value
+    }
+    gmid_misses "body table against a separate run" $pairs 0.02
 } -result {}
 
 tcltest::test gmid-check-3 {res_high_po 1p41 at ss_125c against a 23 um resistor, within 2 percent} -body {

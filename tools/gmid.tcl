@@ -15,6 +15,7 @@ namespace eval gmid {
     variable lengths     {0.15 0.3 0.5 1}
     variable vds_grid    {0.1 0.2 0.4 0.9 1.5}
     variable vgs_step    0.025
+    variable vsb_grid    {0.3 0.6 0.9}
     variable width       10
     variable res_widths  {0p35 0p69 1p41 2p85 5p73}
     variable res_lengths {10 40}
@@ -48,6 +49,10 @@ proc gmid::instance {type index} {
     return "m.x$prefix$index.m[dict get $mos $type model]"
 }
 
+proc gmid::body_instance {index} {
+    return "m.xb$index.msky130_fd_pr__nfet_01v8"
+}
+
 proc gmid::res_width {name} {
     return [string map {p .} $name]
 }
@@ -77,6 +82,7 @@ proc gmid::deck {corner lengths} {
     variable cap_sizes
     variable mos_params
     variable noise_parts
+    variable vsb_grid
 
     set vdd [dict get $corner vdd]
     set points [vgs_count $vdd]
@@ -126,6 +132,18 @@ proc gmid::deck {corner lengths} {
         }
     }
     set output $previous
+    lappend lines ""
+
+    # body effect: nfet of the first length with its bulk below the source
+    set index 0
+    foreach vsb $vsb_grid {
+        incr index
+        lappend lines "vb$index vb$index 0 -$vsb"
+        lappend lines [mos_line xb$index [list d g 0 vb$index] [dict get $mos nfet_01v8 model] $width [lindex $lengths 0]]
+        foreach param $mos_params {
+            lappend saves "@[body_instance $index]\[$param\]"
+        }
+    }
     lappend lines ""
 
     # res_high_po
@@ -383,14 +401,61 @@ proc gmid::table_text {comments columns rows} {
     return "[join [lmap line $lines {string trimright $line}] \n]\n"
 }
 
+# Terminal values of one instance over one VGS sweep, as a list of dicts
+# with vgs, id, gm, gds, gmb, vdsat, cgg and cgd. gm, gds and gmb are taken
+# at the terminals: the instance values are referred through the kit's
+# source and drain resistances (rsh times nrs and nrd), which the instance
+# reports only as the drop between its terminal and internal voltages.
+proc gmid::terminal {at path block vds points} {
+    variable vgs_step
+    set sweep [column $block v-sweep dc.txt]
+    set drain [column $block v(d) dc.txt]
+    if {[llength $sweep] != $points} {
+        error "$at: dc.txt holds [llength $sweep] points, expected $points"
+    }
+    foreach param {id gm gds gmbs vgs vds vdsat cgg cgd cgso cgdo cgbo} {
+        set inst($param) [column $block "@$path\[$param\]" dc.txt]
+    }
+
+    # series resistances at the highest current of the sweep
+    set top [expr {$points - 1}]
+    set id_top [lindex $inst(id) $top]
+    if {!($id_top > 0)} {
+        error "$at: drain current $id_top at full VGS"
+    }
+    set vgs_top [expr {$top * $vgs_step}]
+    set rs [expr {($vgs_top - abs([lindex $inst(vgs) $top])) / $id_top}]
+    set rd [expr {($vds - abs([lindex $inst(vds) $top])) / $id_top - $rs}]
+    if {$rs < 0 || $rd < 0} {
+        error "$at: series resistance out of range (rs $rs, rd $rd)"
+    }
+
+    set result {}
+    for {set k 0} {$k < $points} {incr k} {
+        set vgs [expr {$k * $vgs_step}]
+        if {abs([lindex $sweep $k] - $vgs) > 1e-6 || abs([lindex $drain $k] - $vds) > 1e-6} {
+            error "$at: dc.txt point $k is at VGS [lindex $sweep $k], VD [lindex $drain $k]"
+        }
+        foreach param [array names inst] {
+            set p($param) [lindex $inst($param) $k]
+        }
+        if {!($p(id) > 0)} {
+            error "$at VGS $vgs: drain current $p(id) is not positive"
+        }
+        set factor [expr {1 + ($p(gm) + $p(gmbs)) * $rs + $p(gds) * ($rs + $rd)}]
+        lappend result [dict create vgs $vgs id $p(id) \
+            gm [expr {$p(gm) / $factor}] gds [expr {$p(gds) / $factor}] \
+            gmb [expr {$p(gmbs) / $factor}] vdsat [expr {abs($p(vdsat))}] \
+            cgg [expr {$p(cgg) + $p(cgso) + $p(cgdo) + $p(cgbo)}] \
+            cgd [expr {$p(cgdo) - $p(cgd)}]]
+    }
+    return $result
+}
+
 # Builds the rows of one transistor table from the run's DC and noise
-# files. gm and gds are taken at the terminals: the instance values are
-# referred through the kit's source and drain resistances (rsh times nrs
-# and nrd), which the instance reports only as the drop between its
-# terminal and internal voltages.
+# files.
 proc gmid::mos_rows {type corner lengths dc_blocks noise_blocks} {
     variable vds_grid
-    variable vgs_step
     variable width
     variable noise_parts
     set pi [expr {acos(-1)}]
@@ -420,45 +485,8 @@ proc gmid::mos_rows {type corner lengths dc_blocks noise_blocks} {
         set path [instance $type $index]
         foreach vds $vds_grid block $dc_blocks {
             set at "$where L $l VDS $vds"
-            set sweep [column $block v-sweep dc.txt]
-            set drain [column $block v(d) dc.txt]
-            if {[llength $sweep] != $points} {
-                error "$at: dc.txt holds [llength $sweep] points, expected $points"
-            }
-            foreach param {id gm gds gmbs vgs vds vdsat cgg cgd cgso cgdo cgbo} {
-                set inst($param) [column $block "@$path\[$param\]" dc.txt]
-            }
-
-            # series resistances at the highest current of the sweep
-            set top [expr {$points - 1}]
-            set id_top [lindex $inst(id) $top]
-            if {!($id_top > 0)} {
-                error "$at: drain current $id_top at full VGS"
-            }
-            set vgs_top [expr {$top * $vgs_step}]
-            set rs [expr {($vgs_top - abs([lindex $inst(vgs) $top])) / $id_top}]
-            set rd [expr {($vds - abs([lindex $inst(vds) $top])) / $id_top - $rs}]
-            if {$rs < 0 || $rd < 0} {
-                error "$at: series resistance out of range (rs $rs, rd $rd)"
-            }
-
-            for {set k 0} {$k < $points} {incr k} {
-                set vgs [expr {$k * $vgs_step}]
-                if {abs([lindex $sweep $k] - $vgs) > 1e-6 || abs([lindex $drain $k] - $vds) > 1e-6} {
-                    error "$at: dc.txt point $k is at VGS [lindex $sweep $k], VD [lindex $drain $k]"
-                }
-                foreach param [array names inst] {
-                    set p($param) [lindex $inst($param) $k]
-                }
-                if {!($p(id) > 0)} {
-                    error "$at VGS $vgs: drain current $p(id) is not positive"
-                }
-                set factor [expr {1 + ($p(gm) + $p(gmbs)) * $rs + $p(gds) * ($rs + $rd)}]
-                set gm [expr {$p(gm) / $factor}]
-                set gds [expr {$p(gds) / $factor}]
-                set cgg [expr {$p(cgg) + $p(cgso) + $p(cgdo) + $p(cgbo)}]
-                set cgd [expr {$p(cgdo) - $p(cgd)}]
-
+            foreach point [terminal $at $path $block $vds $points] {
+                dict with point {}
                 set key [format %.4f/%.4f $vds $vgs]
                 if {![info exists noise($key)]} {
                     error "$at VGS $vgs: no noise point"
@@ -473,9 +501,37 @@ proc gmid::mos_rows {type corner lengths dc_blocks noise_blocks} {
                 set sid_white [expr {([lindex $channel 2] ** 2 + [lindex $drain_r 2] ** 2 + [lindex $source_r 2] ** 2) / $width}]
 
                 lappend rows [list $l $vds [format %.4f $vgs] \
-                    [expr {$p(id) / $width}] [expr {$gm / $p(id)}] [expr {$gds / $p(id)}] \
-                    [expr {abs($p(vdsat))}] [expr {$cgg / $width}] [expr {$cgd / $width}] \
+                    [expr {$id / $width}] [expr {$gm / $id}] [expr {$gds / $id}] \
+                    $vdsat [expr {$cgg / $width}] [expr {$cgd / $width}] \
                     [expr {$gm / (2 * $pi * $cgg)}] $sid_1m $sid_100m $sid_white]
+            }
+        }
+    }
+    return $rows
+}
+
+# Rows of the body-effect table: the nfet of the first length at each
+# source-to-bulk voltage, the row at 0 V from the main sweep.
+proc gmid::body_rows {corner lengths dc_blocks} {
+    variable vds_grid
+    variable vsb_grid
+    variable width
+    set points [vgs_count [dict get $corner vdd]]
+    set where "[dict get $corner name] nfet_01v8"
+    set rows {}
+    set paths [list 0 [instance nfet_01v8 1]]
+    set index 0
+    foreach vsb $vsb_grid {
+        incr index
+        lappend paths $vsb [body_instance $index]
+    }
+    foreach {vsb path} $paths {
+        foreach vds $vds_grid block $dc_blocks {
+            set at "$where L [lindex $lengths 0] VSB $vsb VDS $vds"
+            foreach point [terminal $at $path $block $vds $points] {
+                dict with point {}
+                lappend rows [list $vsb $vds [format %.4f $vgs] [expr {$id / $width}] \
+                    [expr {$gm / $id}] [expr {$gmb / $id}] $vdsat]
             }
         }
     }
@@ -565,6 +621,12 @@ proc gmid::write_tables {corner lengths dir outdir stamp} {
             "units: um, V, A/um, 1/V, F/um, Hz; sid_* in A^2/Hz per um of W"]
         lappend tables ${type}_$name.tbl [table_text $comments $mos_columns $rows]
     }
+    set comments [list \
+        "nfet_01v8 body effect at $name ($about)" \
+        "W $width um, L [lindex $lengths 0] um, nf 1; bulk vsb below the source; vgs and vds from the source" \
+        "units: V, A/um, 1/V"]
+    lappend tables nfet_01v8_body_$name.tbl \
+        [table_text $comments {vsb vds vgs id_w gm_id gmb_id vdsat} [body_rows $corner $lengths $dc_blocks]]
     set comments [list \
         "res_high_po at $name ($about)" \
         "from L [join $res_lengths { and }] um; R = rsq * L / W + 2 * rhead; units: um, ohm"]

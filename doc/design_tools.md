@@ -32,6 +32,7 @@ Each table file starts with comment lines (`#`) that name the device, the corner
 | File | Columns |
 |---|---|
 | nfet_01v8_CORNER.tbl, pfet_01v8_CORNER.tbl | l vds vgs id_w gm_id gds_id vdsat cgg_w cgd_w ft sid_1m_w sid_100m_w sid_white_w |
+| nfet_01v8_body_CORNER.tbl | vsb vds vgs id_w gm_id gmb_id vdsat |
 | res_high_po_CORNER.tbl | w rsq rhead |
 | cap_mim_m3_1_CORNER.tbl | ca cp |
 
@@ -52,6 +53,8 @@ The transistor columns are defined below. Every "per um" figure is divided by th
 | sid_white_w | A^2/Hz per um | channel thermal noise and the thermal noise of the source and drain resistances, at 100 MHz |
 
 The kit places a series resistance rsh nrs in the source and rsh nrd in the drain of each device. The model instance reports gm and gds at its inner nodes, so the tool refers them to the terminals by dividing both by 1 + (gm + gmbs) Rs + gds (Rs + Rd). Rs and Rd are taken from the drop between the terminal and inner voltages at full VGS of each sweep. The capacitances are those of the inner nodes.
+
+The body-effect table holds the nfet of the first length (0.15 um unless `--lengths` says otherwise) with its bulk 0, 0.3, 0.6 and 0.9 V below its source, from the same sweeps; vgs and vds are taken from the source, and gmb_id is the bulk transconductance at the terminals over ID. The grid search uses it for every nfet whose source is above ground. `gmid-check-body` in `tests/gmid.test` compares one point at ss_125c and VSB 0.6 V with a separate run of a 13 um device whose source is raised 0.6 V above a grounded bulk, within 2 percent in id_w, gm_id, gmb_id and vdsat. At tt, 5.8 uA/um and VDS 0.9 V, the table puts Vgs at 0.700, 0.744, 0.778 and 0.804 V for the four VSB values (run `make tables` of 2026-12-23).
 
 The flicker noise of the short devices reaches well above 1 MHz. At L 0.15 um, gm/ID 11 and tt, the nfet's noise power density at 100 MHz is still 3.3 times its white part (section 1.5), so sid_100m_w must not be read as white noise.
 
@@ -207,3 +210,151 @@ The grid resolves a step only while the phase changes by less than 180 degrees b
 ### 3.2 Tests
 
 `tests/polelist.test` checks one and two poles against closed-form bandwidth, crossover, margin and peaking, pole order, the phantom zero, and bad input. Two cases have the phase past −180 degrees before crossover, with margins worked out in the test: three poles of 100 MHz with T0 = 27 (crossover 282.8 MHz, margin −31.59 degrees) and five poles of 100 MHz with T0 = 32 (173.2 MHz, −120 degrees). Both fail when the unwrap adds 360 in place of subtracting it. `tests/cf.test` checks a number with a leading point (`.5p` is 0.5e-12) and a lone point, which fails.
+
+## 4. Grid search
+
+`tools/size_tia.tcl` searches sizes on a grid in two modes. Every table value is looked up once per grid current, device and corner before the loops, so the loop body does arithmetic only (design review, finding 9). The pick follows one total order, so it does not depend on the order of the loops (finding 8). An empty grid, or one with no feasible point, fails with a non-zero exit, writes no proposal and names the inequality that removed the last points.
+
+### 4.1 Report mode
+
+The report mode re-implements the grid search of the EE214 design project report (Part 2, section 1.2.4, and its appendix, Matlab optimization code) over the common-gate stage's drain resistor Rx and current ix, the Cherry-Hooper stage's resistors r1, r2 and local feedback resistor Rf, and its branch currents i1 and i2. The grids, the window 0.9 V ≤ ix Rx ≤ 1.6 V, the six headroom inequalities, the gain bound Avtot > 1.2e4 and the four time-constant bounds are those of the listing. The listing's `Cqd1 = 0.24*Cqs1` is read as Cgd1 = 0.24 Cgs1, a conversion error. The inequalities are applied in a fixed order that puts the cheap ones first, and each count is an exact per-point count.
+
+Two device models are run. The report model is the listing's own (gm = 10 I, Cgs = 100 fF per 2 mA, Cgd = 0.24 Cgs, Cpa = 2 pF). The tables model takes gm, Cgs = (cgg_w − cgd_w) W and Cgd = cgd_w W of nfet_01v8 at tt from `build/tables`, at L 0.15 um, VDS 0.9 V and gm/ID 10, which gives W 44.50 um, Cgs 44.58 fF and Cgd 10.93 fF per mA. gm is 10 I in both models and the listing's taub uses fixed capacitors, so the two models differ only in tauA, tauC and tau_dominant.
+
+The survivor counts of the run `make sizing` of 2026-12-23 (`tclsh tools/size_tia.tcl report -model both`) are given below, in the order applied.
+
+| Inequality | Report model | Tables model |
+|---|---|---|
+| grid points | 239 912 400 | 239 912 400 |
+| window on ix Rx (loop-body visits) | 48 739 600 | 48 739 600 |
+| (6) i1 + i2 < 2.5 mA | 22 495 200 | 22 495 200 |
+| (3) i2 (r1 + r2) ≤ 1.45 V | 22 396 320 | 22 396 320 |
+| (4) i1 Rf + i2 r1 < 0.1 V | 5 676 639 | 5 676 639 |
+| (2) i2 r2 − i1 Rf < 1.5 V | 5 676 639 | 5 676 639 |
+| (5) Va + i2 (r1 + r2) ≥ 1 V | 5 474 085 | 5 474 085 |
+| (1) Va < 1.7 − i2 r1 − i1 Rf | 5 474 085 | 5 474 085 |
+| gain Avtot > 1.2e4 | 594 202 | 594 202 |
+| tau_dominant < 150 ps | 188 735 | 188 735 |
+| taub < 100 ps | 33 602 | 33 602 |
+| tauA < 30 ps | 681 | 1 903 |
+| tauC < 100 ps (feasible) | 681 | 1 903 |
+
+The design review gives 48.7 million loop visits and 5.47 million headroom survivors, which the run reproduces. Inequalities (1) and (2) remove no point of this grid: inside the window, (4) implies (1), and (3) implies (2). In exact arithmetic 54 more points survive, because 2 022 points lie exactly on inequality (5) and rounding puts 54 of them just below 1 V. On small grids the counts and the pick equal a point-by-point evaluation (`report-search-brute` in `tests/size_report.test`).
+
+The pick follows one total order: the smallest of the largest of tauA, taub and tauC first, then the smallest ix + i1 + i2, then each value's rank in its grid. The report's own update rule is not used. The picks are given below.
+
+| Model | ix (mA) | Rx (Ohm) | r1 | r2 | i2 (mA) | i1 (mA) | Rf (Ohm) | Avtot | largest tau (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| report | 2.1 | 450 | 10 | 685 | 0.9 | 0.5 | 110 | 12 423 | 70.68 (taub) |
+| tables | 2.3 | 400 | 10 | 635 | 1.3 | 0.7 | 60 | 12 875 | 55.13 (taub) |
+
+The report's published point (R1 10, R2 635, Rf 125, I1 0.5 mA, I2 0.9 mA, Ix 2.3 mA, Rx 400) and its two grid neighbours in Rf are evaluated below with both models. The listing's Rf grid of 10:25:500 does not hold 125.
+
+| Rf (Ohm) | Avtot | tau_dominant (ps) | taub (ps) | tauA (ps) | tauC (ps) | Verdict |
+|---|---|---|---|---|---|---|
+| 125 (published) | 11 114 | 94.36 / 93.60 | 70.98 | 27.34 / 24.71 | 34.45 / 31.07 | fails the gain bound only, both models |
+| 110 | 9 768 | 94.36 / 93.60 | 67.89 | 27.16 / 24.55 | 34.16 / 30.81 | fails the gain bound only, both models |
+| 135 | 12 038 | 94.36 / 93.60 | 73.04 | 27.46 / 24.82 | 34.64 / 31.25 | meets every inequality and bound, both models |
+
+Where two figures are given, the first is the report model's and the second the tables model's. The published point meets every headroom inequality and every time-constant bound but not the listing's own gain bound. Among the neighbours, only Rf 135 Ohm passes.
+
+### 4.2 Design mode
+
+The design mode searches the amplifier's own DC-coupled chain (architecture, section 3.2) at tt, ss_125c and ff_m40c, with the corners read from `signoff/tia.limits.toml`. Each side is modelled as below.
+
+| Stage | Devices (role) | Level rule |
+|---|---|---|
+| Common-gate input | nfet CG (cg), resistor sink Rs, drain resistor RD, MIM Cdom at the drain | input node = Icg Rs, gate from the replica, drain = vdd − Icg RD |
+| Cherry-Hooper stage 1 | nfet pair (m1), nfet shunt pair (m2), nfet tails (t1, t2), loads R1 and R2 to vdd, local RF1 | x and y from the two nodal equations, the pair's source one body-affected Vgs below its gate |
+| Isolating buffer | nfet follower (f1) and sink (k1) | source = gate − Vgs at its own VSB |
+| Cherry-Hooper stage 2 | pfet pair (m3) in its own N-well tied to the source, pfet tail (t3), nfet shunt pair (m4) and tail (t4), load R3 to ground, R4 to vdd, local RF2 | as stage 1, with the pfet source one Vgs above its gate |
+| Output | nfet follower (f2) and sink (k2) | as the buffer |
+
+Each device's W is set at tt from its gm/ID and L (gm/ID 11 for the CG device and 12 for every other device; L 0.15 um in the signal path, 0.5 um for tails and sinks). At the other corners Vgs, Vdsat, gm and the capacitances are taken at the same current density. Body effect comes from the body-effect table (section 1.2), interpolated in VSB, and each follower's source is solved by fixed-point iteration. Resistors are only those res_array draws: width 1p41 (2p85 or 5p73 where a 1p41 unit would be shorter than 1 um), units in series to keep a unit at most 40 um long, length on the 0.005 um grid, and the value at each corner from the sheet and head resistance of that corner's table. Capacitors are MIM squares with the value at each corner from area and perimeter.
+
+The inequalities are applied in the order below, and each is checked at all three corners.
+
+1. Vds − Vdsat of at least 50 mV on every device of each stage in turn (cg, ch1, f1, ch2, f2 levels). The CG device's margin is taken at its VSB.
+2. DC current in Rf at tt of at most 30 uA (|Vout − Vin| / Rf), then the levels again with the shift of the CG current that the Rf current causes at each corner.
+3. Supply current of at most 10 mA, counting both sides, the replica at 1/8 of the CG current, and 0.25 mA for the reference and its diode branches.
+4. Tz = 2 Rf T0 / (1 + T0) of at least 2 kOhm at every corner. T0 = a / Rf, with a the product of the CG transimpedance (the share of the input current that enters the CG device, times RD), both Cherry-Hooper gains from the 2 x 2 nodal matrix, and both follower gains gm / (gm + gmb), the output one loaded by Rf.
+5. Input-referred differential noise of at most 250 nA over 1 to 350 MHz at every corner, from the sink, Rf, RD, the CG channel (white and 1/f, from the table) and the stage-1 pair, integrated in closed form. The figure is the per-side root sum divided by √2.
+6. The pole-list bounds at every corner through `polelist::figures`: phase margin of at least 45 degrees, peaking of at most 1 dB, bandwidth of at least 350 MHz, and every pole past the first two above 2.5 times the crossover. The poles are the CG drain (dominant), the input node, the two poles of each Cherry-Hooper stage (a complex pair is placed at its natural frequency), the buffer output and the output node; Cf gives the phantom zero. Junction capacitance, which the tables do not hold, is estimated at 1 fF per um of W on each drain and source node.
+
+The first five are cheap, so every grid point is counted through them. The pole-list figures take about 20 ms a corner, so the survivors are sorted in pick order and tried in turn up to 400 of them; the first that meets all bounds is the pick. When none of the first 400 does, the search fails as undecided rather than looking further.
+
+The pick order is, first, the least relative margin of Tz, noise and the device levels (Tz / 2 kOhm − 1, 250 nA / noise − 1, margin / 50 mV − 1) in steps of 0.02, largest first; then the supply current, smallest first; then the grid values in loop order, smallest first.
+
+The grid below gives the values of each variable, per side, in the loop order.
+
+| Variable | Values |
+|---|---|
+| Icg (mA) | 0.6, 0.7, 0.8 |
+| input node at tt (V), sets Rs | 0.5, 0.55, 0.6 |
+| RD (Ohm) | 800, 900, 1000, 1100 |
+| stage 1 current per device (mA) | 0.3, 0.4 |
+| R1, R2, RF1 (Ohm) | 1000 to 2500; 800 to 2000; 600 to 1500 |
+| buffer current (mA) | 0.2, 0.3 |
+| stage 2 current per device (mA) | 0.3, 0.4 |
+| R3, R4, RF2 (Ohm) | 2000 to 4000; 800 to 2000; 600 to 1500 |
+| output follower current (mA) | 0.2, 0.3 |
+| Rf (Ohm) | 1700, 1900, 2100, 2300 |
+| Cdom (pF) | 0.8, 1.1, 1.4 |
+| Cf (fF) | 0, 30, 60, 90 |
+
+The survivor counts of the run `make sizing` of 2026-12-23 are given below.
+
+| Inequality | Points that survive |
+|---|---|
+| grid points | 221 184 000 |
+| cg levels | 190 464 000 |
+| ch1 levels | 88 473 600 |
+| f1 levels | 88 473 600 |
+| ch2 levels | 490 752 |
+| f2 levels | 297 216 |
+| Rf DC current at tt | 36 864 |
+| levels with the Rf current | 23 232 |
+| supply current | 23 232 |
+| Tz at every corner | 6 768 |
+| noise at every corner | 6 768 |
+| pole-list bounds, tried in pick order | first pass at the 3rd point |
+
+The second Cherry-Hooper stage is the tight part of the chain. Its pfet pair must sit low enough to leave its tail saturated and high enough that the nfet shunt pair behind it keeps its own tail saturated, so the buffer output has a window of about 0.1 V that moves with the corner. The search took 12.6 s.
+
+The proposal is Icg 0.6 mA, input node 0.5 V at tt (Rs 833 Ohm), RD 900 Ohm, stage 1 at 0.3 mA per device with R1 1.5 kOhm, R2 800 Ohm and RF1 1.5 kOhm, the buffer at 0.2 mA, stage 2 at 0.3 mA per device with R3 2 kOhm, R4 1 kOhm and RF2 1.5 kOhm, the output follower at 0.3 mA, Rf 2.3 kOhm, Cdom 0.8 pF and Cf 60 fF, at 5.0 mA of supply current. Its figures from the same run are given below.
+
+| Figure | tt | ss_125c | ff_m40c |
+|---|---|---|---|
+| T0 | 1.35 | 1.41 | 1.97 |
+| Tz (Ohm) | 2644 | 3205 | 2562 |
+| noise (nA, differential) | 156.4 | 171.4 | 144.6 |
+| DC current in Rf (uA) | −11.6 | −48.2 | 42.9 |
+| phase margin (deg) | 119.4 | 119.0 | 87.8 |
+| crossover (MHz) | 179 | 151 | 424 |
+| bandwidth (MHz) | 579 | 448 | 1005 |
+| peaking (dB) | 0.00 | 0.00 | 0.45 |
+| least Vds − Vdsat (mV) | 73 (t4) | 66 (t4) | 87 (t4) |
+| input node, output (V) | 0.500, 0.473 | 0.588, 0.456 | 0.423, 0.506 |
+
+The loop gain is lower than the architecture's estimate of 3.5, because the levels of stage 2 limit its load resistors; Tz then depends on T0 more strongly, and the first schematic must confirm it with the kit's models. The DC current in Rf stays within 30 uA only at tt: the input node rises with the resistor corner while the output falls, so at ss_125c and ff_m40c Rf carries 43 to 48 uA. That current is counted in the levels. The sink term agrees with the closed form 4kT/Rs at 300 K over 349 MHz with Rs 833 Ohm , 83.3 nA per side, as the run prints.
+
+`design/tia/params.tcl` started from this proposal.
+
+### 4.3 Benchmark
+
+`make bench-sizing` runs the full report grid once with the report model and times it, then times a counted slice of 200 headroom survivors with the nine table lookups (id_w, cgg_w and cgd_w for each of the three currents) inside the loop body. The run of 2026-12-23 is given below. It is a benchmark for this section, never a timed test.
+
+| Run | Figure |
+|---|---|
+| full grid, lookups before the loops | 48 739 600 visits, 5 474 085 survivors, 2.05 s, 0.37 us per survivor |
+| 200 survivors, nine lookups each | 4.25 s, 21.3 ms per survivor |
+| ratio per survivor | about 57 000 |
+| full grid at the slice's rate | about 32 h |
+
+The design review estimated 148 s per corner for nine lookups per survivor. `gmid::lookup` selects its rows from the whole table on every call (1 460 rows), so one lookup takes about 2.4 ms and the full grid would take over a day. The hoisted search makes exactly 39 lookups for the tables model (13 currents, three quantities each).
+
+### 4.4 Tests
+
+`tests/size_report.test` works each report inequality and bound on single points in closed form: one point that meets all of them, and for each a point just past it that fails only that one. Inequalities (1), (2) and (5) cannot fail alone on the report model, as shown above, so each is tested failing with its partner. It checks the search against a point-by-point count on small grids, the pick on a two-point grid in both orders, ties split by the current and then by the ranks, an empty grid, a grid with no feasible point (no proposal written, the binding inequality named), the table device values, the count of 39 lookups, missing and garbled tables, bad options, and the full grid's visits and survivors.
+
+`tests/size_design.test` builds tables at L 0.15 and 0.5 um in a scratch folder. It checks that a Cherry-Hooper input at 0.9 V is rejected at ss_125c because its tail has less than 50 mV of Vds − Vdsat, that 1.15 V is accepted and that the threshold lies between 0.95 and 1.15 V with points 10 mV either side of it on the right sides (finding 7). It checks that Rf of 1.3 kOhm with T0 of 6 gives Tz below 2 kOhm at ff_m40c, with the resistor value and Tz also computed in the test from the table (finding 1), and that 1.9 kOhm passes. It checks the Cherry-Hooper gain and levels in closed form, resistor and capacitor drawing, a one-point grid that fails in the chain and names "ch1 levels", an empty grid, the same pick with grid values in both orders, and a missing table, a garbled table, a missing corner, a garbled corner, an unknown option and a garbled grid value, each of which fails.
