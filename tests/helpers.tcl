@@ -48,3 +48,17 @@ proc scratch {name} {
     file mkdir $dir
     return $dir
 }
+
+# Device tables of the three corners at L 0.15 and 0.5 um in the scratch
+# folder, built once per test run.
+proc kit_tables {} {
+    if {![info exists ::kit_tables_dir]} {
+        set dir [scratch kit_tables]
+        if {[catch {exec tclsh [file join $::divmag_root tools gmid.tcl] $dir \
+                        --lengths 0.15,0.5 2>@1} output]} {
+            error "tools/gmid.tcl failed: $output"
+        }
+        set ::kit_tables_dir $dir
+    }
+    return $::kit_tables_dir
+}

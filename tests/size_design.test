@@ -8,17 +8,8 @@ source [file join $::divmag_root tools size_design.tcl]
 
 set design_limits [file join $::divmag_root signoff tia.limits.toml]
 
-# Tables of the three corners at the two lengths the roles use, built once.
 proc design_tables_dir {} {
-    if {![info exists ::design_dir]} {
-        set dir [scratch design_tables]
-        if {[catch {exec tclsh [file join $::divmag_root tools gmid.tcl] $dir \
-                        --lengths 0.15,0.5 2>@1} output]} {
-            error "tools/gmid.tcl failed: $output"
-        }
-        set ::design_dir $dir
-    }
-    return $::design_dir
+    return [kit_tables]
 }
 
 proc design_tables {{dir ""}} {

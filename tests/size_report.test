@@ -7,7 +7,7 @@ source [file join $::divmag_root tools size_tia.tcl]
 source [file join $::divmag_root tools size_report.tcl]
 
 set report_tool   [file join $::divmag_root tools size_tia.tcl]
-set report_tables [file join $::divmag_root build tables]
+set report_tables [kit_tables]
 set report_model  [size::report::model report]
 
 proc report_tool {args} {
