@@ -66,7 +66,7 @@ tcltest::test design-chain-2 {the input level just inside and just outside the c
         set mid [expr {($low + $high) / 2}]
         if {[lindex [size::design::input_pair $pair $tail $mid 1.4] 1] < 0.05} {set low $mid} else {set high $mid}
     }
-    list [expr {$high > 0.95 && $high < 1.15}] \
+    list [expr {$high > 0.9 && $high < 1.15}] \
          [expr {[lindex [size::design::input_pair $pair $tail [expr {$high + 0.01}] 1.4] 1] >= 0.05}] \
          [expr {[lindex [size::design::input_pair $pair $tail [expr {$high - 0.01}] 1.4] 1] < 0.05}]
 } -result {1 1 1}
@@ -166,8 +166,8 @@ tcltest::test design-ch-3 {levels of the pfet stage with the local feedback open
 tcltest::test design-pick-1 {the pick does not depend on the order of grid values} -body {
     set tables [design_tables]
     set grid [dict get $size::design::grid]
-    set a [size::design::search $tables [dict replace $grid cf {30e-15 60e-15} icg {0.6e-3} vin {0.5} rd {900}] 0]
-    set b [size::design::search $tables [dict replace $grid cf {60e-15 30e-15} icg {0.6e-3} vin {0.5} rd {900}] 0]
+    set a [size::design::search $tables [dict replace $grid cf {60e-15 90e-15} icg {0.5e-3} vin {0.5} rd {1200}] 0]
+    set b [size::design::search $tables [dict replace $grid cf {90e-15 60e-15} icg {0.5e-3} vin {0.5} rd {1200}] 0]
     set pa [size::design::pick $a 0]
     set pb [size::design::pick $b 0]
     list [expr {[dict get $pa point] eq [dict get $pb point]}] \

@@ -6,11 +6,15 @@ namespace eval size::design {
     variable corner_names {tt ss_125c ff_m40c}
     variable margin_min   0.05
     variable tz_min       2000.0
+    # least loop gain at every corner, so that the loop crosses unity and
+    # its phase margin is a figure
+    variable t0_min       1.5
     variable noise_max    250e-9
     variable idd_max      10e-3
     variable pm_min       45.0
     variable peak_max     1.0
-    variable bw_min       350e6
+    # bandwidth target of the search, 14 percent over the 350 MHz row
+    variable bw_min       400e6
     variable pole_ratio   2.5
     variable rf_dc_max    30e-6
     variable eval_limit   400
@@ -24,15 +28,15 @@ namespace eval size::design {
     # device roles per side: type, L, gm/ID at tt, body effect, current
     variable roles {
         cg  {type nfet_01v8 l 0.15 gmid 11 body 1 current icg}
-        m1  {type nfet_01v8 l 0.15 gmid 12 body 1 current i1}
+        m1  {type nfet_01v8 l 0.15 gmid 15 body 1 current i1}
         t1  {type nfet_01v8 l 0.5  gmid 12 body 0 current i1 scale 2}
-        m2  {type nfet_01v8 l 0.15 gmid 12 body 1 current i1}
+        m2  {type nfet_01v8 l 0.15 gmid 15 body 1 current i1}
         t2  {type nfet_01v8 l 0.5  gmid 12 body 0 current i1 scale 2}
         f1  {type nfet_01v8 l 0.15 gmid 12 body 1 current if1}
         k1  {type nfet_01v8 l 0.5  gmid 12 body 0 current if1}
-        m3  {type pfet_01v8 l 0.15 gmid 12 body 0 current i2}
+        m3  {type pfet_01v8 l 0.15 gmid 14 body 0 current i2}
         t3  {type pfet_01v8 l 0.5  gmid 12 body 0 current i2 scale 2}
-        m4  {type nfet_01v8 l 0.15 gmid 12 body 1 current i2}
+        m4  {type nfet_01v8 l 0.15 gmid 15 body 1 current i2}
         t4  {type nfet_01v8 l 0.5  gmid 12 body 0 current i2 scale 2}
         f2  {type nfet_01v8 l 0.15 gmid 12 body 1 current if2}
         k2  {type nfet_01v8 l 0.5  gmid 12 body 0 current if2}
@@ -41,21 +45,21 @@ namespace eval size::design {
     # grid, outer to inner; currents in A per side, resistors in ohm at tt,
     # capacitors in F at tt
     variable grid {
-        icg  {0.6e-3 0.7e-3 0.8e-3}
+        icg  {0.4e-3 0.5e-3 0.6e-3}
         vin  {0.5 0.55 0.6}
-        rd   {800 900 1000 1100}
-        i1   {0.3e-3 0.4e-3}
+        rd   {1000 1200 1400 1600}
+        i1   {0.3e-3 0.4e-3 0.5e-3}
         r1   {1000 1500 2000 2500}
         r2   {800 1000 1200 1500 2000}
         rf1  {600 900 1200 1500}
         if1  {0.2e-3 0.3e-3}
-        i2   {0.3e-3 0.4e-3}
+        i2   {0.3e-3 0.4e-3 0.5e-3}
         r3   {2000 2500 3000 3500 4000}
         r4   {800 1000 1200 1500 2000}
         rf2  {600 900 1200 1500}
         if2  {0.2e-3 0.3e-3}
-        rf   {1700 1900 2100 2300}
-        cdom {0.8e-12 1.1e-12 1.4e-12}
+        rf   {1500 1700 1900 2100 2300}
+        cdom {0 0.4e-12 0.8e-12}
         cf   {0 30e-15 60e-15 90e-15}
     }
 
@@ -102,6 +106,7 @@ proc size::design::device {tables role spec current} {
             vgs   $vgs \
             vdsat [gmid::lookup $main vdsat {*}$at] \
             gm    [expr {$gm_id * $current}] \
+            gds   [expr {[gmid::lookup $main gds_id {*}$at] * $current}] \
             gmb   0.0 \
             cgs   [expr {([gmid::lookup $main cgg_w {*}$at] - [gmid::lookup $main cgd_w {*}$at]) * $w}] \
             cgd   [expr {[gmid::lookup $main cgd_w {*}$at] * $w}] \
@@ -322,7 +327,7 @@ proc size::design::grid_check {grid} {
         }
         foreach value [dict get $grid $name] {
             size::number "grid value of $name" $value
-            if {$value < 0 || ($value == 0 && $name ne "cf")} {
+            if {$value < 0 || ($value == 0 && $name ni {cf cdom})} {
                 error "size: design: grid value $value of $name must be above zero"
             }
         }
@@ -407,6 +412,7 @@ proc size::design::min_of {args} {
 proc size::design::search {tables grid {progress 1}} {
     variable margin_min
     variable tz_min
+    variable t0_min
     variable noise_max
     variable idd_max
     variable rf_dc_max
@@ -442,7 +448,7 @@ proc size::design::search {tables grid {progress 1}} {
     set filters {
         "cg levels" "ch1 levels" "f1 levels" "ch2 levels" "f2 levels"
         "rf dc current" "levels with rf current" "supply current"
-        "tz_1mhz at every corner" "noise at every corner"
+        "tz_1mhz and T0 at every corner" "noise at every corner"
     }
     foreach f $filters {set count($f) 0}
 
@@ -601,10 +607,10 @@ proc size::design::search {tables grid {progress 1}} {
                                 set t0 [dict get $loop t0]
                                 set tz [tz $rf $t0]
                                 set tz_least [expr {min($tz_least, $tz)}]
-                                if {$tz < $tz_min} {set tz_ok 0; break}
+                                if {$tz < $tz_min || $t0 < $t0_min} {set tz_ok 0; break}
                             }
                             if {!$tz_ok} {continue}
-                            incr count(tz_1mhz\ at\ every\ corner) $mult
+                            incr count(tz_1mhz\ and\ T0\ at\ every\ corner) $mult
                             foreach cdomv $values(cdom) {
                                 set worst 0.0
                                 foreach c $corners {
@@ -663,14 +669,16 @@ proc size::design::loop_gain {prep c icg cgk i1 ch1k if1 i2 ch2k if2 rfv cgname 
         dict set d($role) w [dict get $prep dev $role [set $var] w]
     }
     foreach role [array names d] {
-        foreach key {gm gmb cgs cgd} {
+        foreach key {gm gmb gds cgs cgd} {
             set $key\($role) [dict get $d($role) $key]
         }
     }
-    set g [expr {$gm(cg) + $gmb(cg)}]
+    # CG seen from its source with RD at the drain, and its transimpedance
+    set g [expr {($gm(cg) + $gmb(cg) + $gds(cg)) / (1 + $gds(cg) * $rd)}]
     set k [expr {$g / ($g + 1.0 / $rs + 1.0 / $rf)}]
-    set af1 [expr {$gm(f1) / ($gm(f1) + $gmb(f1))}]
-    set af2 [expr {$gm(f2) / ($gm(f2) + $gmb(f2) + 1.0 / $rf)}]
+    set rd_eff [expr {$rd / (1 + $gds(cg) * $rd) * ($gm(cg) + $gmb(cg) + $gds(cg)) / $g}]
+    set af1 [expr {$gm(f1) / ($gm(f1) + $gmb(f1) + $gds(f1) + $gds(k1))}]
+    set af2 [expr {$gm(f2) / ($gm(f2) + $gmb(f2) + $gds(f2) + $gds(k2) + 1.0 / $rf)}]
     set par2 [expr {1.0 / (1.0 / $r2 + 1.0 / $rf1)}]
     set par4 [expr {1.0 / (1.0 / $r4 + 1.0 / $rf2)}]
     foreach role {m1 m2 m3 m4 f1 f2 k1 k2} {
@@ -680,9 +688,14 @@ proc size::design::loop_gain {prep c icg cgk i1 ch1k if1 i2 ch2k if2 rfv cgname 
     set cy1 [expr {$cgd(m2) + $cgd(f1) + $cgs(f1) * (1 - $af1) + $cj(m2)}]
     set cx2 [expr {$cgs(m4) + $cgd(m3) + $cgd(m4) * (1 + $gm(m4) * $par4) + $cj(m3)}]
     set cy2 [expr {$cgd(m4) + $cgd(f2) + $cgs(f2) * (1 - $af2) + $cj(m4)}]
+    # output conductances load each Cherry-Hooper node
+    set r1 [expr {1.0 / (1.0 / $r1 + $gds(m1))}]
+    set r2 [expr {1.0 / (1.0 / $r2 + $gds(m2))}]
+    set r3 [expr {1.0 / (1.0 / $r3 + $gds(m3))}]
+    set r4 [expr {1.0 / (1.0 / $r4 + $gds(m4))}]
     lassign [ch_small $gm(m1) $gm(m2) $r1 $r2 $rf1 $cx1 $cy1] a1 p11 p12
     lassign [ch_small $gm(m3) $gm(m4) $r3 $r4 $rf2 $cx2 $cy2] a2 p21 p22
-    set a [expr {$k * $rd * $a1 * $af1 * $a2 * $af2}]
+    set a [expr {$k * $rd_eff * $a1 * $af1 * $a2 * $af2}]
     set twopi [expr {2 * acos(-1)}]
     # follower outputs: the pfet pair's gate, and the load with Rf
     set par3 [expr {1.0 / (1.0 / $r3 + 1.0 / $rf2)}]
@@ -757,9 +770,7 @@ proc size::design::figures {result point} {
         set rf [dict get $loop rf]
         lassign [pole_list $prep $c $loop $cpd($c) $cdomv $cfv] poles zero
         set irn [noise_total $prep $c $temp($c) $cpd($c) $icg $cgk $i1 $rfv $cdomv cgopt terms]
-        if {[catch {polelist::figures $t0 $poles $zero} fig]} {
-            set fig [dict create error $fig]
-        }
+        set fig [loop_figures $t0 $poles $zero]
 
         # levels
         lassign $cgopt($c,$cgk) v d1
@@ -795,6 +806,36 @@ proc size::design::figures {result point} {
             irf [expr {($vo - $v) / $rf}] levels $levels margins $margins]
     }
     return $out
+}
+
+# Closed-loop figures of a pole list. A loop whose gain stays below unity
+# has no crossover and cannot encircle -1, so its phase margin is reported
+# as 180 degrees with the crossover at 0; peaking and bandwidth are then
+# taken on the same grid as polelist::figures.
+proc size::design::loop_figures {t0 poles zero} {
+    if {![catch {polelist::figures $t0 $poles $zero} fig]} {
+        return $fig
+    }
+    if {![string match "*does not cross unity*" $fig] || $t0 >= 1} {
+        return [dict create error $fig]
+    }
+    set peak -1e9
+    set bw ""
+    set last_db 0.0
+    set last_f 1e6
+    foreach f [polelist::grid 1e6 1e11 200] {
+        set gain [lindex [polelist::relative $t0 $poles $zero $f] 0]
+        set peak [expr {max($peak, $gain)}]
+        if {$bw eq "" && $gain < -3.0} {
+            set bw [expr {$last_f * pow($f / $last_f, (-3.0 - $last_db) / ($gain - $last_db))}]
+        }
+        set last_db $gain
+        set last_f $f
+    }
+    if {$bw eq ""} {
+        return [dict create error "polelist: the response does not fall 3 dB below 100 GHz"]
+    }
+    return [dict create peaking_db [expr {max($peak, 0.0)}] bw_hz $bw crossover_hz 0.0 pm_deg 180.0]
 }
 
 # Pole-list bounds of one point: phase margin, peaking and bandwidth at

@@ -270,16 +270,16 @@ The design mode searches the amplifier's own DC-coupled chain (architecture, sec
 | Cherry-Hooper stage 2 | pfet pair (m3) in its own N-well tied to the source, pfet tail (t3), nfet shunt pair (m4) and tail (t4), load R3 to ground, R4 to vdd, local RF2 | as stage 1, with the pfet source one Vgs above its gate |
 | Output | nfet follower (f2) and sink (k2) | as the buffer |
 
-Each device's W is set at tt from its gm/ID and L (gm/ID 11 for the CG device and 12 for every other device; L 0.15 um in the signal path, 0.5 um for tails and sinks). At the other corners Vgs, Vdsat, gm and the capacitances are taken at the same current density. Body effect comes from the body-effect table (section 1.2), interpolated in VSB, and each follower's source is solved by fixed-point iteration. Resistors are only those res_array draws: width 1p41 (2p85 or 5p73 where a 1p41 unit would be shorter than 1 um), units in series to keep a unit at most 40 um long, length on the 0.005 um grid, and the value at each corner from the sheet and head resistance of that corner's table. Capacitors are MIM squares with the value at each corner from area and perimeter.
+Each device's W is set at tt from its gm/ID and L: gm/ID 11 for the CG device, 15 for the nfet Cherry-Hooper pairs, 14 for the pfet pair and 12 for the followers, tails and sinks; L 0.15 um in the signal path, 0.5 um for tails and sinks. At the other corners Vgs, Vdsat, gm, gds and the capacitances are taken at the same current density. Body effect comes from the body-effect table (section 1.2), interpolated in VSB, and each follower's source is solved by fixed-point iteration. Resistors are only those res_array draws: width 1p41 (2p85 or 5p73 where a 1p41 unit would be shorter than 1 um), units in series to keep a unit at most 40 um long, length on the 0.005 um grid, and the value at each corner from the sheet and head resistance of that corner's table. Capacitors are MIM squares with the value at each corner from area and perimeter.
 
 The inequalities are applied in the order below, and each is checked at all three corners.
 
 1. Vds − Vdsat of at least 50 mV on every device of each stage in turn (cg, ch1, f1, ch2, f2 levels). The CG device's margin is taken at its VSB.
 2. DC current in Rf at tt of at most 30 uA (|Vout − Vin| / Rf), then the levels again with the shift of the CG current that the Rf current causes at each corner.
 3. Supply current of at most 10 mA, counting both sides, the replica at 1/8 of the CG current, and 0.25 mA for the reference and its diode branches.
-4. Tz = 2 Rf T0 / (1 + T0) of at least 2 kOhm at every corner. T0 = a / Rf, with a the product of the CG transimpedance (the share of the input current that enters the CG device, times RD), both Cherry-Hooper gains from the 2 x 2 nodal matrix, and both follower gains gm / (gm + gmb), the output one loaded by Rf.
+4. Tz = 2 Rf T0 / (1 + T0) of at least 2 kOhm and T0 of at least 1.5 at every corner, so that the loop crosses unity and its phase margin is a figure. T0 = a / Rf, with a the product of the CG transimpedance (the share of the input current that enters the CG device, seen from its source with its gds and RD, times its drain resistance), both Cherry-Hooper gains from the 2 x 2 nodal matrix with each node loaded by its device's gds, and both follower gains gm / (gm + gmb + gds of the follower and its sink), the output one also loaded by Rf. The CG device's gds at L 0.15 um (0.38 mS at 0.55 mA) cuts its gain by a quarter, so it cannot be left out.
 5. Input-referred differential noise of at most 250 nA over 1 to 350 MHz at every corner, from the sink, Rf, RD, the CG channel (white and 1/f, from the table) and the stage-1 pair, integrated in closed form. The figure is the per-side root sum divided by √2.
-6. The pole-list bounds at every corner through `polelist::figures`: phase margin of at least 45 degrees, peaking of at most 1 dB, bandwidth of at least 350 MHz, and every pole past the first two above 2.5 times the crossover. The poles are the CG drain (dominant), the input node, the two poles of each Cherry-Hooper stage (a complex pair is placed at its natural frequency), the buffer output and the output node; Cf gives the phantom zero. Junction capacitance, which the tables do not hold, is estimated at 1 fF per um of W on each drain and source node.
+6. The pole-list bounds at every corner through `polelist::figures`: phase margin of at least 45 degrees, peaking of at most 1 dB, bandwidth of at least 400 MHz (a design target 14 percent over the 350 MHz row), and every pole past the first two above 2.5 times the crossover. A loop whose gain stays below unity has no crossover and is reported with 180 degrees of margin. The poles are the CG drain (dominant), the input node, the two poles of each Cherry-Hooper stage (a complex pair is placed at its natural frequency), the buffer output and the output node; Cf gives the phantom zero. Junction capacitance, which the tables do not hold, is estimated at 1 fF per um of W on each drain and source node.
 
 The first five are cheap, so every grid point is counted through them. The pole-list figures take about 20 ms a corner, so the survivors are sorted in pick order and tried in turn up to 400 of them; the first that meets all bounds is the pick. When none of the first 400 does, the search fails as undecided rather than looking further.
 
@@ -289,54 +289,54 @@ The grid below gives the values of each variable, per side, in the loop order.
 
 | Variable | Values |
 |---|---|
-| Icg (mA) | 0.6, 0.7, 0.8 |
+| Icg (mA) | 0.4, 0.5, 0.6 |
 | input node at tt (V), sets Rs | 0.5, 0.55, 0.6 |
-| RD (Ohm) | 800, 900, 1000, 1100 |
-| stage 1 current per device (mA) | 0.3, 0.4 |
+| RD (Ohm) | 1000, 1200, 1400, 1600 |
+| stage 1 current per device (mA) | 0.3, 0.4, 0.5 |
 | R1, R2, RF1 (Ohm) | 1000 to 2500; 800 to 2000; 600 to 1500 |
 | buffer current (mA) | 0.2, 0.3 |
-| stage 2 current per device (mA) | 0.3, 0.4 |
+| stage 2 current per device (mA) | 0.3, 0.4, 0.5 |
 | R3, R4, RF2 (Ohm) | 2000 to 4000; 800 to 2000; 600 to 1500 |
 | output follower current (mA) | 0.2, 0.3 |
-| Rf (Ohm) | 1700, 1900, 2100, 2300 |
-| Cdom (pF) | 0.8, 1.1, 1.4 |
+| Rf (Ohm) | 1500, 1700, 1900, 2100, 2300 |
+| Cdom (pF) | 0, 0.4, 0.8 |
 | Cf (fF) | 0, 30, 60, 90 |
 
 The survivor counts of the run `make sizing` of 2026-12-23 are given below.
 
 | Inequality | Points that survive |
 |---|---|
-| grid points | 221 184 000 |
-| cg levels | 190 464 000 |
-| ch1 levels | 88 473 600 |
-| f1 levels | 88 473 600 |
-| ch2 levels | 490 752 |
-| f2 levels | 297 216 |
-| Rf DC current at tt | 36 864 |
-| levels with the Rf current | 23 232 |
-| supply current | 23 232 |
-| Tz at every corner | 6 768 |
-| noise at every corner | 6 768 |
-| pole-list bounds, tried in pick order | first pass at the 3rd point |
+| grid points | 622 080 000 |
+| cg levels | 518 400 000 |
+| ch1 levels | 312 768 000 |
+| f1 levels | 290 304 000 |
+| ch2 levels | 1 883 520 |
+| f2 levels | 984 960 |
+| Rf DC current at tt | 7 680 |
+| levels with the Rf current | 5 760 |
+| supply current | 5 760 |
+| Tz and T0 at every corner | 1 224 |
+| noise at every corner | 1 224 |
+| pole-list bounds, tried in pick order | first pass at the 96th point |
 
-The second Cherry-Hooper stage is the tight part of the chain. Its pfet pair must sit low enough to leave its tail saturated and high enough that the nfet shunt pair behind it keeps its own tail saturated, so the buffer output has a window of about 0.1 V that moves with the corner. The search took 12.6 s.
+The second Cherry-Hooper stage is the tight part of the chain. Its pfet pair must sit low enough to leave its tail saturated and high enough that the nfet shunt pair behind it keeps its own tail saturated, so the buffer output has a window of about 0.1 V that moves with the corner. The search took 37.8 s.
 
-The proposal is Icg 0.6 mA, input node 0.5 V at tt (Rs 833 Ohm), RD 900 Ohm, stage 1 at 0.3 mA per device with R1 1.5 kOhm, R2 800 Ohm and RF1 1.5 kOhm, the buffer at 0.2 mA, stage 2 at 0.3 mA per device with R3 2 kOhm, R4 1 kOhm and RF2 1.5 kOhm, the output follower at 0.3 mA, Rf 2.3 kOhm, Cdom 0.8 pF and Cf 60 fF, at 5.0 mA of supply current. Its figures from the same run are given below.
+The proposal is Icg 0.5 mA, input node 0.5 V at tt (Rs 1.0 kOhm), RD 1.2 kOhm, stage 1 at 0.3 mA per device with R1 1.0 kOhm, R2 800 Ohm and RF1 1.5 kOhm, the buffer at 0.3 mA, stage 2 at 0.3 mA per device with R3 2 kOhm, R4 1 kOhm and RF2 1.5 kOhm, the output follower at 0.3 mA, Rf 2.3 kOhm, Cdom 0.8 pF and Cf 90 fF, at 4.97 mA of supply current. Its figures from the same run are given below.
 
 | Figure | tt | ss_125c | ff_m40c |
 |---|---|---|---|
-| T0 | 1.35 | 1.41 | 1.97 |
-| Tz (Ohm) | 2644 | 3205 | 2562 |
-| noise (nA, differential) | 156.4 | 171.4 | 144.6 |
-| DC current in Rf (uA) | −11.6 | −48.2 | 42.9 |
-| phase margin (deg) | 119.4 | 119.0 | 87.8 |
-| crossover (MHz) | 179 | 151 | 424 |
-| bandwidth (MHz) | 579 | 448 | 1005 |
-| peaking (dB) | 0.00 | 0.00 | 0.45 |
-| least Vds − Vdsat (mV) | 73 (t4) | 66 (t4) | 87 (t4) |
-| input node, output (V) | 0.500, 0.473 | 0.588, 0.456 | 0.423, 0.506 |
+| T0 | 1.77 | 2.11 | 2.14 |
+| Tz (Ohm) | 2939 | 3719 | 2632 |
+| noise (nA, differential) | 138.7 | 156.6 | 125.1 |
+| DC current in Rf (uA) | −11.6 | −49.0 | 43.3 |
+| phase margin (deg) | 95.0 | 87.6 | 80.0 |
+| crossover (MHz) | 196 | 194 | 323 |
+| bandwidth (MHz) | 490 | 435 | 725 |
+| peaking (dB) | 0.23 | 0.06 | 0.90 |
+| least Vds − Vdsat (mV) | 130 (t4) | 72 (m3) | 129 (t4) |
+| input node, output (V) | 0.500, 0.473 | 0.590, 0.456 | 0.422, 0.506 |
 
-The loop gain is lower than the architecture's estimate of 3.5, because the levels of stage 2 limit its load resistors; Tz then depends on T0 more strongly, and the first schematic must confirm it with the kit's models. The DC current in Rf stays within 30 uA only at tt: the input node rises with the resistor corner while the output falls, so at ss_125c and ff_m40c Rf carries 43 to 48 uA. That current is counted in the levels. The sink term agrees with the closed form 4kT/Rs at 300 K over 349 MHz with Rs 833 Ohm , 83.3 nA per side, as the run prints.
+The loop gain is about half the architecture's estimate of 3.5, because the levels of stage 2 limit its load resistors, so Tz depends on T0 more strongly than planned. The DC current in Rf stays within 30 uA only at tt: the input node rises with the resistor corner while the output falls, so at ss_125c and ff_m40c Rf carries 43 to 49 uA. That current is counted in the levels. The sink term agrees with the closed form 4kT/Rs at 300 K over 349 MHz with Rs 1.0 kOhm, 76.1 nA per side, as the run prints.
 
 `design/tia/params.tcl` started from this proposal.
 
@@ -357,4 +357,4 @@ The design review estimated 148 s per corner for nine lookups per survivor. `gmi
 
 `tests/size_report.test` works each report inequality and bound on single points in closed form: one point that meets all of them, and for each a point just past it that fails only that one. Inequalities (1), (2) and (5) cannot fail alone on the report model, as shown above, so each is tested failing with its partner. It checks the search against a point-by-point count on small grids, the pick on a two-point grid in both orders, ties split by the current and then by the ranks, an empty grid, a grid with no feasible point (no proposal written, the binding inequality named), the table device values, the count of 39 lookups, missing and garbled tables, bad options, and the full grid's visits and survivors.
 
-`tests/size_design.test` builds tables at L 0.15 and 0.5 um in a scratch folder. It checks that a Cherry-Hooper input at 0.9 V is rejected at ss_125c because its tail has less than 50 mV of Vds − Vdsat, that 1.15 V is accepted and that the threshold lies between 0.95 and 1.15 V with points 10 mV either side of it on the right sides (finding 7). It checks that Rf of 1.3 kOhm with T0 of 6 gives Tz below 2 kOhm at ff_m40c, with the resistor value and Tz also computed in the test from the table (finding 1), and that 1.9 kOhm passes. It checks the Cherry-Hooper gain and levels in closed form, resistor and capacitor drawing, a one-point grid that fails in the chain and names "ch1 levels", an empty grid, the same pick with grid values in both orders, and a missing table, a garbled table, a missing corner, a garbled corner, an unknown option and a garbled grid value, each of which fails.
+`tests/size_design.test` builds tables at L 0.15 and 0.5 um in a scratch folder. It checks that a Cherry-Hooper input at 0.9 V is rejected at ss_125c because its tail has less than 50 mV of Vds − Vdsat, that 1.15 V is accepted and that the threshold lies between 0.9 and 1.15 V with points 10 mV either side of it on the right sides (finding 7). It checks that Rf of 1.3 kOhm with T0 of 6 gives Tz below 2 kOhm at ff_m40c, with the resistor value and Tz also computed in the test from the table (finding 1), and that 1.9 kOhm passes. It checks the Cherry-Hooper gain and levels in closed form, resistor and capacitor drawing, a one-point grid that fails in the chain and names "ch1 levels", an empty grid, the same pick with grid values in both orders, and a missing table, a garbled table, a missing corner, a garbled corner, an unknown option and a garbled grid value, each of which fails.
