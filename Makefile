@@ -11,11 +11,11 @@ PRIM_CASES := $(wildcard tests/cases/primitives/*.params)
 PRIM_CELLS := $(basename $(notdir $(PRIM_CASES)))
 PRIM_GDS   := $(PRIM_CELLS:%=build/primitives/%.gds)
 LIB_TCL    := $(wildcard lib/*.tcl)
-CONFIGS    := signoff/primitives.toml
+CONFIGS    := signoff/primitives.toml signoff/tia.toml
 
-.PHONY: all primitives tables sizing bench-sizing test signoff clean
+.PHONY: all primitives tables sizing bench-sizing schematics benches netlists test signoff clean
 
-all: primitives tables sizing
+all: primitives tables sizing netlists
 	$(MAKE) signoff
 
 #------------------------------------------------------------------------------
@@ -62,6 +62,38 @@ bench-sizing: build/tables/.done
 	$(TCLSH) tools/size_tia.tcl report -bench 200
 
 #------------------------------------------------------------------------------
+# amplifier schematics, testbenches and their netlists
+#------------------------------------------------------------------------------
+
+XSCHEM     := xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc -q -x -n -s
+# xschem keeps only the last --tcl option, so each call passes one
+XSCHEM_LIB := append XSCHEM_LIBRARY_PATH :$(CURDIR)/design/tia
+TIA_CELLS  := tia tia_amp tia_fb
+TIA_BENCH  := op ac noise loopgain
+TIA_GEN    := design/tia/make_schematics.tcl design/tia/circuit.tcl design/tia/params.tcl
+
+# The schematics and testbenches are committed; these targets rewrite them.
+schematics:
+	$(TCLSH) design/tia/make_schematics.tcl
+
+benches:
+	$(TCLSH) benches/tia/make_benches.tcl
+
+netlists: $(TIA_CELLS:%=build/design/%.spice) $(TIA_BENCH:%=build/benches/tia/%.spice)
+
+build/design/%.spice: design/tia/%.sch $(TIA_CELLS:%=design/tia/%.sch) $(TIA_CELLS:%=design/tia/%.sym)
+	@mkdir -p build/design
+	$(XSCHEM) --tcl "$(XSCHEM_LIB); set top_is_subckt 1" -o $(CURDIR)/build/design $(CURDIR)/$< \
+		> build/design/$*.log 2>&1 || { cat build/design/$*.log; exit 1; }
+	@test -s $@ || { echo "xschem wrote no $@"; exit 1; }
+
+build/benches/tia/%.spice: benches/tia/%.sch $(TIA_CELLS:%=design/tia/%.sch) $(TIA_CELLS:%=design/tia/%.sym)
+	@mkdir -p build/benches/tia
+	$(XSCHEM) --tcl "$(XSCHEM_LIB)" -o $(CURDIR)/build/benches/tia $(CURDIR)/$< \
+		> build/benches/tia/$*.log 2>&1 || { cat build/benches/tia/$*.log; exit 1; }
+	@test -s $@ || { echo "xschem wrote no $@"; exit 1; }
+
+#------------------------------------------------------------------------------
 # tests and sign-off
 #------------------------------------------------------------------------------
 
@@ -69,7 +101,7 @@ test:
 	$(TCLSH) tests/run.tcl
 
 # Every configuration is run whole; the target fails when any run fails.
-signoff: primitives
+signoff: primitives netlists
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \

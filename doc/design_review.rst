@@ -33,7 +33,10 @@ not built yet, the entry says so and names the part.
        sheet resistance against a separate run. ``design-tz-1`` in
        ``tests/size_design.test`` rejects Rf of 1.3 kOhm with T0 of 6 at
        ff_m40c and checks the printed Tz against 2 Rf T/(1+T) computed in the
-       test. The schematic's ac bench at ff_m40c is not built yet.
+       test. On the schematic, ``signoff run signoff/tia.toml`` measures 2651 Ohm at ff_m40c (ac
+       bench), and 2 Rf T0/(1+T0) from the loopgain bench's T0 of 2.21 and
+       the op bench's Rf of 1930 Ohm gives 2658 Ohm (``doc/tia.md``, section
+       5.1).
    * - 2
      - With the input pole dominant (1.2 GHz) and Cherry-Hooper poles at 2.3 to
        5.8 GHz, no phantom zero gives a positive phase margin at a loop gain
@@ -42,8 +45,11 @@ not built yet, the entry says so and names the part.
      - One deliberate dominant pole at 100 to 150 MHz, the input pole second,
        Cf trims the margin; the grid search bounds crossover and margin at
        three corners.
-     - Not built yet. Waits for the schematic's loopgain bench at ss_125c and
-       ff_m40c.
+     - ``signoff run signoff/tia.toml`` on the schematic: the loopgain bench gives 96.5 deg
+       at 199 MHz crossover at ss_125c and 88.3 deg at 344 MHz at ff_m40c,
+       with the dominant pole at the CG drain (p1 110 and 181 MHz). The
+       design search bounds crossover and margin on a pole list
+       (``make sizing``).
    * - 3
      - A MOS input sink at ss and 125 C gives 262 nA rms differential from the
        sink alone, over the 250 nA row.
@@ -54,16 +60,21 @@ not built yet, the entry says so and names the part.
        checked against a separate .noise run of one device by
        ``gmid-check-1`` and ``gmid-check-2`` in ``make test``; at ss_125c they
        give gamma 1.58 for the nfet at gm/ID 11 and L 0.15 um (``make
-       tables``). The schematic's noise bench and the one-device comparison
-       with the sink's budget row wait for the schematic.
+       tables``). The schematic's noise bench in ``signoff run signoff/tia.toml`` prints each
+       device group's term at three corners (``doc/tia.md``, section 6): the
+       sink resistors give 56.9 nA and the total 195.6 nA at ss_125c. The
+       one-device comparison of the sink with its budget row is not built
+       yet.
    * - 4
      - A MOS sink at 0.45 V is in triode at ss and 125 C (Vdsat 0.48 V,
        current 25 percent low).
      - medium
      - Resistor sink; the input node level and the DC current in Rf are
        counted in the bias.
-     - Not built yet. Waits for the schematic's op bench at ss_125c, which
-       prints the least Vds - Vdsat.
+     - The op bench in ``signoff run signoff/tia.toml`` prints the input node (0.544 V at
+       ss_125c), the CG current, the DC current in each Rf and every
+       transistor's Vds - Vdsat; the least is 108 mV at ss_125c and 84 mV at
+       ff_m40c (``doc/tia.md``, section 5.2).
    * - 5
      - Halving the CG width moves gm_cg by 14 to 17 percent and the input pole
        by about 10 percent, while the bandwidth margin is over 40 percent, so
@@ -170,8 +181,10 @@ simulated.
      - The datasheet and port table state the photodiode connection (each
        diode to its own bias node, at most 2 pF to ground per input), and the
        benches build that source network.
-     - Not built yet. The rule stands in the pending rows of the ac bench and
-       the datasheet.
+     - The ac, noise, op and loopgain benches give each input its own
+       {cpd} to ground and drive one current source across the pair
+       (``benches/tia/make_benches.tcl``); ``doc/tia.md``, section 2, states
+       the connection. The generated datasheet waits for its pending row.
    * - 14
      - A model with Tz0, natural frequency and Q alone cannot meet both model
        rows. On the plan's pole list the best such model within 10 degrees of

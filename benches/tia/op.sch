@@ -1,0 +1,221 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {divmag tia operating point} 0 -120 0 0 0.4 0.4 {}
+C {tia.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} -100 10 0 0 {name=l1 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -100 30 0 0 {name=l2 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 100 10 0 0 {name=l3 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 100 30 0 0 {name=l4 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -100 50 0 0 {name=l5 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 100 50 0 0 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 70 0 0 {name=l7 sig_type=std_logic lab=0}
+C {tia_fb.sym} 400 0 0 0 {name=xrf}
+C {lab_pin.sym} 500 10 0 0 {name=l8 sig_type=std_logic lab=rfa}
+C {lab_pin.sym} 500 30 0 0 {name=l9 sig_type=std_logic lab=0}
+C {lab_pin.sym} 500 50 0 0 {name=l10 sig_type=std_logic lab=0}
+C {vsource.sym} 120 400 0 0 {name=Vvdd value="\{vdd\}" savecurrent=false}
+C {lab_pin.sym} 120 370 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 430 0 0 {name=l12 sig_type=std_logic lab=0}
+C {isource.sym} 240 400 0 0 {name=Iref value="50u"}
+C {lab_pin.sym} 240 370 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 430 0 0 {name=l14 sig_type=std_logic lab=ibias}
+C {capa.sym} 360 400 0 0 {name=Cpdp value="\{cpd\}" m=1}
+C {lab_pin.sym} 360 370 0 0 {name=l15 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 360 430 0 0 {name=l16 sig_type=std_logic lab=0}
+C {capa.sym} 480 400 0 0 {name=Cpdn value="\{cpd\}" m=1}
+C {lab_pin.sym} 480 370 0 0 {name=l17 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 480 430 0 0 {name=l18 sig_type=std_logic lab=0}
+C {capa.sym} 600 400 0 0 {name=Clp value="\{cload\}" m=1}
+C {lab_pin.sym} 600 370 0 0 {name=l19 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 600 430 0 0 {name=l20 sig_type=std_logic lab=0}
+C {capa.sym} 720 400 0 0 {name=Cln value="\{cload\}" m=1}
+C {lab_pin.sym} 720 370 0 0 {name=l21 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 720 430 0 0 {name=l22 sig_type=std_logic lab=0}
+C {vsource.sym} 840 400 0 0 {name=Vrf value="0.1" savecurrent=false}
+C {lab_pin.sym} 840 370 0 0 {name=l23 sig_type=std_logic lab=rfa}
+C {lab_pin.sym} 840 430 0 0 {name=l24 sig_type=std_logic lab=0}
+C {isource.sym} 960 400 0 0 {name=Iin value="0"}
+C {lab_pin.sym} 960 370 0 0 {name=l25 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 960 430 0 0 {name=l26 sig_type=std_logic lab=inn}
+C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".control
+op
+let idd_ma = -i(vvdd) * 1e3
+let vin_v = v(inp)
+let vout_v = v(outp)
+let cg_ma = @m.xdut.xamp.xmcgp.msky130_fd_pr__nfet_01v8[id] * 1e3
+let rf_ohm = 0.1 / abs(i(vrf))
+let rf_dc_ua = (v(outn) - v(inp)) / rf_ohm * 1e6
+print idd_ma vin_v vout_v cg_ma rf_ohm rf_dc_ua
+let m_mref = (abs(@m.xdut.xamp.xmref.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmref.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_mpref = (abs(@m.xdut.xamp.xmpref.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmpref.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_mpdio = (abs(@m.xdut.xamp.xmpdio.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmpdio.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let m_mrsrc = (abs(@m.xdut.xamp.xmrsrc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmrsrc.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let m_mrep = (abs(@m.xdut.xamp.xmrep.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmrep.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_mcgp = (abs(@m.xdut.xamp.xmcgp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmcgp.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_m1p = (abs(@m.xdut.xamp.xm1p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xm1p.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_m2p = (abs(@m.xdut.xamp.xm2p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xm2p.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_mbp = (abs(@m.xdut.xamp.xmbp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmbp.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_mbsp = (abs(@m.xdut.xamp.xmbsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmbsp.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_m3p = (abs(@m.xdut.xamp.xm3p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xm3p.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let m_m4p = (abs(@m.xdut.xamp.xm4p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xm4p.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_mop = (abs(@m.xdut.xamp.xmop.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmop.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_mosp = (abs(@m.xdut.xamp.xmosp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmosp.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_mcgn = (abs(@m.xdut.xamp.xmcgn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmcgn.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_m1n = (abs(@m.xdut.xamp.xm1n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xm1n.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_m2n = (abs(@m.xdut.xamp.xm2n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xm2n.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_mbn = (abs(@m.xdut.xamp.xmbn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmbn.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_mbsn = (abs(@m.xdut.xamp.xmbsn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmbsn.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_m3n = (abs(@m.xdut.xamp.xm3n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xm3n.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let m_m4n = (abs(@m.xdut.xamp.xm4n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xm4n.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_mon = (abs(@m.xdut.xamp.xmon.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmon.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_mosn = (abs(@m.xdut.xamp.xmosn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmosn.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_mt1 = (abs(@m.xdut.xamp.xmt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmt1.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_mt2 = (abs(@m.xdut.xamp.xmt2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmt2.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_mt3 = (abs(@m.xdut.xamp.xmt3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmt3.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let m_mt4 = (abs(@m.xdut.xamp.xmt4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmt4.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let least = m_mref
+set least_name = m_mref
+if m_mpref < least
+  let least = m_mpref
+  set least_name = m_mpref
+end
+if m_mpdio < least
+  let least = m_mpdio
+  set least_name = m_mpdio
+end
+if m_mrsrc < least
+  let least = m_mrsrc
+  set least_name = m_mrsrc
+end
+if m_mrep < least
+  let least = m_mrep
+  set least_name = m_mrep
+end
+if m_mcgp < least
+  let least = m_mcgp
+  set least_name = m_mcgp
+end
+if m_m1p < least
+  let least = m_m1p
+  set least_name = m_m1p
+end
+if m_m2p < least
+  let least = m_m2p
+  set least_name = m_m2p
+end
+if m_mbp < least
+  let least = m_mbp
+  set least_name = m_mbp
+end
+if m_mbsp < least
+  let least = m_mbsp
+  set least_name = m_mbsp
+end
+if m_m3p < least
+  let least = m_m3p
+  set least_name = m_m3p
+end
+if m_m4p < least
+  let least = m_m4p
+  set least_name = m_m4p
+end
+if m_mop < least
+  let least = m_mop
+  set least_name = m_mop
+end
+if m_mosp < least
+  let least = m_mosp
+  set least_name = m_mosp
+end
+if m_mcgn < least
+  let least = m_mcgn
+  set least_name = m_mcgn
+end
+if m_m1n < least
+  let least = m_m1n
+  set least_name = m_m1n
+end
+if m_m2n < least
+  let least = m_m2n
+  set least_name = m_m2n
+end
+if m_mbn < least
+  let least = m_mbn
+  set least_name = m_mbn
+end
+if m_mbsn < least
+  let least = m_mbsn
+  set least_name = m_mbsn
+end
+if m_m3n < least
+  let least = m_m3n
+  set least_name = m_m3n
+end
+if m_m4n < least
+  let least = m_m4n
+  set least_name = m_m4n
+end
+if m_mon < least
+  let least = m_mon
+  set least_name = m_mon
+end
+if m_mosn < least
+  let least = m_mosn
+  set least_name = m_mosn
+end
+if m_mt1 < least
+  let least = m_mt1
+  set least_name = m_mt1
+end
+if m_mt2 < least
+  let least = m_mt2
+  set least_name = m_mt2
+end
+if m_mt3 < least
+  let least = m_mt3
+  set least_name = m_mt3
+end
+if m_mt4 < least
+  let least = m_mt4
+  set least_name = m_mt4
+end
+print m_mref
+print m_mpref
+print m_mpdio
+print m_mrsrc
+print m_mrep
+print m_mcgp
+print m_m1p
+print m_m2p
+print m_mbp
+print m_mbsp
+print m_m3p
+print m_m4p
+print m_mop
+print m_mosp
+print m_mcgn
+print m_m1n
+print m_m2n
+print m_mbn
+print m_mbsn
+print m_m3n
+print m_m4n
+print m_mon
+print m_mosn
+print m_mt1
+print m_mt2
+print m_mt3
+print m_mt4
+let vds_margin_mv = least
+print vds_margin_mv
+echo least_device = $least_name
+alter iin dc = 10u
+op
+let dvout_10ua_mv = (v(outp) - v(outn)) * 1e3
+print dvout_10ua_mv
+.endc
+"}
