@@ -203,3 +203,25 @@ tcltest::test tia-terms-5 {a missing file fails} -body {
 tcltest::test tia-terms-6 {a file without the total fails} -body {
     terms::main [terms_case no_total {"onoise_total = 1e-3"}]
 } -returnCodes error -result {noise_terms: terms.txt holds no inoise_total}
+
+#------------------------------------------------------------------------------
+# loop-gain probe
+#------------------------------------------------------------------------------
+
+# The loopgain bench's Tian formula on a loop whose gain is known in closed
+# form (tests/cases/tia/tian_loop.sp): T0 = 4.2857 with a positive real
+# value for negative feedback, and |T| down 3 dB at the input pole,
+# 371.4 kHz. A formula with a sign swapped gives 0.59 to 0.95.
+tcltest::test tia-tian-1 {the bench's Tian formula gives a known loop gain} -body {
+    set line [lindex [regexp -inline -line {^let tian = .*$} [read_text [file join $::divmag_root benches tia make_benches.tcl]]] 0]
+    set deck [string map [list TIAN_LINE $line] [read_text [file join $::divmag_root tests cases tia tian_loop.sp]]]
+    set dir [scratch tia_tian]
+    write_file [file join $dir deck.sp] $deck
+    write_file [file join $dir .spiceinit] "set num_threads=1\n"
+    set out [exec sh -c "cd $dir && ngspice -b deck.sp 2>&1"]
+    foreach name {t0 f3 ph0} {
+        if {![regexp -line "^$name\\s+=\\s+(\\S+)" $out -> $name]} {error "no $name in: $out"}
+    }
+    list [expr {abs($t0 / 4.2857 - 1) < 0.005}] [expr {abs($f3 / 371.4e3 - 1) < 0.02}] \
+         [expr {abs($ph0) < 5}]
+} -result {1 1 1}
