@@ -13,7 +13,7 @@ PRIM_GDS   := $(PRIM_CELLS:%=build/primitives/%.gds)
 LIB_TCL    := $(wildcard lib/*.tcl)
 CONFIGS    := signoff/primitives.toml signoff/tia.toml
 
-.PHONY: all primitives tables sizing bench-sizing schematics benches netlists test signoff clean
+.PHONY: all primitives tables sizing bench-sizing schematics benches netlists cf test signoff clean
 
 all: primitives tables sizing netlists
 	$(MAKE) signoff
@@ -92,6 +92,11 @@ build/benches/tia/%.spice: benches/tia/%.sch $(TIA_CELLS:%=design/tia/%.sch) $(T
 	$(XSCHEM) --tcl "$(XSCHEM_LIB)" -o $(CURDIR)/build/benches/tia $(CURDIR)/$< \
 		> build/benches/tia/$*.log 2>&1 || { cat build/benches/tia/$*.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no $@"; exit 1; }
+
+# Cf of the amplifier by the formula and the root-locus methods at three
+# corners; a study for the doc, outside the default target.
+cf: build/design/tia_amp.spice build/design/tia_fb.spice
+	$(TCLSH) tools/cf_tia.tcl -method "formula locus peaking"
 
 #------------------------------------------------------------------------------
 # tests and sign-off

@@ -74,9 +74,9 @@ let pm_deg = 180 + ph_fc
 let fc_mhz = fc_hz / 1e6
 let trel = tmag / t0
 meas ac p1_hz when trel = 0.70710678 fall=1
-meas ac p2_hz when tph = -135 fall=1
+meas ac f135_hz when tph = -135 fall=1
 let p1_mhz = p1_hz / 1e6
-let p2_mhz = p2_hz / 1e6
-print pm_deg fc_mhz p1_mhz p2_mhz
+let f135_mhz = f135_hz / 1e6
+print pm_deg fc_mhz p1_mhz f135_mhz
 .endc
 "}

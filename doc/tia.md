@@ -122,4 +122,14 @@ The total is 45 percent over the budget and 22 percent under the row. Stage 1 is
 
 ## 7. Compensation
 
-Cf is 90 fF, the value of the sizing proposal (`make sizing`). With it the peaking stays at 0.025 dB at the worst corner and the phase margin at 88 degrees or more, so the peaking row, which the architecture expects to set Cf, is far from binding on this loop of T0 near 2.
+Cf was chosen by the two methods of the design tools and by a sweep of the closed loop, all run by `make cf` (`tools/cf_tia.tcl -method "formula locus peaking"`) of 2026-12-23. Each corner's decks use the sign-off model header, the xschem netlist of tia_amp and the kit Rf of tia_fb; Cf is an ideal capacitor so that it can be swept. The formula method takes T0, p1 and p2 from a loop-gain run without Cf: p1 is the −3 dB frequency of |T|, and p2 follows from the frequency f135 where the phase reaches −135 degrees, p2 = f135 / tan(135° − atan(f135 / p1)).
+
+| Corner | T0 | p1 (MHz) | f135 (MHz) | p2 (MHz) | Rf (Ohm) | Formula Zf (MHz) | Formula Cf (fF) | Root-locus pick |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.136 | 137.2 | 404.9 | 200.0 | 2300 | 171.2 | 404.3 | none: pz fails |
+| ss_125c | 2.091 | 106.5 | 330.8 | 169.7 | 2740 | 137.5 | 422.6 | none: pz fails |
+| ff_m40c | 2.212 | 177.5 | 501.7 | 239.4 | 1930 | 216.8 | 380.4 | none: pz fails |
+
+The formula's 380 to 423 fF does not apply to this loop. It drops the 1 in 1 + T0 and the 1/p1 + 1/p2 term, which matter at a T0 near 2, and 200 fF already takes the bandwidth at ss_125c to 272 MHz. The root-locus method gives no figure: ngspice's pole-zero analysis reaches its iteration limit at the first step at every corner ("Pole-zero iteration limit reached; giving up after 319 trials" at ff_m40c), also with a voltage input, and `tools/cf.tcl` refuses that run. The miss stands in `signoff/pending`.
+
+The closed-loop sweep from 0 to 200 fF in 10 fF steps sets the window. At ff_m40c, the corner with the most peaking, the peaking is 2.33 dB without Cf, 1.19 dB at 30 fF, 0.87 dB at 40 fF, 0.13 dB at 70 fF and 0 from 90 fF. At ss_125c, the corner with the least bandwidth, the bandwidth is 440 MHz at 90 fF, 350 MHz at 150 fF and 333 MHz at 160 fF. Cf therefore lies between 40 and 150 fF. The 90 fF of the sizing proposal lies in that window with margin on both sides and is the value placed in `params.tcl` (a 6.56 um MIM square). On the schematic with the MIM capacitor, sign-off measures 0.025 dB of peaking and 88.3 degrees of phase margin at the worst corner (section 4), so at T0 near 2 the bandwidth row, not the peaking row, bounds Cf.
