@@ -13,10 +13,11 @@ PRIM_GDS   := $(PRIM_CELLS:%=build/primitives/%.gds)
 LIB_TCL    := $(wildcard lib/*.tcl)
 CONFIGS    := signoff/primitives.toml signoff/tia.toml
 
-.PHONY: all primitives tables sizing bench-sizing schematics benches netlists cf test signoff clean
+.PHONY: all primitives tables sizing bench-sizing schematics benches netlists cf test signoff check-figures clean
 
 all: primitives tables sizing netlists
 	$(MAKE) signoff
+	$(MAKE) check-figures
 
 #------------------------------------------------------------------------------
 # primitive library
@@ -69,7 +70,7 @@ XSCHEM     := xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc -q -
 # xschem keeps only the last --tcl option, so each call passes one
 XSCHEM_LIB := append XSCHEM_LIBRARY_PATH :$(CURDIR)/design/tia
 TIA_CELLS  := tia tia_amp tia_fb
-TIA_BENCH  := op ac noise loopgain
+TIA_BENCH  := op ac noise loopgain step offset psrr
 TIA_GEN    := design/tia/make_schematics.tcl design/tia/circuit.tcl design/tia/params.tcl
 
 # The schematics and testbenches are committed; these targets rewrite them.
@@ -111,6 +112,10 @@ signoff: primitives netlists
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# Second checks of the amplifier's bench figures, on the last sign-off run.
+check-figures: build/tables/.done
+	$(TCLSH) tools/check_figures.tcl
 
 clean:
 	rm -rf build

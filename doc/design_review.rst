@@ -83,7 +83,9 @@ not built yet, the entry says so and names the part.
      - The patched schematic is measured at three corners before the entry is
        written; if the row holds, the entry stays and is listed as a miss.
        The design is never slowed to catch it.
-     - Not built yet. Waits for the schematic's ac bench.
+     - ``signoff run signoff/tia.toml`` runs the fault on the schematic:
+       493, 377 and 629 MHz at tt, ss_125c and ff_m40c, so the row holds and
+       ``tia:faults:cg_w_halved`` is listed (``doc/tia.md``, section 9).
    * - 6
      - The kit's generators draw a ring around every unit by default, so a
        flood fill stops at a unit's own ring and an opened or removed guard
@@ -170,8 +172,11 @@ simulated.
      - high
      - The study runs op, ac, noise and loopgain at every crossing case and
        compares every binding row.
-     - Not built yet. The rule stands in the crossing study's pending row and
-       the case as ``crossing:ss_125c_res_low``; both wait for the amplifier.
+     - ``signoff sim signoff/crossing.toml`` with op, ac, noise and loopgain
+       at ss, 125 C and low resistance: Tz 1868 Ohm misses the row and T0 of
+       0.85 leaves no crossover; listed as ``crossing:ss_125c_res_low``
+       (``doc/tia.md``, section 10). The whole crossing study waits for its
+       pending row.
    * - 13
      - One photodiode wired across inp and inn loads each side with 4 pF and
        leaves the diode without reverse bias. The plan's input pole falls from

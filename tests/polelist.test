@@ -25,8 +25,8 @@ tcltest::test polelist-figures-1 {single pole against hand values} -body {
          [expr {[dict get $fig peaking_db] < 0.01}]
 } -result {ok ok ok 1}
 
-# Two poles of 100 MHz and T0 of 9: |T| = 1 where 1 + (f/100 MHz)^2 = 3,
-# so f = 141.4 MHz, and the margin is 180 - 2 atan(1.414) = 70.53 degrees.
+# Two poles of 100 MHz and T0 of 9: |T| = 1 where 1 + (f/100 MHz)^2 = 9,
+# so f = 282.8 MHz, and the margin is 180 - 2 atan(2.828) = 38.94 degrees.
 # The closed loop has w0 = 100 MHz x sqrt(10) and Q = sqrt(10)/2 = 1.581,
 # so the peak is Q / sqrt(1 - 1/(4 Q^2)) = 1.669, or 4.45 dB.
 tcltest::test polelist-figures-2 {two equal poles against hand values} -body {

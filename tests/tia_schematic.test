@@ -68,7 +68,7 @@ tcltest::test tia-sch-1 {the committed schematics and symbols are those params.t
 tcltest::test tia-sch-2 {the committed testbenches are those the bench script generates} -body {
     set dir [scratch tia_bench_regen]
     exec tclsh [file join $::divmag_root benches tia make_benches.tcl] $dir
-    differing $dir [file join $::divmag_root benches tia] {op.sch ac.sch noise.sch loopgain.sch}
+    differing $dir [file join $::divmag_root benches tia] {op.sch ac.sch noise.sch loopgain.sch step.sch offset.sch psrr.sch}
 } -result {}
 
 # A changed W in params.tcl shows as a difference: the check is not
@@ -225,3 +225,28 @@ tcltest::test tia-tian-1 {the bench's Tian formula gives a known loop gain} -bod
     list [expr {abs($t0 / 4.2857 - 1) < 0.005}] [expr {abs($f3 / 371.4e3 - 1) < 0.02}] \
          [expr {abs($ph0) < 5}]
 } -result {1 1 1}
+
+#------------------------------------------------------------------------------
+# bench arithmetic
+#------------------------------------------------------------------------------
+
+# The psrr bench's control block on a supply that reaches outp with a known
+# gain: 0.01 V/V is 40 dB and 0.1 V/V is 20 dB, so a larger figure means
+# better rejection; with no coupling the figure is held at 240 dB.
+proc psrr_figure {gain} {
+    set text [read_text [file join $::divmag_root benches tia make_benches.tcl]]
+    if {![regexp {write psrr [^\{]*\{(\.control.*?\.endc)} $text -> control]} {
+        error "no psrr control block in make_benches.tcl"
+    }
+    set deck "* divmag psrr arithmetic check\nvvdd vdd 0 dc 1.8 ac 1\neoutp outp 0 vdd 0 $gain\nroutn outn 0 1k\n$control\n.end\n"
+    set dir [scratch tia_psrr_$gain]
+    write_file [file join $dir deck.sp] $deck
+    write_file [file join $dir .spiceinit] "set num_threads=1\n"
+    set out [exec sh -c "cd $dir && ngspice -b deck.sp 2>&1"]
+    if {![regexp -line {^psrr_10mhz_db\s+=\s+(\S+)} $out -> value]} {error "no psrr figure in: $out"}
+    return [format %.3f $value]
+}
+
+tcltest::test tia-psrr-1 {the psrr figure is larger for better rejection} -body {
+    list [psrr_figure 0.01] [psrr_figure 0.1] [psrr_figure 0]
+} -result {40.000 20.000 240.000}

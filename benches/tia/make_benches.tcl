@@ -108,6 +108,24 @@ proc bench::margin_lines {} {
     return [join $out \n]
 }
 
+# Drain currents of the transistors that every vdd current passes once,
+# except the current of each stage-2 RF (y2 to x2, through the stage-2
+# load to ground) and of each Rf (output to input, through the sink).
+proc bench::branch_lines {} {
+    set out {}
+    set terms {}
+    foreach name {Mcgp Mcgn Mt1 Mt2 Mt3 Mt4 Mbsp Mbsn Mosp Mosn Mref Mpref Mrsrc} {
+        set record [lsearch -inline -index 0 [tia::amp_records] $name]
+        set model sky130_fd_pr__[dict get [lindex $record 2] model]
+        lappend terms "abs(@m.xdut.xamp.x[string tolower $name].m$model\[id\])"
+    }
+    lappend out "let branch_sum_ma = ([join $terms { + }]) * 1e3"
+    lappend out "let x2_v = v(xdut.xamp.x2p)"
+    lappend out "let y2_v = v(xdut.xamp.y2p)"
+    lappend out "print branch_sum_ma x2_v y2_v"
+    return [join $out \n]
+}
+
 proc bench::op {} {
     cell tia xdut {inp inn outp outn ibias vdd 0} 0 0
     cell tia_fb xrf {rfa 0 0} 400 0
@@ -123,6 +141,7 @@ let cg_ma = @m.xdut.xamp.xmcgp.msky130_fd_pr__nfet_01v8[id] * 1e3
 let rf_ohm = 0.1 / abs(i(vrf))
 let rf_dc_ua = (v(outn) - v(inp)) / rf_ohm * 1e6
 print idd_ma vin_v vout_v cg_ma rf_ohm rf_dc_ua
+} [branch_lines] {
 } [margin_lines] {
 alter iin dc = 10u
 op
@@ -223,7 +242,90 @@ print pm_deg fc_mhz p1_mhz f135_mhz
 }
 }
 
+#------------------------------------------------------------------------------
+# step
+#------------------------------------------------------------------------------
+
+# The step draws 10 uA out of inp and into inn, which lowers outp, so the
+# response is taken as outn - outp.
+proc bench::step {} {
+    cell tia xdut {inp inn outp outn ibias vdd 0} 0 0
+    set k [sources 0]
+    element isource.sym Iin "pulse(0 10u 100p 1p 1p 10n 20n)" inp inn [incr k]
+    write step "divmag tia differential current step" {.control
+tran 1p 3n
+let vd = v(outn) - v(outp)
+meas tran v0 avg vd from=0 to=90p
+meas tran vfinal avg vd from=2.5n to=3n
+let swing = vfinal - v0
+let v10 = v0 + 0.1 * swing
+let v90 = v0 + 0.9 * swing
+meas tran t10 when vd = v10 rise=1
+meas tran t90 when vd = v90 rise=1
+meas tran vmax max vd from=100p to=3n
+let rise_ps = (t90 - t10) * 1e12
+let overshoot_pct = (vmax - vfinal) / swing * 100
+if overshoot_pct < 0
+  let overshoot_pct = 0
+end
+let step_tz_ohm = swing / 10u
+print rise_ps overshoot_pct step_tz_ohm
+.endc
+}
+}
+
+#------------------------------------------------------------------------------
+# offset
+#------------------------------------------------------------------------------
+
+# The output offset of one mismatch sample, and the same offset found by
+# sweeping the input current to null the output.
+proc bench::offset {} {
+    cell tia xdut {inp inn outp outn ibias vdd 0} 0 0
+    set k [sources 0]
+    element isource.sym Iin 0 inp inn [incr k]
+    write offset "divmag tia output offset with mismatch" {.control
+op
+let vos_mv = (v(outp) - v(outn)) * 1e3
+let vos_abs_mv = abs(vos_mv)
+print vos_abs_mv vos_mv
+dc iin -40u 40u 0.5u
+let vd = v(outp) - v(outn)
+meas dc i_null when vd = 0 cross=1
+meas dc vd_low find vd at=-10u
+meas dc vd_high find vd at=10u
+let tz_dc_ohm = (vd_low - vd_high) / 20u
+let vos_null_mv = i_null * tz_dc_ohm * 1e3
+print vos_null_mv tz_dc_ohm
+.endc
+}
+}
+
+#------------------------------------------------------------------------------
+# supply rejection
+#------------------------------------------------------------------------------
+
+# PSRR is the supply ripple over the differential output it causes, in dB,
+# so larger is better. Without mismatch the output is exactly zero, and the
+# figure is then held at 240 dB.
+proc bench::psrr {} {
+    variable lines
+    cell tia xdut {inp inn outp outn ibias vdd 0} 0 0
+    set k [sources 0]
+    set lines [lreplace $lines [lsearch -glob $lines "*name=Vvdd *"] [lsearch -glob $lines "*name=Vvdd *"] \
+        "C {vsource.sym} 120 400 0 0 {name=Vvdd value=\"dc \\{vdd\\} ac 1\" savecurrent=false}"]
+    element isource.sym Iin 0 inp inn [incr k]
+    write psrr "divmag tia supply rejection with mismatch" {.control
+ac dec 20 1e6 1e8
+let gain = abs(v(outp) - v(outn)) / abs(v(vdd))
+meas ac gain_10mhz find gain at=10e6
+let psrr_10mhz_db = -20 * log10(max(gain_10mhz, 1e-12))
+print psrr_10mhz_db
+.endc
+}
+}
+
 set outdir [expr {[llength $argv] ? [lindex $argv 0] : $here}]
-foreach name {op ac noise loopgain} {
+foreach name {op ac noise loopgain step offset psrr} {
     bench::$name
 }

@@ -50,6 +50,10 @@ let cg_ma = @m.xdut.xamp.xmcgp.msky130_fd_pr__nfet_01v8[id] * 1e3
 let rf_ohm = 0.1 / abs(i(vrf))
 let rf_dc_ua = (v(outn) - v(inp)) / rf_ohm * 1e6
 print idd_ma vin_v vout_v cg_ma rf_ohm rf_dc_ua
+let branch_sum_ma = (abs(@m.xdut.xamp.xmcgp.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmcgn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmt1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmt2.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmt3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xamp.xmt4.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmbsp.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmbsn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmosp.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmosn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmref.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmpref.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmrsrc.msky130_fd_pr__pfet_01v8[id])) * 1e3
+let x2_v = v(xdut.xamp.x2p)
+let y2_v = v(xdut.xamp.y2p)
+print branch_sum_ma x2_v y2_v
 let m_mref = (abs(@m.xdut.xamp.xmref.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmref.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 let m_mpref = (abs(@m.xdut.xamp.xmpref.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmpref.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 let m_mpdio = (abs(@m.xdut.xamp.xmpdio.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmpdio.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3

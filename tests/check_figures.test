@@ -1,0 +1,338 @@
+#------------------------------------------------------------------------------
+# check_figures.test    Cross-checks of the amplifier's bench figures
+#------------------------------------------------------------------------------
+
+source [file join $::divmag_root tests helpers.tcl]
+source [file join $::divmag_root tools check_figures.tcl]
+
+set figures_tool [file join $::divmag_root tools check_figures.tcl]
+set figures_case [file join $::divmag_root tests cases figures]
+
+proc figures_verdict {result} {
+    return [dict get $result pass]
+}
+
+proc figures_tool {args} {
+    set status [catch {exec [info nameofexecutable] $::figures_tool {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+# A copy of the case folder in the scratch folder, for one broken input.
+proc figures_copy {name} {
+    set dir [file join [scratch figures_$name] case]
+    file delete -force $dir
+    file copy $::figures_case $dir
+    return $dir
+}
+
+proc figures_case_run {dir} {
+    figures_tool -run [file join $dir run] -tables [file join $dir tables] \
+        -limits [file join $dir tia.limits.toml]
+}
+
+proc figures_edit {path from to} {
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set count [regsub -line -- $from $text $to text]
+    if {$count != 1} {
+        error "$path: \"$from\" matched $count lines"
+    }
+    write_file $path $text
+}
+
+# Table lines that failed, without the folder part of their messages.
+proc figures_failures {output dir} {
+    set lines {}
+    foreach line [split $output \n] {
+        if {[regexp {\sFAIL\s} $line]} {
+            lappend lines [regsub -all {\s+} [string map [list $dir/ {}] $line] { }]
+        }
+    }
+    return $lines
+}
+
+#------------------------------------------------------------------------------
+# bandwidth against rise time
+#------------------------------------------------------------------------------
+
+# 350 MHz gives 0.35 / 350 MHz = 1000 ps.
+tcltest::test check_figures-rise-exact {rise of 0.35/BW} -body {
+    set result [figures::bandwidth 1000 350]
+    list [format %.3f [dict get $result model]] [format %.6f [dict get $result diff]] \
+        [figures_verdict $result]
+} -result {1000.000 0.000000 1}
+
+tcltest::test check_figures-rise-band {19 percent passes, 21 percent fails, either way} -body {
+    lmap rise {1190 810 1210 790} {figures_verdict [figures::bandwidth $rise 350]}
+} -result {1 1 0 0}
+
+tcltest::test check_figures-rise-zero {a bandwidth of zero cannot be checked} -body {
+    figures::bandwidth 1000 0
+} -returnCodes error -result {bw_3db_mhz must be above zero, got 0.0}
+
+#------------------------------------------------------------------------------
+# Tz against the loop
+#------------------------------------------------------------------------------
+
+# 2 x 2300 x 2 / 3 = 3066.67 Ohm.
+tcltest::test check_figures-tz-exact {Tz of 2 Rf T0 / (1 + T0)} -body {
+    format %.2f [dict get [figures::transimpedance 3000 2300 2] model]
+} -result 3066.67
+
+tcltest::test check_figures-tz-band {1.9 percent passes, 2.1 percent fails, either way} -body {
+    set model [expr {2 * 2300 * 2 / 3.0}]
+    lmap k {1.019 0.981 1.021 0.979} {
+        figures_verdict [figures::transimpedance [expr {$k * $model}] 2300 2]
+    }
+} -result {1 1 0 0}
+
+tcltest::test check_figures-tz-text {a word for T0 fails} -body {
+    figures::transimpedance 3000 2300 nan
+} -returnCodes error -result {t0 = "nan" is not a number}
+
+#------------------------------------------------------------------------------
+# noise
+#------------------------------------------------------------------------------
+
+# sqrt(4 x 1.380649e-23 x 300.15 x 349e6 / 1000) / sqrt(2) = 53.8 nA, and
+# at 125 C the same times sqrt(398.15 / 300.15).
+tcltest::test check_figures-noise-exact {1 kOhm at 27 C and 125 C} -body {
+    list [format %.1f [figures::thermal_na 1000 27]] \
+        [format %.4f [expr {[figures::thermal_na 1000 125] / [figures::thermal_na 1000 27]}]] \
+        [format %.4f [expr {sqrt(398.15 / 300.15)}]]
+} -result {53.8 1.1517 1.1517}
+
+tcltest::test check_figures-noise-band {4.9 percent passes, 5.1 percent fails, either way} -body {
+    set model [figures::thermal_na 2300 27]
+    lmap k {1.049 0.951 1.051 0.949} {
+        figures_verdict [figures::noise noise_rf_na [expr {$k * $model}] 2300 27]
+    }
+} -result {1 1 0 0}
+
+# sqrt(30^2 + 40^2) = 50 nA, with the terms either way round.
+tcltest::test check_figures-noise-floor {total at least the sink and Rf terms} -body {
+    list [figures_verdict [figures::noise_floor 50.0 30 40]] \
+        [figures_verdict [figures::noise_floor 50.0 40 30]] \
+        [figures_verdict [figures::noise_floor 49.9 30 40]] \
+        [figures_verdict [figures::noise_floor 49.9 40 30]] \
+        [dict get [figures::noise_floor 60 40 30] model]
+} -result {1 1 0 0 50.0}
+
+# 324.733 x 3.135 / 1.41 + 2 x 138.946 = 999.90 Ohm a unit.
+tcltest::test check_figures-resistor {sink from a res_high_po table} -body {
+    set path [write_file [file join [scratch figures_resistor] res.tbl] \
+        "w rsq rhead\n0.69 324.973 262.848\n1.41 324.733 138.946\n"]
+    set table [gmid::load $path]
+    list [format %.2f [figures::resistor $table {width 1p41 units 1 length 3.135}]] \
+        [format %.2f [figures::resistor $table {width 1p41 units 2 length 3.135}]]
+} -result {999.90 1999.81}
+
+tcltest::test check_figures-resistor-width {a width the table lacks fails} -body {
+    set path [write_file [file join [scratch figures_resistor_width] res.tbl] \
+        "w rsq rhead\n1.41 324.733 138.946\n"]
+    figures::resistor [gmid::load $path] {width 2p85 units 1 length 3.135}
+} -returnCodes error -match glob -result {table */res.tbl has no rows with w = 2.85 (tabled w: 1.41)}
+
+#------------------------------------------------------------------------------
+# phase margin against peaking
+#------------------------------------------------------------------------------
+
+# Crossover and margin of T0 / ((1 + s/p1)(1 + s/p2)): with u = f^2,
+# u^2 / (p1 p2)^2 + u (1/p1^2 + 1/p2^2) + 1 - T0^2 = 0.
+proc figures_loop {t0 p1 p2} {
+    set a [expr {1.0 / ($p1 * $p1 * $p2 * $p2)}]
+    set b [expr {1.0 / ($p1 * $p1) + 1.0 / ($p2 * $p2)}]
+    set c [expr {1.0 - $t0 * $t0}]
+    set fc [expr {sqrt((-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a))}]
+    set pm [expr {180.0 - (atan($fc / $p1) + atan($fc / $p2)) * 180.0 / acos(-1)}]
+    return [list $fc $pm]
+}
+
+proc figures_near {values wants tolerance} {
+    lmap value $values want $wants {
+        expr {abs($value / $want - 1) <= $tolerance ? "ok" : "$value against $want"}
+    }
+}
+
+# T0 3 and two poles of 100 MHz: 1 + (f/100 MHz)^2 = 3 at crossover, so
+# f = 141.4 MHz and the margin is 180 - 2 atan(1.414) = 70.53 degrees.
+# T0 9 and the same poles: 1 + (f/100 MHz)^2 = 9, so f = 282.8 MHz and
+# the margin is 180 - 2 atan(2.828) = 38.94 degrees.
+tcltest::test check_figures-loop-hand {hand figures of two equal poles} -body {
+    list [figures_near [figures_loop 3 100e6 100e6] {141.42e6 70.53} 0.001] \
+        [figures_near [figures_loop 9 100e6 100e6] {282.84e6 38.94} 0.001]
+} -result {{ok ok} {ok ok}}
+
+tcltest::test check_figures-poles-equal {equal poles recovered within 1 percent} -body {
+    list [figures_near [figures::two_pole 3 141.421e6 70.529] {100e6 100e6} 0.01] \
+        [figures_near [figures::two_pole 9 {*}[figures_loop 9 100e6 100e6]] {100e6 100e6} 0.01]
+} -result {{ok ok} {ok ok}}
+
+tcltest::test check_figures-poles-unequal {unequal poles in either order come back sorted} -body {
+    list [figures_near [figures::two_pole 5 {*}[figures_loop 5 50e6 400e6]] {50e6 400e6} 0.01] \
+        [figures_near [figures::two_pole 5 {*}[figures_loop 5 400e6 50e6]] {50e6 400e6} 0.01] \
+        [figures_near [figures::two_pole 2.2 {*}[figures_loop 2.2 170e6 450e6]] {170e6 450e6} 0.01]
+} -result {{ok ok} {ok ok} {ok ok}}
+
+# A margin of 20 degrees at T0 3 needs complex poles, and 100 degrees at
+# T0 30 a second pole past infinity; T0 below 1 never crosses.
+tcltest::test check_figures-poles-none {loops that two real poles cannot give} -body {
+    lmap case {{3 100e6 20} {30 100e6 100} {0.8 100e6 90} {3 100e6 180}} {
+        catch {figures::two_pole {*}$case} message
+        lindex [split $message ,] 0
+    }
+} -result {{no two-pole loop with real poles has T0 3.0} {no two-pole loop with finite poles has T0 30.0} {no two-pole loop with real poles has T0 0.8} {no two-pole loop has a phase margin of 180.0 deg}}
+
+# The closed loop of T0 9 on two 100 MHz poles has Q = sqrt(10)/2, so it
+# peaks by Q / sqrt(1 - 1/(4 Q^2)) = 5/3, or 4.437 dB.
+tcltest::test check_figures-peaking-band {0.49 dB passes, 0.51 dB fails, either way} -body {
+    lassign [figures_loop 9 100e6 100e6] fc pm
+    set fc_mhz [expr {$fc / 1e6}]
+    set model [dict get [figures::peaking 4.45 9 $fc_mhz $pm] model]
+    list [format %.3f $model] {*}[lmap d {0.49 -0.49 0.51 -0.51} {
+        figures_verdict [figures::peaking [expr {$model + $d}] 9 $fc_mhz $pm]
+    }]
+} -result {4.437 1 1 0 0}
+
+tcltest::test check_figures-peaking-none {no two-pole loop fails the check} -body {
+    figures::peaking 0 3 100 20
+} -returnCodes error -match glob -result {no two-pole loop with real poles*}
+
+#------------------------------------------------------------------------------
+# supply current
+#------------------------------------------------------------------------------
+
+# 4.5 + 2 x 12.5 uA + 2 x (1.3 - 1.0) V / 1500 Ohm = 4.5 + 0.025 + 0.4 mA.
+tcltest::test check_figures-supply-exact {branch sum, Rf and stage-2 RF currents} -body {
+    list [format %.4f [dict get [figures::supply 4.9 4.5 12.5 1.0 1.3 1500] model]] \
+        [format %.4f [dict get [figures::supply 4.9 4.5 -25 1.0 1.3 1500] model]] \
+        [format %.4f [dict get [figures::supply 4.9 4.5 12.5 1.3 1.0 1500] model]]
+} -result {4.9250 4.8500 4.1250}
+
+tcltest::test check_figures-supply-band {0.9 percent passes, 1.1 percent fails, either way} -body {
+    lmap k {1.009 0.991 1.011 0.989} {
+        figures_verdict [figures::supply [expr {$k * 4.925}] 4.5 12.5 1.0 1.3 1500]
+    }
+} -result {1 1 0 0}
+
+tcltest::test check_figures-supply-rf2 {an RF2 of zero cannot be checked} -body {
+    figures::supply 4.9 4.5 12.5 1.0 1.3 0
+} -returnCodes error -result {ch2_rf must be above zero, got 0.0}
+
+#------------------------------------------------------------------------------
+# offset
+#------------------------------------------------------------------------------
+
+# 2 percent of 10 mV plus 0.05 mV is 0.25 mV.
+tcltest::test check_figures-offset-band {0.24 mV passes, 0.26 mV fails, either way} -body {
+    list {*}[lmap null {10.24 9.76 10.26 9.74} {figures_verdict [figures::offset 10 $null]}] \
+        {*}[lmap null {-10.24 -9.76 -10.26 -9.74} {figures_verdict [figures::offset -10 $null]}] \
+        [format %.3f [dict get [figures::offset -10 -10] tol]]
+} -result {1 1 0 0 1 1 0 0 0.250}
+
+tcltest::test check_figures-offset-zero {0.05 mV holds at zero offset} -body {
+    lmap null {0.049 -0.049 0.051 -0.051} {figures_verdict [figures::offset 0 $null]}
+} -result {1 1 0 0}
+
+# The tolerance follows vos_mv, not the larger of the two.
+tcltest::test check_figures-offset-order {the two values swapped} -body {
+    list [figures_verdict [figures::offset 10 10.252]] [figures_verdict [figures::offset 10.252 10]]
+} -result {0 1}
+
+#------------------------------------------------------------------------------
+# logs
+#------------------------------------------------------------------------------
+
+set figures_log {Circuit: * run at tt, 1.8 v, 27 c
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+tz_1mhz_ohm         =  3.123950e+03
+rel_max             =  1.000000e+00 at=  1.000000e+05
+v0                  =  3.279271e-14 from=  0.000000e+00 to=  9.028000e-11
+peaking_db = 0.0000000000e+00
+least_device = m_mt4
+bad_value = 1.2e+03x
+tail_text = 1.0 volts
+twice = 1
+twice = 2
+dropped 3.5e+02
+}
+
+tcltest::test check_figures-log-read {padded measure lines and print lines} -body {
+    set path [write_file [file join [scratch figures_log] run.log] $figures_log]
+    figures::pick $path {tz_1mhz_ohm rel_max v0 peaking_db}
+} -result {3123.95 1.0 3.279271e-14 0.0}
+
+tcltest::test check_figures-log-errors {each unreadable figure names its line} -body {
+    set path [write_file [file join [scratch figures_log_errors] run.log] $figures_log]
+    lmap name {least_device bad_value tail_text twice dropped absent} {
+        catch {figures::pick $path [list tz_1mhz_ohm $name]} message
+        string map [list $path run.log] $message
+    }
+} -result {{run.log:7: least_device = "m_mt4" is not a number} {run.log:8: bad_value = "1.2e+03x" is not a number} {run.log:9: cannot read "tail_text = 1.0 volts"} {run.log:11: twice is printed twice (first at line 10)} {run.log:12: cannot read "dropped 3.5e+02"} {run.log has no figure absent}}
+
+tcltest::test check_figures-log-missing {a missing log fails} -body {
+    figures::pick [file join [scratch figures_log_missing] run.log] {t0}
+} -returnCodes error -match glob -result {*/figures_log_missing/run.log is missing}
+
+#------------------------------------------------------------------------------
+# command line
+#------------------------------------------------------------------------------
+
+tcltest::test check_figures-cli-pass {the case folder passes every check} -body {
+    lassign [figures_case_run $figures_case] status output
+    set lines [split $output \n]
+    list $status [lindex $lines end] \
+        [llength [lsearch -all -regexp $lines {^(bandwidth|tz|noise|peaking|supply) +(tt|ss_125c|ff_m40c) .* pass$}]] \
+        [llength [lsearch -all -regexp $lines {^offset +tt_sample_[123] .* pass$}]] \
+        [llength [lsearch -all -regexp $lines {^  (tt|ss_125c|ff_m40c) +noise_rd_na [0-9.]+, noise_cg_na }]] \
+        [llength [lsearch -all -regexp $lines {^  (tt|ss_125c|ff_m40c) +p1 [0-9.]+ MHz, p2 [0-9.]+ MHz$}]]
+} -result {0 {24 of 24 checks passed, 0 failed} 21 3 3 3}
+
+tcltest::test check_figures-cli-figure {a missing figure fails its check} -body {
+    set dir [figures_copy no_figure]
+    figures_edit [file join $dir run step ss_125c run.log] {^rise_ps = .*\n} {}
+    lassign [figures_case_run $dir] status output
+    list $status [figures_failures $output $dir] [lindex [split $output \n] end]
+} -result {1 {{bandwidth ss_125c rise_ps - - - - FAIL run/step/ss_125c/run.log has no figure rise_ps}} {23 of 24 checks passed, 1 failed}}
+
+tcltest::test check_figures-cli-garbled {a garbled line fails its check} -body {
+    set dir [figures_copy garbled]
+    figures_edit [file join $dir run ac tt run.log] {^tz_1mhz_ohm .*$} {tz_1mhz_ohm         =  3.12395O+03}
+    lassign [figures_case_run $dir] status output
+    list $status [figures_failures $output $dir] [lindex [split $output \n] end]
+} -result {1 {{tz tt tz_1mhz_ohm - - - - FAIL run/ac/tt/run.log:4: tz_1mhz_ohm = "3.12395O+03" is not a number}} {23 of 24 checks passed, 1 failed}}
+
+tcltest::test check_figures-cli-log {a missing run.log fails every check that reads it} -body {
+    set dir [figures_copy no_log]
+    file delete [file join $dir run loopgain ff_m40c run.log]
+    lassign [figures_case_run $dir] status output
+    list $status [figures_failures $output $dir] [lindex [split $output \n] end]
+} -result {1 {{tz ff_m40c tz_1mhz_ohm - - - - FAIL run/loopgain/ff_m40c/run.log is missing} {peaking ff_m40c peaking_db - - - - FAIL run/loopgain/ff_m40c/run.log is missing}} {22 of 24 checks passed, 2 failed}}
+
+tcltest::test check_figures-cli-sample {a missing offset sample fails} -body {
+    set dir [figures_copy no_sample]
+    file delete -force [file join $dir run offset tt_sample_2]
+    lassign [figures_case_run $dir] status output
+    list $status [figures_failures $output $dir] [lindex [split $output \n] end]
+} -result {1 {{offset tt_sample_2 vos_mv - - - - FAIL run/offset/tt_sample_2/run.log is missing}} {23 of 24 checks passed, 1 failed}}
+
+tcltest::test check_figures-cli-term {a missing noise term fails though it is not checked} -body {
+    set dir [figures_copy no_term]
+    figures_edit [file join $dir run noise tt post.log] {^noise_cg_na = .*\n} {}
+    lassign [figures_case_run $dir] status output
+    list $status [figures_failures $output $dir] [lindex [split $output \n] end]
+} -result {1 {{terms tt noise_terms - - - - FAIL run/noise/tt/post.log has no figure noise_cg_na}} {24 of 25 checks passed, 1 failed}}
+
+tcltest::test check_figures-cli-table {a missing resistor table fails the checks that need it} -body {
+    set dir [figures_copy no_table]
+    file delete [file join $dir tables res_high_po_ss_125c.tbl]
+    lassign [figures_case_run $dir] status output
+    list $status [figures_failures $output $dir] [lindex [split $output \n] end]
+} -result {1 {{noise ss_125c noise_sink_na - - - - FAIL table tables/res_high_po_ss_125c.tbl cannot be read} {supply ss_125c idd_ma - - - - FAIL table tables/res_high_po_ss_125c.tbl cannot be read}} {22 of 24 checks passed, 2 failed}}
+
+tcltest::test check_figures-cli-option {an unknown option fails with the usage} -body {
+    figures_tool -corner tt
+} -result {1 {check_figures: unknown option "-corner"
+usage: tclsh tools/check_figures.tcl [-run DIR] [-tables DIR] [-limits FILE]}}

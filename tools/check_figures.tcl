@@ -1,0 +1,527 @@
+#!/usr/bin/env tclsh
+#------------------------------------------------------------------------------
+# check_figures.tcl    Cross-checks between the amplifier's bench figures
+#------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] lookup.tcl]
+source [file join [file dirname [file normalize [info script]]] corners.tcl]
+source [file join [file dirname [file normalize [info script]]] polelist.tcl]
+
+namespace eval figures {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # tolerances
+    variable rise_tol     0.20
+    variable tz_tol       0.02
+    variable noise_tol    0.05
+    # The bench's loop has a phantom zero from Cf and more poles than the
+    # two-pole model, so the model's peaking is held only to 0.5 dB of the
+    # ac bench's, in absolute terms.
+    variable peaking_tol  0.5
+    variable supply_tol   0.01
+    variable offset_rel   0.02
+    variable offset_abs   0.05
+
+    # constants
+    variable boltzmann    1.380649e-23
+    variable band_hz      349e6
+    variable number_re    {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    variable noise_terms  {noise_rd_na noise_cg_na noise_ch1_na noise_ch2_na
+                           noise_followers_na noise_bias_na noise_rest_na}
+    variable defaults {
+        -run    build/signoff/tia/spec
+        -tables build/tables
+        -limits signoff/tia.limits.toml
+    }
+    variable usage {usage: tclsh tools/check_figures.tcl [-run DIR] [-tables DIR] [-limits FILE]}
+    variable rows {}
+}
+
+#------------------------------------------------------------------------------
+# results
+#------------------------------------------------------------------------------
+
+proc figures::number {name value} {
+    variable number_re
+    if {![regexp $number_re $value]} {
+        error "$name = \"$value\" is not a number"
+    }
+    return [expr {double($value)}]
+}
+
+proc figures::positive {name value} {
+    set value [number $name $value]
+    if {$value <= 0} {
+        error "$name must be above zero, got $value"
+    }
+    return $value
+}
+
+# The difference is taken against the second value, as a fraction of it.
+proc figures::relative {figure unit bench model tol} {
+    if {$model == 0} {
+        error "$figure: the second value is zero"
+    }
+    set diff [expr {($bench - $model) / double($model)}]
+    return [dict create figure $figure unit $unit kind relative bench $bench \
+                model $model diff $diff tol $tol pass [expr {abs($diff) <= $tol}]]
+}
+
+proc figures::absolute {figure unit bench model tol} {
+    set diff [expr {$bench - $model}]
+    return [dict create figure $figure unit $unit kind absolute bench $bench \
+                model $model diff $diff tol $tol pass [expr {abs($diff) <= $tol}]]
+}
+
+#------------------------------------------------------------------------------
+# checks
+#------------------------------------------------------------------------------
+
+proc figures::bandwidth {rise_ps bw_mhz} {
+    variable rise_tol
+    set rise_ps [number rise_ps $rise_ps]
+    set bw_mhz  [positive bw_3db_mhz $bw_mhz]
+    set model [expr {0.35 / ($bw_mhz * 1e6) * 1e12}]
+    return [relative rise_ps ps $rise_ps $model $rise_tol]
+}
+
+proc figures::transimpedance {tz_ohm rf_ohm t0} {
+    variable tz_tol
+    set tz_ohm [number tz_1mhz_ohm $tz_ohm]
+    set rf_ohm [positive rf_ohm $rf_ohm]
+    set t0     [positive t0 $t0]
+    set model [expr {2.0 * $rf_ohm * $t0 / (1.0 + $t0)}]
+    return [relative tz_1mhz_ohm ohm $tz_ohm $model $tz_tol]
+}
+
+# Thermal noise of one resistor on each input, in nA rms over the band.
+# Each side's current is half differential and half common mode, and the
+# two sides are uncorrelated, hence the division by sqrt(2).
+proc figures::thermal_na {ohm temp_c} {
+    variable boltzmann
+    variable band_hz
+    set ohm    [positive resistance $ohm]
+    set kelvin [expr {[number temperature $temp_c] + 273.15}]
+    if {$kelvin <= 0} {
+        error "temperature must be above 0 K, got $temp_c C"
+    }
+    return [expr {sqrt(4.0 * $boltzmann * $kelvin * $band_hz / $ohm) / sqrt(2.0) * 1e9}]
+}
+
+proc figures::noise {figure value ohm temp_c} {
+    variable noise_tol
+    set value [number $figure $value]
+    return [relative $figure nA $value [thermal_na $ohm $temp_c] $noise_tol]
+}
+
+# The total must hold at least the sink and Rf terms.
+proc figures::noise_floor {irn_na sink_na rf_na} {
+    set irn_na  [number irn_na $irn_na]
+    set sink_na [number noise_sink_na $sink_na]
+    set rf_na   [number noise_rf_na $rf_na]
+    set floor [expr {hypot($sink_na, $rf_na)}]
+    return [dict create figure irn_na unit nA kind floor bench $irn_na model $floor \
+                diff [expr {$irn_na - $floor}] tol 0 pass [expr {$irn_na >= $floor}]]
+}
+
+# Poles {p1 p2} in Hz, p1 <= p2, of T0 / ((1 + s/p1)(1 + s/p2)) with
+# |T| = 1 and phase -180 + pm at fc. With a = fc/p1 at angle alpha and
+# b = fc/p2, alpha + atan(b) = 180 - pm, and |T(fc)|^2 rises steadily with
+# alpha from equal poles (alpha half the angle) until p2 runs off to
+# infinity, so alpha is found by bisection.
+proc figures::two_pole {t0 fc_hz pm_deg} {
+    set t0     [positive t0 $t0]
+    set fc_hz  [positive fc $fc_hz]
+    set pm_deg [number pm_deg $pm_deg]
+    set pi [expr {acos(-1)}]
+    set theta [expr {(180.0 - $pm_deg) * $pi / 180.0}]
+    if {$theta <= 0 || $theta >= $pi} {
+        error "no two-pole loop has a phase margin of $pm_deg deg"
+    }
+    set want [expr {$t0 * $t0}]
+    set gain {{alpha theta} {expr {1.0 / pow(cos($alpha) * cos($theta - $alpha), 2)}}}
+
+    set low  [expr {$theta / 2.0}]
+    set high [expr {min($theta, $pi / 2.0)}]
+    set g_low [apply $gain $low $theta]
+    if {$want < $g_low * (1.0 - 1e-9)} {
+        error "no two-pole loop with real poles has T0 $t0, crossover $fc_hz Hz and margin $pm_deg deg"
+    }
+    if {$theta < $pi / 2.0 && $want >= [apply $gain $high $theta]} {
+        error "no two-pole loop with finite poles has T0 $t0, crossover $fc_hz Hz and margin $pm_deg deg"
+    }
+    if {$want <= $g_low} {
+        set alpha $low
+    } else {
+        for {set i 0} {$i < 200} {incr i} {
+            set alpha [expr {($low + $high) / 2.0}]
+            if {[apply $gain $alpha $theta] < $want} {
+                set low $alpha
+            } else {
+                set high $alpha
+            }
+        }
+        set alpha [expr {($low + $high) / 2.0}]
+    }
+    set a [expr {tan($alpha)}]
+    set b [expr {tan($theta - $alpha)}]
+    if {$a <= 0 || $b <= 0} {
+        error "two-pole solution for T0 $t0 and margin $pm_deg deg has a pole at infinity"
+    }
+    return [list [expr {$fc_hz / $a}] [expr {$fc_hz / $b}]]
+}
+
+proc figures::peaking {peaking_db t0 fc_mhz pm_deg} {
+    variable peaking_tol
+    set peaking_db [number peaking_db $peaking_db]
+    set fc_mhz [positive fc_mhz $fc_mhz]
+    set poles [two_pole $t0 [expr {$fc_mhz * 1e6}] $pm_deg]
+    set model [dict get [polelist::figures $t0 $poles 0] peaking_db]
+    set result [absolute peaking_db dB $peaking_db $model $peaking_tol]
+    dict set result poles $poles
+    return $result
+}
+
+# Every vdd current passes one of the op bench's summed branches once,
+# except each stage-2 RF current (y2 to x2) and each Rf current, signed.
+proc figures::supply {idd_ma branch_ma rf_dc_ua x2_v y2_v rf2_ohm} {
+    variable supply_tol
+    set idd_ma    [number idd_ma $idd_ma]
+    set branch_ma [number branch_sum_ma $branch_ma]
+    set rf_dc_ua  [number rf_dc_ua $rf_dc_ua]
+    set x2_v      [number x2_v $x2_v]
+    set y2_v      [number y2_v $y2_v]
+    set rf2_ohm   [positive ch2_rf $rf2_ohm]
+    set model [expr {$branch_ma + 2.0 * $rf_dc_ua / 1e3 + 2.0 * ($y2_v - $x2_v) / $rf2_ohm * 1e3}]
+    return [relative idd_ma mA $idd_ma $model $supply_tol]
+}
+
+proc figures::offset {vos_mv null_mv} {
+    variable offset_rel
+    variable offset_abs
+    set vos_mv  [number vos_mv $vos_mv]
+    set null_mv [number vos_null_mv $null_mv]
+    set tol [expr {$offset_rel * abs($vos_mv) + $offset_abs}]
+    return [absolute vos_mv mV $vos_mv $null_mv $tol]
+}
+
+#------------------------------------------------------------------------------
+# inputs
+#------------------------------------------------------------------------------
+
+# Value of one res_high_po resistor of params.tcl ({width 1p41 units N
+# length L}) from a table with columns w, rsq and rhead.
+proc figures::resistor {table spec} {
+    foreach key {width units length} {
+        if {![dict exists $spec $key]} {
+            error "resistor has no $key: $spec"
+        }
+    }
+    set width  [positive width [string map {p .} [dict get $spec width]]]
+    set units  [positive units [dict get $spec units]]
+    set length [positive length [dict get $spec length]]
+    set rows [gmid::select $table [list w $width]]
+    if {[llength $rows] != 1} {
+        error "table [dict get $table path] has [llength $rows] rows at w = $width"
+    }
+    set row [lindex $rows 0]
+    set rsq   [lindex $row [gmid::column_index $table rsq]]
+    set rhead [lindex $row [gmid::column_index $table rhead]]
+    return [expr {$units * ($rsq * $length / $width + 2.0 * $rhead)}]
+}
+
+# Resistors of design/tia/params.tcl, read in an interpreter of their own.
+proc figures::resistors {path} {
+    if {![file isfile $path]} {
+        error "$path is missing"
+    }
+    set child [interp create]
+    try {
+        $child eval [list source $path]
+        return [$child eval {dict get $tia::params resistor}]
+    } finally {
+        interp delete $child
+    }
+}
+
+# Figures of one log as a dict of name and {line value rest}, each name
+# with every line that printed it. Lines that start with a word but are
+# not "name = value" are kept under unread, for the messages.
+proc figures::read_log {path} {
+    if {![file exists $path]} {
+        error "$path is missing"
+    }
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path cannot be read"
+    }
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set found [dict create]
+    set unread [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)(.*)$} $line -> name value rest]} {
+            dict lappend found $name [list $number $value $rest]
+        } elseif {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)} $line -> name]} {
+            dict lappend unread $name [list $number [string trim $line]]
+        }
+    }
+    return [dict create path $path found $found unread $unread]
+}
+
+# Numeric values of the named figures of a log, in order. A name that is
+# missing, printed twice, not a number or followed by anything other than
+# measure fields (at= 1e5, from= 0 to= 1e-9) is an error.
+proc figures::pick {path names} {
+    variable number_re
+    set log [read_log $path]
+    set found [dict get $log found]
+    set unread [dict get $log unread]
+    set values {}
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            if {[dict exists $unread $name]} {
+                lassign [lindex [dict get $unread $name] 0] number text
+                error "$path:$number: cannot read \"$text\""
+            }
+            error "$path has no figure $name"
+        }
+        set entries [dict get $found $name]
+        if {[llength $entries] > 1} {
+            error "$path:[lindex $entries 1 0]: $name is printed twice (first at line [lindex $entries 0 0])"
+        }
+        lassign [lindex $entries 0] number value rest
+        if {![regexp $number_re $value]} {
+            error "$path:$number: $name = \"$value\" is not a number"
+        }
+        if {![regexp {^(\s+[A-Za-z_]+=\s*\S+)*\s*$} $rest]} {
+            error "$path:$number: cannot read \"$name = $value$rest\""
+        }
+        lappend values [expr {double($value)}]
+    }
+    return $values
+}
+
+# Sample count of the offset row of a limits file.
+proc figures::offset_samples {path} {
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set rows {}
+    foreach record [corners::toml_records $path $text] {
+        lassign $record section number key parsed
+        if {$section ne "\[\[spec\]\]"} {
+            continue
+        }
+        if {$key eq ""} {
+            lappend rows [dict create]
+        } else {
+            lset rows end [dict replace [lindex $rows end] $key [lindex $parsed 1]]
+        }
+    }
+    foreach row $rows {
+        if {[dict exists $row figure] && [string match offset.* [dict get $row figure]]} {
+            if {![dict exists $row samples]} {
+                error "$path: the offset row gives no samples"
+            }
+            set count [dict get $row samples]
+            if {![string is integer -strict $count] || $count < 1} {
+                error "$path: the offset row's samples must be a whole number above zero"
+            }
+            return $count
+        }
+    }
+    error "$path has no offset row"
+}
+
+#------------------------------------------------------------------------------
+# command line
+#------------------------------------------------------------------------------
+
+proc figures::options {arguments} {
+    variable defaults
+    set options $defaults
+    if {[llength $arguments] % 2} {
+        return -code error -errorcode {FIGURES USAGE} "options must be pairs"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            return -code error -errorcode {FIGURES USAGE} "unknown option \"$key\""
+        }
+        dict set options $key $value
+    }
+    return $options
+}
+
+# Runs one check and keeps its row; an error is a failed row with the
+# message.
+proc figures::attempt {check where figure script} {
+    variable rows
+    if {[catch {uplevel 1 $script} result]} {
+        set result [dict create figure $figure pass 0 message $result]
+    }
+    dict set result check $check
+    dict set result where $where
+    lappend rows $result
+    return $result
+}
+
+proc figures::format_row {row} {
+    set verdict [expr {[dict get $row pass] ? "pass" : "FAIL"}]
+    set head [format "%-11s %-13s %-14s" [dict get $row check] [dict get $row where] \
+                  [dict get $row figure]]
+    if {[dict exists $row message]} {
+        return [format "%s %12s %12s %12s %12s  %s  %s" $head - - - - $verdict \
+                    [dict get $row message]]
+    }
+    set unit [dict get $row unit]
+    switch -- [dict get $row kind] {
+        relative {
+            set diff [format "%+.2f %%" [expr {[dict get $row diff] * 100}]]
+            set tol  [format "%g %%" [expr {[dict get $row tol] * 100}]]
+        }
+        absolute {
+            set diff [format "%+.4g %s" [dict get $row diff] $unit]
+            set tol  [format "%.3g %s" [dict get $row tol] $unit]
+        }
+        floor {
+            set diff [format "%+.4g %s" [dict get $row diff] $unit]
+            set tol  "at least"
+        }
+    }
+    return [format "%s %12.6g %12.6g %12s %12s  %s" $head [dict get $row bench] \
+                [dict get $row model] $diff $tol $verdict]
+}
+
+proc figures::log {run bench where} {
+    return [file join $run $bench $where run.log]
+}
+
+proc figures::main {arguments} {
+    variable root
+    variable rows
+    variable noise_terms
+    set options [options $arguments]
+    set run    [file normalize [file join $root [dict get $options -run]]]
+    set tables [file normalize [file join $root [dict get $options -tables]]]
+    set limits [file normalize [file join $root [dict get $options -limits]]]
+    set params [file join $root design tia params.tcl]
+    set rows {}
+    set corners [corners::read $limits]
+
+    foreach corner $corners {
+        set c [dict get $corner name]
+        set temp [dict get $corner temp]
+        set table [file join $tables res_high_po_$c.tbl]
+        set post [file join $run noise $c post.log]
+
+        attempt bandwidth $c rise_ps {
+            lassign [pick [log $run step $c] rise_ps] rise
+            lassign [pick [log $run ac $c] bw_3db_mhz] bw
+            bandwidth $rise $bw
+        }
+        attempt tz $c tz_1mhz_ohm {
+            lassign [pick [log $run ac $c] tz_1mhz_ohm] tz
+            lassign [pick [log $run op $c] rf_ohm] rf
+            lassign [pick [log $run loopgain $c] t0] t0
+            transimpedance $tz $rf $t0
+        }
+        attempt noise $c noise_sink_na {
+            set rs [resistor [gmid::load $table] [dict get [resistors $params] sink]]
+            lassign [pick $post noise_sink_na] sink
+            noise noise_sink_na $sink $rs $temp
+        }
+        attempt noise $c noise_rf_na {
+            lassign [pick [log $run op $c] rf_ohm] rf
+            lassign [pick $post noise_rf_na] rf_na
+            noise noise_rf_na $rf_na $rf $temp
+        }
+        attempt noise $c irn_na {
+            lassign [pick [log $run noise $c] irn_na] irn
+            lassign [pick $post {noise_sink_na noise_rf_na}] sink rf_na
+            noise_floor $irn $sink $rf_na
+        }
+        attempt terms $c noise_terms {
+            dict create figure noise_terms pass 1 terms [pick $post $noise_terms]
+        }
+        attempt peaking $c peaking_db {
+            lassign [pick [log $run ac $c] peaking_db] peak
+            lassign [pick [log $run loopgain $c] {t0 fc_mhz pm_deg}] t0 fc pm
+            peaking $peak $t0 $fc $pm
+        }
+        attempt supply $c idd_ma {
+            set rf2 [resistor [gmid::load $table] [dict get [resistors $params] ch2_rf]]
+            supply {*}[pick [log $run op $c] {idd_ma branch_sum_ma rf_dc_ua x2_v y2_v}] $rf2
+        }
+    }
+
+    # mismatch samples, at the typical corners
+    set typical [lmap corner $corners {
+        expr {[dict get $corner process] eq "tt" && [dict get $corner res] eq "typical"
+              ? [dict get $corner name] : [continue]}
+    }]
+    if {[catch {offset_samples $limits} count]} {
+        attempt offset - vos_mv [list error $count]
+    } elseif {[llength $typical] == 0} {
+        attempt offset - vos_mv {error "the limits file has no typical corner"}
+    } else {
+        foreach c $typical {
+            for {set n 1} {$n <= $count} {incr n} {
+                attempt offset ${c}_sample_$n vos_mv {
+                    offset {*}[pick [log $run offset ${c}_sample_$n] {vos_mv vos_null_mv}]
+                }
+            }
+        }
+    }
+
+    # table, the noise terms left out
+    puts [format "%-11s %-13s %-14s %12s %12s %12s %12s  %s" check corner figure \
+              bench second difference tolerance verdict]
+    set checks 0
+    set failed 0
+    foreach row $rows {
+        if {[dict get $row check] eq "terms" && [dict get $row pass]} {
+            continue
+        }
+        incr checks
+        incr failed [expr {![dict get $row pass]}]
+        puts [format_row $row]
+    }
+
+    # noise terms and model poles
+    puts ""
+    puts "Noise terms that are not checked (nA rms) and the two-pole loops:"
+    foreach corner $corners {
+        set c [dict get $corner name]
+        foreach row $rows {
+            if {[dict get $row where] ne $c} {continue}
+            if {[dict exists $row terms]} {
+                puts [format "  %-8s %s" $c [join [lmap name $noise_terms value [dict get $row terms] {
+                    format "%s %.4g" $name $value}] ", "]]
+            }
+            if {[dict exists $row poles]} {
+                lassign [dict get $row poles] p1 p2
+                puts [format "  %-8s p1 %.1f MHz, p2 %.1f MHz" $c [expr {$p1 / 1e6}] [expr {$p2 / 1e6}]]
+            }
+        }
+    }
+
+    puts ""
+    puts "[expr {$checks - $failed}] of $checks checks passed, $failed failed"
+    return [expr {$failed == 0}]
+}
+
+if {[info exists argv0]
+        && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {figures::main $argv} ok options]} {
+        puts stderr "check_figures: $ok"
+        if {[dict get $options -errorcode] eq {FIGURES USAGE}} {
+            puts stderr $figures::usage
+        }
+        exit 1
+    }
+    exit [expr {!$ok}]
+}

@@ -133,3 +133,66 @@ Cf was chosen by the two methods of the design tools and by a sweep of the close
 The formula's 380 to 423 fF does not apply to this loop. It drops the 1 in 1 + T0 and the 1/p1 + 1/p2 term, which matter at a T0 near 2, and 200 fF already takes the bandwidth at ss_125c to 272 MHz. The root-locus method gives no figure: ngspice's pole-zero analysis reaches its iteration limit at the first step at every corner ("Pole-zero iteration limit reached; giving up after 319 trials" at ff_m40c), also with a voltage input, and `tools/cf.tcl` refuses that run. The miss stands in `signoff/pending`.
 
 The closed-loop sweep from 0 to 200 fF in 10 fF steps sets the window. At ff_m40c, the corner with the most peaking, the peaking is 2.33 dB without Cf, 1.19 dB at 30 fF, 0.87 dB at 40 fF, 0.13 dB at 70 fF and 0 from 90 fF. At ss_125c, the corner with the least bandwidth, the bandwidth is 440 MHz at 90 fF, 350 MHz at 150 fF and 333 MHz at 160 fF. Cf therefore lies between 40 and 150 fF. The 90 fF of the sizing proposal lies in that window with margin on both sides and is the value placed in `params.tcl` (a 6.56 um MIM square). On the schematic with the MIM capacitor, sign-off measures 0.025 dB of peaking and 88.3 degrees of phase margin at the worst corner (section 4), so at T0 near 2 the bandwidth row, not the peaking row, bounds Cf.
+
+## 8. Stretch rows
+
+The step, offset and PSRR benches were run by `signoff run signoff/tia.toml` of 2026-12-23. The step is 10 uA drawn out of inp and into inn with a 1 ps edge, and the response is outn − outp. The offset and PSRR benches run the 40 fixed-seed mismatch samples that their rows ask for, at tt.
+
+| Row | Limit | tt | ss_125c | ff_m40c |
+|---|---|---|---|---|
+| overshoot (%) | ≤ 10 | 3.57 | 0.85 | 6.08 |
+| rise_time, 10 to 90 percent (ps) | ≤ 1000 | 620 | 832 | 469 |
+
+The step settles to 31.1 mV at tt, which is 3113 Ohm and agrees with the ac bench's Tz within 0.4 percent.
+
+The offset bench prints the differential output offset of each sample. PSRR is the vdd ripple over the differential output that it causes at 10 MHz, in dB, so a larger figure is better; without mismatch the output is exactly zero and the bench holds the figure at 240 dB. The figures over the 40 samples are given below.
+
+| Row | Limit | Least | Median | Greatest | Samples within the limit |
+|---|---|---|---|---|---|
+| offset, magnitude (mV) | ≤ 10 | 0.63 | 12.2 | 41.7 | 18 of 40 |
+| psrr at 10 MHz (dB) | ≥ 40 | 32.1 | 39.2 | 52.9 | 17 of 40 |
+
+Both stretch rows are missed. The offset has a sigma of 20.0 mV over the samples (mean −9.0 mV), which is about 6.4 uA at the input. The sources were not separated term by term. The stage-1 input pair's threshold mismatch, referred through a CG gain of about 5, and the mismatch of the small drain and load resistors (single 1p41 units of 2 to 7 um) are the likely main terms; larger resistor units and a larger stage-1 pair would reduce both, at the cost of area and bandwidth. PSRR follows from the same mismatch, because a matched pair rejects the supply ripple as common mode.
+
+## 9. Fault cg_w_halved
+
+The fault `cg_w_halved` (`tests/faults/cg_w_halved.patch`) halves the W of both common-gate devices in `params.tcl` at the same finger count; sign-off applies it to a copy, rewrites the schematics and netlists, and runs the ac bench at the three corners. While there is no layout the `bw_3db` item fails on a clean copy too, so the entry names the row's schematic item. The bandwidths of the patched schematic in `signoff run signoff/tia.toml` of 2026-12-23 are given below.
+
+| Corner | Bandwidth, clean (MHz) | Bandwidth, CG W halved (MHz) | Tz, CG W halved (Ohm) |
+|---|---|---|---|
+| tt | 568 | 493 | 3039 |
+| ss_125c | 424 | 377 | 3603 |
+| ff_m40c | 752 | 629 | 2562 |
+
+The bandwidth falls by 11 to 16 percent and still meets the 350 MHz row at every corner, so sign-off does not catch the fault, as the design review expected (finding 5). The entry stays as written and `tia:faults:cg_w_halved` is listed in `signoff/pending` with these figures. The design is not slowed to catch it.
+
+## 10. Crossing cases
+
+The crossing cases run the op, ac, noise and loop-gain benches on the schematic at corners that cross the transistor and passive corners. They are corners of the project's own configuration `signoff/crossing.toml`, which repeats the binding rows with the same limits and which CI does not run. The figures below are from `signoff sim signoff/crossing.toml BENCH --corner CORNER --schematic` of 2026-12-23.
+
+| Row | Limit | ss, 125 C, res and cap low | ff, −40 C, res and cap high |
+|---|---|---|---|
+| tz_1mhz (Ohm) | ≥ 2000 | 1868, missed | 4285 |
+| bw_3db (MHz) | ≥ 350 | 382 | 970 |
+| peaking (dB) | ≤ 1 | 0.00 | 0.00 |
+| phase_margin (deg) | ≥ 45 | no crossover (T0 0.85) | 60.0 |
+| noise (nA rms) | ≤ 250 | 239.4 | 139.5 |
+| supply_current (mA) | ≤ 10 | 5.16 | 4.79 |
+
+The second review's first case, slow transistors with low resistance at 125 C, misses the Tz row, as the review predicted (1.95 kOhm from the plan). Low resistance lowers every resistor-set gain while the slow, hot devices lower gm, so T0 falls to 0.85 and Tz = 2 Rf T0 / (1 + T0) with Rf at 2058 Ohm gives 1.87 kOhm. With T0 below 1 the loop gain never reaches unity, so the loop is stable but the phase-margin bench finds no crossover and prints no figure. A larger Rf raises Tz only slowly here (T0 falls as Rf rises) and lowers the bandwidth at ss_125c, so the case is not mended in this release; it stays listed as `crossing:ss_125c_res_low` with these figures. The noise, 239 nA against 250 nA, has the least margin of the rows it meets.
+
+## 11. Second checks
+
+Every kind of figure that the benches report is compared once with a closed-form calculation or a second simulation by `tools/check_figures.tcl` (`make check-figures`, which CI runs after sign-off), and the target fails when any pair disagrees beyond its tolerance or a figure is missing. `tests/check_figures.test` holds a case just inside and one just past each tolerance. The table below is from `make check-figures` on the sign-off run of 2026-12-23, at tt, ss_125c and ff_m40c.
+
+| Figure | Bench value | Second value | Tolerance | tt | ss_125c | ff_m40c |
+|---|---|---|---|---|---|---|
+| bandwidth | step rise_ps | 0.35 / bw_3db | 20 % | 620 / 616 ps | 832 / 825 ps | 469 / 466 ps |
+| transimpedance | tz_1mhz_ohm | 2 Rf T0 / (1 + T0), loopgain and op | 2 % | 3124 / 3133 | 3696 / 3707 | 2651 / 2658 |
+| noise, sink term | noise_sink_na | √(4kTB / Rs) / √2, Rs from the tables | 5 % | 53.6 / 53.8 nA | 56.9 / 57.0 nA | 51.3 / 51.6 nA |
+| noise, Rf term | noise_rf_na | √(4kTB / Rf) / √2, Rf from the op bench | 5 % | 35.6 / 35.5 nA | 37.0 / 37.4 nA | 34.5 / 34.1 nA |
+| phase margin | peaking_db | peaking of the two-pole loop with the bench's T0, crossover and margin | 0.5 dB | 0.00 / 0.17 dB | 0.00 / 0.03 dB | 0.03 / 0.37 dB |
+| supply current | idd_ma | MOS branch currents, the stage-2 RF currents and the Rf DC currents | 1 % | 4.969 / 4.969 mA | 4.867 / 4.867 mA | 5.105 / 5.105 mA |
+| offset | vos_mv of each sample | the input current that nulls the output, times the DC transimpedance | 2 % + 0.05 mV | 40 of 40 samples agree | | |
+
+The noise terms other than the sink and Rf (CG drain resistors, CG devices, both Cherry-Hooper stages, followers, bias) are printed by name and not checked. The total must be at least the root sum of the two checked terms, and it is (171.2 against 64.4 nA at tt). The two-pole model always shows more peaking than the bench, because the bench's loop holds Cf's phantom zero, which the model lacks; at ff_m40c the gap is 0.35 dB of the 0.5 dB allowed. In each offset sample the null method gives an offset up to 1.2 percent smaller, because the DC transimpedance is taken as the slope between −10 and +10 uA while the null lies up to 13 uA out. The PSRR arithmetic is checked by `tia-psrr-1` in `tests/tia_schematic.test`: a supply coupling of 0.01 V/V gives 40 dB and 0.1 V/V gives 20 dB, so a larger figure is better.
