@@ -36,8 +36,24 @@ The folders below hold the sources. Nothing under `build/` is committed.
 | Folder | Contents |
 |---|---|
 | lib | primitive procedures and shared layout helpers (rules, vias, taps, labels, netlist writer, parameter files) |
+| design/tia | the amplifier's sizes, device list and generated xschem schematics and symbols |
 | tools | batch drivers and design tools |
-| benches | ngspice benches run by sign-off |
+| benches | ngspice benches and xschem testbenches run by sign-off |
 | signoff | configurations, copies of the locked limits, the pending list |
 | tests | tcltest files, own cases, fixtures, fault patches |
 | doc | datasheets and the design review table |
+
+## 4. Make targets
+
+`make` runs the targets below in order; each can also be run alone.
+
+| Target | Effect |
+|---|---|
+| primitives | draws every primitive size into `build/primitives/` |
+| tables | device tables of the kit at the three corners into `build/tables/` |
+| sizing | the report's grid search and the design search, `build/sizing/proposal.tcl` |
+| netlists | xschem netlists of the amplifier and its testbenches |
+| signoff | `signoff run` on every configuration |
+| check-figures | second checks of the amplifier's bench figures on the last sign-off run |
+
+`make schematics` and `make benches` rewrite the committed schematics and testbenches from their scripts, `make cf` runs the compensation study of `doc/tia.md`, and `make bench-sizing` times the grid search.
