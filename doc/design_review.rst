@@ -199,3 +199,85 @@ simulated.
        which brings the same fit to 0.17 dB and 9.3 degrees.
      - ``tools/polelist.tcl`` fit tests in ``make test``; the model itself
        waits for step 7, and the rule stands in its pending row.
+
+Third review
+------------
+
+The schematic as built departs from the plan (loop gain near 2.1 against
+3.5, up to 68 uA of DC current in Rf, the stage-2 pfet pair in its own well,
+Cf bounded by bandwidth), so it was read again in three passes, for
+ordinary operation, limits and mode changes, and budgets, with 40 one-thread
+ngspice runs on the schematic netlists and the sign-off models. The runs
+were made for the review and not kept; the cases that the project now runs
+name their runs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 15
+     - Hot with low resistance at any process: ff, 125 C, low resistance
+       gives Tz 1741 Ohm, BW 336 MHz and T0 0.73; at tt, T0 falls from 2.14
+       at 27 C to 1.30 at 125 C. The specification's hot corner has high
+       resistance, which hides the loss.
+     - high
+     - A reference that rises with temperature and the resistor corner (the
+       planned PTAT reference), with the levels re-centred. Not mended in
+       this release.
+     - ``signoff sim signoff/crossing.toml`` at ff_125c_res_low,
+       ff_125c_res_low_171 and tt_125c (``doc/tia.md``, section 10); listed
+       as ``crossing:ff_125c_res_low`` and ``crossing:ff_125c_res_low_171``.
+   * - 16
+     - A DC difference of the input currents of 60 uA takes the bandwidth at
+       ss_125c to 363 MHz and 80 uA to 316 MHz; at ff_m40c 150 uA collapses
+       Tz. No row covers it.
+     - medium
+     - A datasheet limit of 50 uA (``doc/tia.md``, section 2). A DC servo
+       would lift it.
+     - None in the project yet; the limit comes from the review's runs.
+   * - 17
+     - No input clamp: a 5 mA, 5 ns pulse takes an input to 4.2 V at tt, and
+       Rf pulls the output common mode above vdd.
+     - medium
+     - Datasheet limits of 2 mA of pulse current and at most 1.3 V of cathode
+       bias, so the diode clamps itself.
+     - None in the project yet; an overload bench would cover it.
+   * - 18
+     - 50 fF of wiring on each of the 24 tia_amp nets raises the peaking at
+       ff_m40c from 0.025 to 0.63 dB and lowers the phase margin from 88.3
+       to 81.9 degrees.
+     - medium
+     - Keep the stage-2 and output nodes short in the layout and choose Cf
+       again on the first extraction (window up to 150 fF).
+     - The extracted tia at ff_m40c, once the layout exists.
+   * - 19
+     - At 1.71 V, ss, -40 C and high resistance the stage-2 nfet tail keeps
+       35 mV of Vds - Vdsat, below the 50 mV rule, while every row holds.
+     - low
+     - A smaller stage-2 load or a wider tail in the next sizing; 1.71 V is
+       not a specification corner.
+     - The crossing study at low supply, not run yet.
+   * - 20
+     - The offset stretch row needs a sigma 4.8 times lower than the 20 mV
+       measured, about 23 times the area of the dominant devices.
+     - low
+     - An offset servo rather than area; the stretch row stays missed.
+     - The offset bench's 40 samples in ``signoff run signoff/tia.toml``.
+   * - 21
+     - Mismatch runs only at tt; the replica's single finger gives a CG
+       current sigma of 5.5 percent, unchecked at the other corners.
+     - low
+     - A replica of 2 to 4 fingers at a 1/4 ratio in the next sizing.
+     - None yet.
+   * - 22
+     - The datasheet said a current "out of inn" raises outp, which the
+       photodiode connection cannot give.
+     - low
+     - ``doc/tia.md``, section 2, now gives vod = Tz (Ip - In) / 2 and states
+       that a single lit diode sees half of Tz.
+     - Read against the op bench's ``dvout_10ua_mv``.

@@ -16,7 +16,16 @@ The ports are listed below in the order of the cell's subcircuit.
 
 ## 2. Photodiode connection
 
-Each input takes one photodiode, with its anode at the input and its cathode at a reverse-bias node of its own, so each input sees its diode's capacitance to ground and nothing across the pair. The inputs are DC coupled and sit at 0.40 to 0.54 V (section 5.2). The capacitance from each input to ground must be at most 2 pF. A photocurrent into inp, or out of inn, raises outp above outn: at tt, 10 uA drawn out of inp and into inn gives outp − outn = −31.2 mV (`dvout_10ua_mv` of the op bench, `signoff sim signoff/tia.toml op --corner tt --schematic` of 2026-12-23). The benches model each diode as its capacitance {cpd} = 2 pF from its input to ground, the signal as one current source between inp and inn, each output load as {cload} = 100 fF to ground, and the reference as an ideal 50 uA source into ibias. These ideal elements belong to the benches only.
+Each input takes one photodiode, with its anode at the input and its cathode at a reverse-bias node of its own, so each input sees its diode's capacitance to ground and nothing across the pair. The inputs are DC coupled and sit at 0.40 to 0.54 V (section 5.2). The capacitance from each input to ground must be at most 2 pF. With the anodes at the inputs, photocurrent only flows into inp and into inn, and the differential output is vod = outp − outn = Tz (Ip − In) / 2, where Tz is the differential transimpedance of section 4 and Ip and In are the two diodes' currents. A single lit diode therefore sees half of Tz. The bench's current source between the inputs stands for complementary currents, Ip − In = 2 i. At tt, 10 uA drawn out of inp and into inn gives outp − outn = −31.2 mV (`dvout_10ua_mv` of the op bench, `signoff sim signoff/tia.toml op --corner tt --schematic` of 2026-12-23), which is the sign this formula gives.
+
+The limits below come from the third review of the design (`doc/design_review.rst`) and are not rows of the specification.
+
+| Condition | Limit | Reason |
+|---|---|---|
+| DC difference of the two input currents | 50 uA | at ss_125c 60 uA takes the bandwidth to 363 MHz and 80 uA to 316 MHz; at ff_m40c 150 uA collapses Tz |
+| common DC input current (dark current) | 200 uA | Tz changes by 1.5 percent and the bandwidth stays at 522 MHz at tt |
+| input current pulse | 2 mA | there is no input clamp; above about 2.1 mA the input rises past 1.95 V and Rf pulls the output common mode above vdd |
+| cathode bias of each diode | at most 1.3 V above vss | so that the diode itself clamps a large pulse | The benches model each diode as its capacitance {cpd} = 2 pF from its input to ground, the signal as one current source between inp and inn, each output load as {cload} = 100 fF to ground, and the reference as an ideal 50 uA source into ibias. These ideal elements belong to the benches only.
 
 ## 3. Schematic
 
@@ -180,6 +189,19 @@ The crossing cases run the op, ac, noise and loop-gain benches on the schematic 
 | supply_current (mA) | ≤ 10 | 5.16 | 4.79 |
 
 The second review's first case, slow transistors with low resistance at 125 C, misses the Tz row, as the review predicted (1.95 kOhm from the plan). Low resistance lowers every resistor-set gain while the slow, hot devices lower gm, so T0 falls to 0.85 and Tz = 2 Rf T0 / (1 + T0) with Rf at 2058 Ohm gives 1.87 kOhm. With T0 below 1 the loop gain never reaches unity, so the loop is stable but the phase-margin bench finds no crossover and prints no figure. A larger Rf raises Tz only slowly here (T0 falls as Rf rises) and lowers the bandwidth at ss_125c, so the case is not mended in this release; it stays listed as `crossing:ss_125c_res_low` with these figures. The noise, 239 nA against 250 nA, has the least margin of the rows it meets.
+
+The third review of the design found that the same loss of gain appears hot with low resistance at any process corner, and the three cases below were added to the configuration.
+
+| Row | Limit | ff, 125 C, res low, 1.8 V | ff, 125 C, res low, 1.71 V | tt, 125 C |
+|---|---|---|---|---|
+| tz_1mhz (Ohm) | ≥ 2000 | 1741, missed | 1679, missed | 2727 |
+| bw_3db (MHz) | ≥ 350 | 336, missed | 326, missed | 376 |
+| peaking (dB) | ≤ 1 | 0.00 | 0.00 | 0.00 |
+| phase_margin (deg) | ≥ 45 | no crossover (T0 0.73) | no crossover (T0 0.69) | 127.7 (T0 1.30) |
+| noise (nA rms) | ≤ 250 | 244.8 | 248.3 | 210.6 |
+| supply_current (mA) | ≤ 10 | 5.19 | 5.08 | 5.00 |
+
+The reference current is a fixed 50 uA in the benches, so gm falls as the devices heat while every current stays the same: at tt, T0 falls from 2.14 at 27 C to 1.30 at 125 C. The specification's hot corner pairs 125 C with high resistance, which raises every resistor-set gain and hides the loss. A reference that rises with temperature and with the resistor corner, such as the planned PTAT reference from the pnp array, is the fix at the cause; 73 uA at ff, 125 C brings Tz back to 2553 Ohm and the bandwidth to 555 MHz (the third review's op and ac decks with the reference changed, which were not kept), but takes the stage-2 pfet's Vds − Vdsat to 35 mV, so the levels must be re-centred with it. Both ff, 125 C cases are listed as `crossing:` rows.
 
 ## 11. Second checks
 
