@@ -13,7 +13,7 @@ PRIM_GDS   := $(PRIM_CELLS:%=build/primitives/%.gds)
 LIB_TCL    := $(wildcard lib/*.tcl)
 CONFIGS    := signoff/primitives.toml signoff/tia.toml
 
-.PHONY: all primitives tables sizing bench-sizing schematics benches netlists cf test signoff check-figures clean
+.PHONY: all primitives tables sizing bench-sizing schematics benches netlists cf test signoff check-figures check-guard clean
 
 all: primitives tables sizing netlists
 	$(MAKE) signoff
@@ -98,6 +98,20 @@ build/benches/tia/%.spice: benches/tia/%.sch $(TIA_CELLS:%=design/tia/%.sch) $(T
 # corners; a study for the doc, outside the default target.
 cf: build/design/tia_amp.spice build/design/tia_fb.spice
 	$(TCLSH) tools/cf_tia.tcl -method "formula locus peaking"
+
+#------------------------------------------------------------------------------
+# guard-ring rule
+#------------------------------------------------------------------------------
+
+# Another layout is checked with, for example,
+#   make check-guard GUARD_LAYOUT=build/x/x.gds GUARD_PAIRS="a:a_ring"
+GUARD_LAYOUT := build/tia/tia.gds
+GUARD_CELL    = $(basename $(notdir $(GUARD_LAYOUT)))
+GUARD_PAIRS  := input_pair:input_pair_ring feedback:feedback_ring
+
+# The check itself fails every pair while the layout does not exist.
+check-guard:
+	$(TCLSH) tools/guard_check.tcl $(GUARD_LAYOUT) $(GUARD_CELL) $(GUARD_PAIRS)
 
 #------------------------------------------------------------------------------
 # tests and sign-off

@@ -93,9 +93,14 @@ not built yet, the entry says so and names the part.
      - high
      - Only the named ring instance's own tap counts as wall, and units
        inside protected instances are drawn without their own ring.
-     - Partly built. res_array and cap_array draw every unit without a ring
-       (``make primitives``). The rule and its cases wait for the guard_ring
-       primitive.
+     - ``tests/guard_check.test`` in ``make test`` builds the cases of
+       ``tests/cases/guard/`` and compares each verdict with its table: units
+       with their own kit rings inside an opened named ring fail
+       (``d_kit_gap``), the same units inside a closed ring pass, and a gap
+       plugged by another cell's tap fails (``b_plugged``). The primitives
+       draw their units without a ring of their own (``make primitives``);
+       the pnp_array unit brings the kit's collector ring, which the check
+       counts as open area. The amplifier's rings wait for its layout.
    * - 7
      - The report's headroom inequalities let an nfet Cherry-Hooper input sit
        at 0.9 V, which leaves a sky130 tail in triode, and an nfet stage 2

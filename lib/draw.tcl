@@ -133,6 +133,9 @@ proc divmag::union {a b} {
 # unit is drawn once into a cell of its own and placed as instances.
 proc divmag::unit_cell {name generator params} {
     if {[cellname list exists $name] eq "0"} {
+        # `cellname list self` names the selected cell while a selection
+        # exists, so the selection is cleared first
+        select clear
         set top [cellname list self]
         load $name -silent
         box values 0 0 0 0

@@ -232,6 +232,227 @@ The bound of 35000 ppm keeps three sigma near 10 percent of a stage current. Wha
 
 As a hand check of the medium size, the pitch is L + 0.58 um of diffusion + 0.28 um of gap = 1.36 um. The 12 columns span 11 x 1.36 + 1.08 = 16.04 um, the two output join columns add 0.5 + 2 x 0.32 + 0.5 = 1.64 um, and a tap gap and tap on each side add 2 x 0.91 = 1.82 um, for 19.5 um. The height is 2 x 4.2 um of rows, 3.1 um for the five tracks between them, 2 x 0.44 um of gate pads and 2 x 0.5 um of tap gaps, for 13.38 um. The drawn area is therefore 260.9 um2, which the build reports exactly, and with the implant margin 19.75 x 13.63 = 269.2 um2, against 269.2 um2 measured.
 
-## 5. Tests
+## 5. guard_ring
 
-`make test` runs `tests/res_array.test`, `tests/cap_array.test`, `tests/diff_pair.test` and `tests/current_mirror.test`. For each procedure they check a value just past every parameter limit, unknown, missing and non-numeric parameters, a missing and a garbled parameter file, the device count of two built sizes against the count the parameters imply, and the area of one built size against a hand calculation from its parameters within 10 percent. `tests/diff_pair.test` also checks the centroids of ABBA and ABBA/BAAB against the array centre, three patterns that are not centred, the equal stub reach of both sides in two rows, and the W a side of the small and large sizes. `tests/current_mirror.test` also checks the centroids of the common-centroid plan, refuses a plan that is not centred, and checks the W of each output.
+### 5.1 Description
+
+guard_ring draws a closed band of tap diffusion around an inner box, either a p+ tap in the P-substrate or an n+ tap in an n-well. The band's inner edge lies the clearance outside the inner box on every side. The tap is four rectangles that abut without overlap: the bottom and top sides run the full outer width, and the left and right sides fill the height between them. The local interconnect, metal1 and metal2 bands are the same ring shrunk by their enclosures (0.04 um for li, 0.06 um for metal1 and metal2), so every band is closed at the corners as well.
+
+Contacts (licon with an mcon above it) stand at the pitch both along and across the band. Each corner square holds a grid of them. Each side has columns at exactly the pitch between the two corner grids, and the slack is shared between both ends, so the first column of a side lies between one and one and a half pitches from its corner grid. A side shorter than twice the pitch keeps only its corner contacts, which can then stand closer than the pitch. A metal2 ring has a via1 strip along the straight part of each side, and Magic places the via1 cuts in it. The strips stop at the corners so that no two of them meet.
+
+An n ring has an n-well 0.2 um beyond both edges of the tap (`well ring`), or one n-well over the band and the whole inner box (`well full`). A ring around a pfet block takes `well full`, which joins the ring's well with the block's wells. A ring around nfet devices must take `well ring`, which keeps the inner box in the substrate. Its clearance must then be at least 0.54 um, which is the well's 0.2 um plus the 0.34 um spacing from n-well to n+ diffusion.
+
+A gap opens one side, centred on that side to within one 5 nm grid step. It removes the tap, li, metal and via1 over gap_width plus each layer's enclosure, and contacts closer than 0.12 um to the opening are left out. The n-well of an n ring stays closed across the gap, because an opening narrower than the n-well spacing rule would be a DRC error. The gap exists to build opened rings for the guard-ring rule's cases. A ring in a design has no gap.
+
+The guard-ring check counts only the tap shapes of a ring instance as wall. In Magic, and in a GDS read back into Magic, the tap of a p ring is the layers `psubdiff` and `psubdiffcont`, and the tap of an n ring is `nsubdiff` and `nsubdiffcont`. The contact type takes the place of the diffusion under every cut, so the wall is the union of the two layers of its pair. In the GDS the tap is layer 65/44 (tap) with 94/20 (psdm) or 93/44 (nsdm).
+
+### 5.2 Parameters
+
+The parameters are listed below.
+
+| Key | Values | Default | Meaning |
+|---|---|---|---|
+| procedure | guard_ring | required | procedure name |
+| tap | p, n | required | p+ tap in the substrate, or n+ tap in an n-well |
+| well | ring, full | ring | n ring only: n-well under the band, or over the band and the inner box |
+| net | a letter, then letters, digits or _ | required | port name |
+| inner | llx lly urx ury in braces, -1000 to 1000 um on the 0.005 um grid, at least 1 um a side | required | box that the ring encloses |
+| clearance | 0.27 to 50 um, at least 0.54 um for an n ring with `well ring`, on the grid | required | inner box to the tap's inner edge |
+| width | 0.44 to 10 um, on the grid | required | tap width |
+| pitch | 0.36 to 10 um, on the grid | 0.36 | contact pitch along and across the band |
+| metal | m1, m2 | m1 | top metal of the ring |
+| gap_side | none, left, right, top, bottom | none | side with an opening |
+| gap_width | 0.27 um up to the side's inner edge, on the grid | required with a gap | width of the opening in the tap |
+
+The side's inner edge is the inner box's side plus twice the clearance. The least clearance of 0.27 um is the tap to diffusion spacing (difftap.3) for a diffusion that reaches the edge of the inner box. The least width of 0.44 um is the narrowest band whose metal1 holds a 0.26 um via1 tile, and it also gives an n-well band of 0.84 um (nwell.1). The least pitch of 0.36 um is the mcon size plus the mcon spacing. The one port is the net, labelled on metal1 or metal2 over the full length of the bottom side, or of the top side when the gap is at the bottom. The netlist is a subcircuit with that port and no device, because the taps are wires to the body.
+
+### 5.3 Placing a ring
+
+A ring is drawn into a cell of its own and placed in the cell that it guards with `divmag::place_named CELL X Y ID`. The procedure places an instance of CELL with its origin at X Y (um) and sets the instance id, such as `input_pair_ring`. The id must be a letter followed by letters, digits or _. Magic keeps an instance's old id with only a warning when the new id is already taken, so place_named reads the id back, and in that case it deletes the instance again and stops with a message. Magic writes the id into the GDS and reads it back from there. The example below draws a ring around the box of diff_pair_large and places it.
+
+```tcl
+load input_ring -silent
+divmag::guard_ring {procedure guard_ring tap p net vss inner {-2.98 -0.125 14.09 17.225}
+                    clearance 1 width 1.2 pitch 0.48}
+load tia_amp
+divmag::place_named input_ring 0 0 input_pair_ring
+```
+
+### 5.4 Sizes built
+
+The three sizes are listed below. The large size encloses the GDS box of diff_pair_large, implants included, placed at the origin. The area is that of the GDS bounding box, which includes the p+ implant 0.125 um beyond the tap of a p ring and the n-well 0.2 um beyond the tap of an n ring. Areas and wiring capacitances are the figures of the run `signoff run signoff/primitives.toml` of 2026-12-24. In that run each size was DRC-clean on the KLayout and Magic decks.
+
+| Cell | Tap, well | Inner box (um) | Clearance, width, pitch (um) | Metal | Contacts | Area (um2) | Wiring (fF) |
+|---|---|---|---|---|---|---|---|
+| guard_ring_small | p | 10 x 8 | 0.5, 0.44, 0.5 | m1 | 80 | 122.88 | 0 |
+| guard_ring_medium | n, full | 20 x 15 | 1, 0.6, 0.5 | m2 | 160 | 438.96 | 62.66 |
+| guard_ring_large | p | 17.07 x 17.35 | 1, 1.2, 0.48 | m1 | 336 | 477.84 | 0 |
+
+The net of a p ring is the substrate itself, so its extracted netlist holds no capacitance. The medium size's 62.66 fF is the capacitance of its net to the substrate. The n-well's area capacitance alone (120 aF/um2 in the kit's Magic extraction rules) gives 0.120 x 438.96 = 52.7 fF of it.
+
+signoff's LVS check fails every ring with "the schematic holds no device", because the netlist of a ring has no device line. In its place, `tests/guard_ring.test` reads the small size's GDS back into Magic and checks that the tap shapes form one closed loop around the inner box, and that the netlist holds exactly the port. It also checks the one opening of a ring built with a gap.
+
+As a hand check of guard_ring_small, the ring's outer box is the inner box grown by the clearance and the width, and the implant adds 0.125 um on each side. The width is 10 + 2 x (0.5 + 0.44 + 0.125) = 12.13 um and the height is 8 + 2 x (0.5 + 0.44 + 0.125) = 10.13 um, so the area is 12.13 x 10.13 = 122.88 um2, the sign-off figure. The tap itself covers 11.88 x 9.88 - 11 x 9 = 18.37 um2.
+
+## 6. pnp_array
+
+### 6.1 Description
+
+pnp_array draws an array of pnp_05v5 units for the core of a PTAT bias cell. A reference unit or group is set against a ratioed side in the same array, as the centre unit of a 3 x 3 array against its eight neighbours for 1:8. The unit is the kit's fixed W0p68L0p68 or W3p40L3p40 device, drawn once by the kit's generator into a unit cell and placed at the kit's own array pitch of 3.72 um or 6.44 um. At that pitch the collector rings of neighbouring units abut and the n-well bases are 1.27 um apart, the minimum n-well spacing. A ring of dummy units can surround the array.
+
+Each row has a metal1 base bus on the top band of its base rings, with a contact every 0.5 um. Metal1 collector buses run along the horizontal collector bands, one where two rows meet and one along each outer edge. Two metal2 tracks cross the emitter pads of every row, e_out below e_ref, and each unit has a via to the track of its own side. The tracks run to two metal1 columns right of the array. The base buses end at a metal2 column left of the array, and the collector buses pass under it to a metal1 column further out. Each dummy has its emitter pad joined to the base bus on metal1, so its emitter and base are on b and its collector on c, and LVS keeps it as a device.
+
+The collector of a substrate pnp is the p-substrate, so c is the substrate of the whole die and must be the bias cell's ground. Unlike the other primitives, every unit carries its own collector tap ring, because that ring is part of the kit's device.
+
+### 6.2 Parameters
+
+The parameters are listed below.
+
+| Key | Values | Default | Meaning |
+|---|---|---|---|
+| procedure | pnp_array | required | procedure name |
+| device | W0p68L0p68, W3p40L3p40 | required | kit unit, `sky130_fd_pr__pnp_05v5_DEVICE` |
+| rows, columns | 1 to 9 | required | units of the array in each direction, without dummies |
+| pattern | rows of R and O joined by `/`, bottom row first | central unit as R, or the central two where a side is even | reference (R) and ratioed (O) units |
+| dummies | 0, 1 | 0 | ring of dummy units |
+
+The planner finds the centroid of each side in column and row pitches and refuses a pattern whose reference or ratioed side is off the array centre, with a message that names the side and its offset. The default pattern is always centred, and an array whose default would hold no ratioed unit (as 2 x 2) needs a pattern. The ports are listed below, in their netlist order.
+
+| Port | Layer | Net |
+|---|---|---|
+| e_ref | metal1 | emitters of the reference units, on the outer right column |
+| e_out | metal1 | emitters of the ratioed side, on the inner right column |
+| b | metal2 | every base, and the emitter and base of each dummy, on the inner left column |
+| c | metal1 | every collector, which is the substrate, on the outer left column |
+
+Each unit appears in the netlist as `sky130_fd_pr__pnp_05v5_W0p68L0p68` or `sky130_fd_pr__pnp_05v5_W3p40L3p40` with pins in the kit's order c, b and e, and no parameters.
+
+### 6.3 Sizes built
+
+The three sizes below were signed off by the run `signoff run signoff/primitives.toml` of 2026-12-24. Each size was DRC-clean on the KLayout and Magic decks and LVS-clean in that run. The device counts, areas and wiring capacitances are the figures of the same run. The GDS bounding box is the Magic bounding box, because no layer of the kit's unit reaches beyond its cell.
+
+| Cell | Unit | Array, ratio | Dummies | Devices | Area (um2) | Wiring (fF) |
+|---|---|---|---|---|---|---|
+| pnp_array_small | W0p68L0p68 | 3 x 3, 1:8 | none | 9 | 162.85 | 16.95 |
+| pnp_array_medium | W0p68L0p68 | 3 x 3, 1:8 | ring of 16 | 25 | 409.26 | 35.31 |
+| pnp_array_large | W3p40L3p40 | 3 x 3, 1:8 | none | 9 | 438.98 | 29.75 |
+
+As a hand check of the small size, the array is 2 x 3.72 + 3.98 = 11.42 um on a side. The two columns on each side add 0.3 + 0.32 + 0.48 + 0.32 = 1.42 um, so the cell is 14.26 x 11.42 um, or 162.85 um2, which is the sign-off figure.
+
+### 6.4 Matching
+
+The bench `benches/primitives/pnp_array.sp` runs on the netlists extracted with wiring resistance ("rc"). Both sides of each array are fed at their emitters by ideal sources of the same current, with base and collector at ground, so the reference runs at eight times the current density of each ratioed unit. The emitter voltage difference is then compared with kT/q ln 8, which the bench computes from the run's temperature (T = 300.15 K at 27 C gives 53.78 mV). The currents put the reference unit near 5 percent of its model's high-injection knee (ikf of 33 uA for W0p68L0p68 and 386 uA for W3p40L3p40), which is 2 uA a side for the small and medium sizes and 20 uA a side for the large size.
+
+The values of kT/q ln 8 at the three corners are given below.
+
+| | tt (mV) | ss_125c (mV) | ff_m40c (mV) |
+|---|---|---|---|
+| kT/q ln 8 | 53.78 | 71.35 | 41.78 |
+
+The measured emitter voltage differences and their errors against kT/q ln 8, from the run of section 6.3, are listed below.
+
+| Cell | Current a side | tt (mV) | ss_125c (mV) | ff_m40c (mV) | Error tt, ss_125c, ff_m40c (%) | Row |
+|---|---|---|---|---|---|---|
+| pnp_array_small | 2 uA | 57.88 | 77.18 | 44.61 | 7.62, 8.18, 6.78 | at most 10 |
+| pnp_array_medium | 2 uA | 57.88 | 77.18 | 44.61 | 7.62, 8.18, 6.79 | at most 10 |
+| pnp_array_large | 20 uA | 56.09 | 74.68 | 43.60 | 4.29, 4.67, 4.36 | at most 10 |
+
+The bias cell's resistor is first sized from kT/q ln 8, so this error is the error of its PTAT current. The row of 10 percent keeps it below the res_high_po spread that the cell must absorb anyway, +17 and -15 percent between tt and the two other corners for res_array_small (section 1.3). The dummy ring changes the figure by 0.002 mV, because the kit's model has no dependence on the layout around a unit. Its value lies in the gradients and edge effects of the process, which the model does not show.
+
+The error grows quickly with current on the W0p68L0p68 unit. At 5 uA a side, the small size measured 13.21, 15.19 and 12.06 percent at tt, ss_125c and ff_m40c, in an earlier run of the same configuration with the bench at that current, which was not kept. A bias cell with this unit must therefore run its reference near 2 uA or below, or use the W3p40L3p40 unit.
+
+As a hand check of the small size at tt, the kit's model of W0p68L0p68 (`models_bjt.spice`) gives the terms below. The model's emitter current at the reference is 2 uA, and each ratioed unit carries 0.25 uA.
+
+| Term | Formula | Value (mV) |
+|---|---|---|
+| kT/q ln 8 | Vt ln 8, Vt = 25.865 mV | 53.78 |
+| emission coefficient | (nf - 1) Vt ln 8, nf = 1.028 | 1.51 |
+| high injection | nf Vt ln((1 + q1r Icr / ikf) / (1 + q1o Ico / ikf)), ikf = 33.4 uA at 27 C, Icr = 1.86 uA, Ico = 0.233 uA | 1.52 |
+| reverse Early voltage | nf Vt ln(q1r / q1o), q1 = 1 / (1 - Vbe / VAR), VAR = 4.3 V, q1 = 1.215 and 1.196 | 0.43 |
+| base current | nf Vt ln(αr / αo), β = 13.5 and 13.9 | -0.06 |
+| model's series resistance | (2 - 0.25) uA x re + (Ibr - Ibo) x rb, re = 219 Ohm, rb = 316 Ohm, Ibr - Ibo = 0.122 uA | 0.42 |
+| model total | | 57.59 |
+| emitter contacts of the extracted unit | (2 - 0.25) uA x 162 Ohm | 0.29 |
+| total | | 57.88 |
+
+The model total is the 57.595 mV that `signoff sim` with `--schematic` gave at tt on 2026-12-24. The extracted netlist has 162 Ohm between the e_ref port and the reference device, most of it in the contacts and li of the emitter inside the kit's unit, and this accounts for the difference to the 57.88 mV measured. The model's re of 219 Ohm may already hold the same contacts, in which case the extracted figure is high by about 0.3 mV. On the large size the same resistance is 37 Ohm at 17.5 uA, or 0.64 mV, against 55.449 mV on the schematic.
+
+## 7. Guard-ring rule
+
+### 7.1 Description
+
+A protected instance must lie inside a closed ring of tap drawn by the ring instance that guards it. Extraction joins an opened or missing ring to the same supply net, so LVS cannot see the fault, and `tools/guard_check.tcl` checks the ring from the geometry instead. Both instances are named by instance id in the top cell, as `divmag::place_named` gives them (`input_pair` with `input_pair_ring`, and `feedback` with `feedback_ring`).
+
+The check is run as below, and `make check-guard` runs it on `build/tia/tia.gds` with the two pairs of the amplifier. `GUARD_LAYOUT`, `GUARD_CELL` and `GUARD_PAIRS` select another layout.
+
+```
+tclsh tools/guard_check.tcl [-work DIR] [-timeout SECONDS] LAYOUT CELL PROTECTED:RING ...
+```
+
+The arguments are listed below.
+
+| Argument | Meaning |
+|---|---|
+| LAYOUT | a .gds file, or the .mag file of the top cell with its cells beside it |
+| CELL | the top cell |
+| PROTECTED:RING | instance ids of a protected instance and its ring, one pair an argument (a path such as `blk/feedback` names an instance inside a placed cell) |
+| -work DIR | keeps Magic's log, the cell files and the geometry file in DIR |
+| -timeout SECONDS | time limit of the Magic run, 300 s by default |
+
+The check prints one line a pair, PASS or FAIL with the pair and the reason, and exits with status 1 when any pair fails.
+
+### 7.2 What is read
+
+Magic reads the layout in batch and writes a geometry file, and tclsh judges it. The file holds the bounding box of the top cell, the bounding box of each protected instance, the tap shapes drawn in the ring instance's own cell, and the nwell shapes of every cell of the hierarchy that overlap the ring. Coordinates are carried in nm. The tap layers are psubdiff and psubdiffcont for a p+ ring, nsubdiff and nsubdiffcont for an n+ ring, and their mv types. Each cell is saved into the work folder and its .mag text is parsed, so shapes, instance transforms and array steps are read as Magic stores them. Array steps were checked against Magic's own flatten of a turned array.
+
+Magic writes every instance id into GDS property 61 of its SREF and reads it back, so the ids survive a GDS write and read. A GDS written by a tool that leaves out property 61 gets Magic's default ids, and every named pair then fails as missing.
+
+Only the ring instance's own tap counts as wall. Tap drawn by any other cell is open area, including a ring that the kit's generator draws around a unit (`guard 1`), tap rows inside a primitive, and tap of a cell placed inside the ring cell. Units inside a protected instance are therefore drawn with `guard 0`.
+
+### 7.3 Flood fill
+
+The fill runs over a grid compressed to the edges of the top cell, the protected box and the wall. The tap shapes are first merged into bands, so that a ring of many contact tiles gives a few grid lines. The fill starts from every open grid cell of the protected box and steps to all eight neighbours of a grid cell. Two tap shapes that meet only at a corner point therefore leave an opening, which a fill with four neighbours would miss. A fill that reaches a grid cell on the edge of the top cell means an open ring.
+
+The verdicts are listed below.
+
+| Condition | Verdict |
+|---|---|
+| the fill stays inside the ring, and the tap type fits the well | PASS |
+| the fill reaches the boundary of the top cell (ring opened, ring not around the whole protected box, or ring without tap of its own) | FAIL |
+| the protected or the ring instance is not in the top cell, or is an array | FAIL |
+| a p+ tap of the ring overlaps nwell, or an n+ tap is not covered by nwell | FAIL |
+| the layout is missing or unreadable, Magic reports a read error, crashes or times out, or the geometry file has a line that cannot be parsed | FAIL |
+
+### 7.4 Limits
+
+The check judges the ring's geometry only. It does not see whether the ring is contacted, connected to the right net or DRC-clean, since those belong to extraction and DRC. The protected instance is taken as its bounding box, so the whole box must lie inside the hole of the ring. Other shapes inside the ring are not checked. Non-Manhattan tap in the ring cell, or non-Manhattan nwell in any cell, stops the check as a fail. Only nwell counts as well, and deep nwell is not read. Read errors are found from Magic's messages during the read, because Magic reports them without a Tcl error.
+
+### 7.5 Cases
+
+The cases are built by `tests/cases/guard/make_cases.tcl` in one batch Magic run from res_array, guard_ring and the kit's nfet generator, and their expected verdicts are in `tests/cases/guard/expected.txt`. `tests/guard_check.test` builds them in its scratch folder, runs the check on each and compares the verdict and the printed reason with the table. The table gives the verdicts of the run `tclsh tests/run.tcl guard_check` of 2026-12-24, which ended with 37 passed and 0 failed, so every case met its expected verdict.
+
+| Case | Layout | Expected | Measured | Reason printed |
+|---|---|---|---|---|
+| a_closed | closed p+ ring around a res_array | PASS | PASS | feedback_ring (p+ tap, 412 shapes) encloses feedback |
+| a_mag | case a_closed read from .mag files | PASS | PASS | as a_closed |
+| a_n | closed n+ ring in its own well | PASS | PASS | feedback_ring (n+ tap, 424 shapes) encloses feedback |
+| nest | case a_closed placed one level down, plain and turned by 90 degrees, two pairs | PASS | PASS | blk/feedback_ring and blk_r/feedback_ring enclose their feedback |
+| b_gap | gap of one contact pitch (0.36 um) in the right side | FAIL | FAIL | fill reaches the boundary at (8.370, -0.600) um |
+| b_plugged | the same gap filled exactly by p+ tap of another instance | FAIL | FAIL | fill reaches the boundary at (8.370, -0.600) um |
+| c_no_ring | ring left out | FAIL | FAIL | ring instance feedback_ring is not in cell guard_c |
+| d_kit_gap | two nfet units with the kit's own rings inside an opened ring | FAIL | FAIL | fill reaches the boundary at (-2.235, 0.000) um |
+| d_kit_closed | the same units inside a closed ring | PASS | PASS | input_pair_ring (p+ tap, 204 shapes) encloses input_pair |
+| e_absent | res_array placed under its default instance id | FAIL | FAIL | protected instance feedback is not in cell guard_e |
+| f_p_in_well | closed p+ ring under an nwell drawn by the top cell | FAIL | FAIL | p+ tap of feedback_ring lies in nwell |
+| f_n_no_well | closed n+ ring with its well erased | FAIL | FAIL | n+ tap of feedback_ring lies outside nwell |
+| g_gds_garbled | case a_closed cut off at two thirds, with bytes appended | FAIL | FAIL | Error while reading cell "case_feedback", Unexpected EOF |
+| g_mag_garbled | case a_closed .mag with a rect line of letters | FAIL | FAIL | File guard_g contained format error |
+| h_missing | no such file | FAIL | FAIL | cannot be read, no such readable file |
+
+The plug of b_plugged closes the ring exactly, and the test `guard-plug-1` shows that the case would pass if the plug's tap counted as wall. The flood fill is also tested on rectangle lists alone, with a closed square ring (closed), the same ring with a gap of one unit (open), two sides that meet only at a corner point (open), an empty wall list (open) and garbled rectangles (error).
+
+## 8. Tests
+
+`make test` runs `tests/res_array.test`, `tests/cap_array.test`, `tests/diff_pair.test`, `tests/current_mirror.test`, `tests/guard_ring.test`, `tests/pnp_array.test` and `tests/guard_check.test`. For each procedure they check a value just past every parameter limit, unknown, missing and non-numeric parameters, a missing and a garbled parameter file, the device count of two built sizes against the count the parameters imply, and the area of one built size against a hand calculation from its parameters within 10 percent. `tests/diff_pair.test` also checks the centroids of ABBA and ABBA/BAAB against the array centre, three patterns that are not centred, the equal stub reach of both sides in two rows, and the W a side of the small and large sizes. `tests/current_mirror.test` also checks the centroids of the common-centroid plan, refuses a plan that is not centred, and checks the W of each output.
+
+`tests/guard_ring.test` also checks that the plan of a closed ring encloses its inner box with no break, that a ring with a gap has exactly one opening of the given width on the given side, and, on a built ring read back from its GDS, the closed tap loop and its one port. `tests/pnp_array.test` checks a value just past every parameter limit, unknown, missing and non-numeric parameters, patterns of the wrong letters, shape or content, and a missing and a garbled parameter file. It checks the side counts and centroids of the default plans with and without the dummy ring, refuses a reference off the centre, checks the device pins of the dummies, the device count on each emitter net of the built small and medium sizes, and the area of the small size against the hand calculation of section 6.3. `tests/guard_check.test` builds every guard case of section 7 and compares its verdict with the table.
