@@ -18,11 +18,24 @@ proc figures_tool {args} {
     return [list $status $output]
 }
 
-# A copy of the case folder in the scratch folder, for one broken input.
+# A copy of the case folder in the scratch folder, laid out as a sign-off
+# run: the case keeps each run's figures as run.txt and post.txt, which the
+# copy names run.log and post.log.
 proc figures_copy {name} {
     set dir [file join [scratch figures_$name] case]
     file delete -force $dir
     file copy $::figures_case $dir
+    set folders [list $dir]
+    while {[llength $folders]} {
+        set folders [lassign $folders folder]
+        foreach path [glob -nocomplain -directory $folder *] {
+            if {[file isdirectory $path]} {
+                lappend folders $path
+            } elseif {[file tail $path] in {run.txt post.txt}} {
+                file rename $path [file rootname $path].log
+            }
+        }
+    }
     return $dir
 }
 
@@ -281,7 +294,7 @@ tcltest::test check_figures-log-missing {a missing log fails} -body {
 #------------------------------------------------------------------------------
 
 tcltest::test check_figures-cli-pass {the case folder passes every check} -body {
-    lassign [figures_case_run $figures_case] status output
+    lassign [figures_case_run [figures_copy clean]] status output
     set lines [split $output \n]
     list $status [lindex $lines end] \
         [llength [lsearch -all -regexp $lines {^(bandwidth|tz|noise|peaking|supply) +(tt|ss_125c|ff_m40c) .* pass$}]] \
