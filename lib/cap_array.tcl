@@ -381,8 +381,7 @@ proc divmag::cap_array_devices {checked plan} {
 
 proc divmag::cap_rect {layer box} {
     upvar 1 extent extent
-    divmag::rect $layer {*}$box
-    set extent [divmag::union $extent $box]
+    divmag::rect_extent $layer $box
 }
 
 proc divmag::cap_array {params} {

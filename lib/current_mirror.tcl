@@ -178,28 +178,7 @@ proc divmag::current_mirror_plan {checked} {
 # Centroid of each net's units against the array centre, in column and row
 # pitches: net -> {dx dy}.
 proc divmag::mirror_centroids {plan} {
-    set rows [dict get $plan rows]
-    set xc [expr {([llength [lindex $rows 0]] - 1) / 2.0}]
-    set yc [expr {([llength $rows] - 1) / 2.0}]
-    set out [dict create]
-    foreach net [dict get $plan nets] {
-        set sx 0.0
-        set sy 0.0
-        set n 0
-        for {set r 0} {$r < [llength $rows]} {incr r} {
-            foreach c [lsearch -all -exact [lindex $rows $r] $net] {
-                set sx [expr {$sx + $c}]
-                set sy [expr {$sy + $r}]
-                incr n
-            }
-        }
-        if {$n == 0} {
-            dict set out $net {}
-            continue
-        }
-        dict set out $net [list [expr {$sx / $n - $xc}] [expr {$sy / $n - $yc}]]
-    }
-    return $out
+    return [divmag::grid_centroids [dict get $plan rows] [dict get $plan nets]]
 }
 
 # Refuses a plan in which any net's centroid is off the array centre.

@@ -295,8 +295,7 @@ proc divmag::pair_unit_shape {name type} {
 
 proc divmag::pair_rect {layer box} {
     upvar 1 extent extent
-    divmag::rect $layer {*}$box
-    set extent [divmag::union $extent $box]
+    divmag::rect_extent $layer $box
 }
 
 proc divmag::diff_pair {params} {

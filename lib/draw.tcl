@@ -110,6 +110,13 @@ proc divmag::rect {layer llx lly urx ury} {
     paint $layer
 }
 
+# Paints a rectangle and grows the caller's `extent` box to cover it.
+proc divmag::rect_extent {layer box} {
+    upvar 1 extent extent
+    divmag::rect $layer {*}$box
+    set extent [divmag::union $extent $box]
+}
+
 proc divmag::grow {box by} {
     lassign $box llx lly urx ury
     return [list [expr {$llx - $by}] [expr {$lly - $by}] \

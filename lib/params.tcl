@@ -129,3 +129,30 @@ proc divmag::check_pattern {what pattern count units} {
     }
     return $pattern
 }
+
+# Centroid of each net's units on a grid of rows (lists of net names, bottom
+# row first), as {dx dy} in pitches from the grid's centre. A net with no
+# unit gets an empty offset.
+proc divmag::grid_centroids {rows nets} {
+    set xc [expr {([llength [lindex $rows 0]] - 1) / 2.0}]
+    set yc [expr {([llength $rows] - 1) / 2.0}]
+    set out [dict create]
+    foreach net $nets {
+        set sx 0.0
+        set sy 0.0
+        set n 0
+        for {set r 0} {$r < [llength $rows]} {incr r} {
+            foreach c [lsearch -all -exact [lindex $rows $r] $net] {
+                set sx [expr {$sx + $c}]
+                set sy [expr {$sy + $r}]
+                incr n
+            }
+        }
+        if {$n == 0} {
+            dict set out $net {}
+            continue
+        }
+        dict set out $net [list [expr {$sx / $n - $xc}] [expr {$sy / $n - $yc}]]
+    }
+    return $out
+}

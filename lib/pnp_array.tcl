@@ -157,23 +157,7 @@ proc divmag::pnp_array_plan {checked} {
 # Centroid of each net's units against the array centre, in column and row
 # pitches: net -> {dx dy}.
 proc divmag::pnp_centroids {rows nets} {
-    set xc [expr {([llength [lindex $rows 0]] - 1) / 2.0}]
-    set yc [expr {([llength $rows] - 1) / 2.0}]
-    set out [dict create]
-    foreach net $nets {
-        set sx 0.0
-        set sy 0.0
-        set n 0
-        for {set r 0} {$r < [llength $rows]} {incr r} {
-            foreach c [lsearch -all -exact [lindex $rows $r] $net] {
-                set sx [expr {$sx + $c}]
-                set sy [expr {$sy + $r}]
-                incr n
-            }
-        }
-        dict set out $net [list [expr {$sx / $n - $xc}] [expr {$sy / $n - $yc}]]
-    }
-    return $out
+    return [divmag::grid_centroids $rows $nets]
 }
 
 # One device per unit, bottom row first and left to right, pins in the
