@@ -250,3 +250,10 @@ proc psrr_figure {gain} {
 tcltest::test tia-psrr-1 {the psrr figure is larger for better rejection} -body {
     list [psrr_figure 0.01] [psrr_figure 0.1] [psrr_figure 0]
 } -result {40.000 20.000 240.000}
+
+# tools/cf_tia.tcl writes its own loop-gain deck; its Tian line must be the
+# bench's, which tia-tian-1 checks on a known loop.
+tcltest::test tia-tian-2 {the Cf study's loop-gain deck uses the bench's Tian formula} -body {
+    set line [lindex [regexp -inline -line {^let tian = .*$} [read_text [file join $::divmag_root benches tia make_benches.tcl]]] 0]
+    expr {[string first "\"$line\"" [read_text [file join $::divmag_root tools cf_tia.tcl]]] >= 0}
+} -result 1

@@ -238,6 +238,15 @@ proc size::design::ch_levels {vdd ia ib ra rb rf pfet} {
     return [list $x $y]
 }
 
+# Levels of a Cherry-Hooper stage with ia = ib = i, and the lesser
+# Vds - Vdsat of its shunt pair and that pair's tail.
+proc size::design::ch_option {vdd i ra rb rf pfet pair tail} {
+    lassign [ch_levels $vdd $i $i $ra $rb $rf $pfet] x y
+    set s [source_of $pair $x]
+    return [list $x $y [min_of [expr {$s - [dict get $tail vdsat]}] \
+                               [expr {$y - $s - [vdsat_at $pair $s]}]]]
+}
+
 # Gain of a Cherry-Hooper stage, y over the input, and its two poles in Hz
 # from the 2 x 2 nodal matrix. A complex pair is given as two poles at its
 # natural frequency.
@@ -468,9 +477,7 @@ proc size::design::search {tables grid {progress 1}} {
             }
         }
         foreach i1 $values(i1) {
-            set m1 [dict get $prep dev m1 $i1 $c]
             set m2 [dict get $prep dev m2 $i1 $c]
-            set t1 [dict get $prep dev t1 $i1 $c]
             set t2 [dict get $prep dev t2 $i1 $c]
             foreach r1v $values(r1) {
                 set r1 [dict get $prep res r1 $r1v $c]
@@ -478,10 +485,7 @@ proc size::design::search {tables grid {progress 1}} {
                     set r2 [dict get $prep res r2 $r2v $c]
                     foreach rf1v $values(rf1) {
                         set rf1 [dict get $prep res rf1 $rf1v $c]
-                        lassign [ch_levels $vdd($c) $i1 $i1 $r1 $r2 $rf1 0] x y
-                        set s2 [source_of $m2 $x]
-                        set m [min_of [expr {$s2 - [dict get $t2 vdsat]}] \
-                                      [expr {$y - $s2 - [vdsat_at $m2 $s2]}]]
+                        lassign [ch_option $vdd($c) $i1 $r1 $r2 $rf1 0 $m2 $t2] x y m
                         set ch1opt($c,$i1,$r1v,$r2v,$rf1v) [list $x $y $m $r1 $r2 $rf1]
                     }
                 }
@@ -496,10 +500,7 @@ proc size::design::search {tables grid {progress 1}} {
                     set r4 [dict get $prep res r4 $r4v $c]
                     foreach rf2v $values(rf2) {
                         set rf2 [dict get $prep res rf2 $rf2v $c]
-                        lassign [ch_levels $vdd($c) $i2 $i2 $r3 $r4 $rf2 1] x y
-                        set s4 [source_of $m4 $x]
-                        set m [min_of [expr {$s4 - [dict get $t4 vdsat]}] \
-                                      [expr {$y - $s4 - [vdsat_at $m4 $s4]}]]
+                        lassign [ch_option $vdd($c) $i2 $r3 $r4 $rf2 1 $m4 $t4] x y m
                         set ch2opt($c,$i2,$r3v,$r4v,$rf2v) [list $x $y $m $r3 $r4 $rf2]
                     }
                 }
