@@ -125,6 +125,29 @@ tcltest::test design-res-2 {a value too small for any width fails} -body {
     size::design::resistor [design_tables] 20
 } -returnCodes error -result {size: design: res_array cannot draw 20 ohm}
 
+# A res_high_po table of one sheet and head value at every width, so that
+# the unit length comes out exactly: (8200 - 2 x 100) x 1.41 / 282 = 40 um.
+proc flat_res_tables {{columns {w rsq rhead}}} {
+    set table [dict create path flat.tbl columns $columns rows {{0.35 282 100} {5.73 282 100}}]
+    return [dict create tt [dict create res_high_po $table]]
+}
+
+tcltest::test design-res-3 {a unit exactly 40 um long is drawn as one unit} -body {
+    set res [size::design::resistor [flat_res_tables] 8200]
+    list [dict get $res units] [dict get $res length] [dict get $res tt]
+} -result {1 40.0 8200.0}
+
+# 1 Ohm more puts one unit 0.005 um past 40 um, so two units of half the
+# value are drawn: (4100.5 - 200) x 1.41 / 282 = 19.5025 um.
+tcltest::test design-res-4 {a unit just over 40 um is split into two} -body {
+    set res [size::design::resistor [flat_res_tables] 8201]
+    list [dict get $res units] [dict get $res length]
+} -result {2 19.5}
+
+tcltest::test design-res-5 {a resistor table without head resistance fails} -body {
+    size::design::resistor [flat_res_tables {w rsq rhead_x}] 8200
+} -returnCodes error -result {table flat.tbl has no column "rhead" (columns: w rsq rhead_x)}
+
 # 1 pF of MIM at 2.00 fF/um^2 and 0.152 fF/um of edge is a square of
 # about 22.2 um.
 tcltest::test design-cap-1 {a capacitor is a square of the tt value} -body {
@@ -178,6 +201,313 @@ tcltest::test design-pick-2 {an empty grid fails and names the grid} -body {
     set result [size::design::search [design_tables] [design_grid cf {}] 0]
     list [catch {size::design::pick $result 0} message options] [dict get $options -errorcode] $message
 } -result {1 {SIZE EMPTY} {size: design: the grid is empty}}
+
+#------------------------------------------------------------------------------
+# followers
+#------------------------------------------------------------------------------
+
+# A body-effect follower of flat Vgs 0.6 V, so its source sits at 0.6 V for
+# a gate at 1.2 V, with Vdsat 0.14 V at that VSB and a sink of Vdsat 0.2 V.
+set follower_device {vgs_vsb {0.6 0.6 0.6 0.6} vdsat_vsb {0.1 0.12 0.14 0.16}}
+
+tcltest::test design-follower-1 {the sink's margin is returned when it is the lesser} -body {
+    lassign [size::design::follower $follower_device {vdsat 0.2} 1.8 1.2] s margin
+    format "%.3f %.3f" $s $margin
+} -result {0.600 0.400}
+
+# With vdd at 0.9 V the follower keeps 0.9 - 0.6 - 0.14 = 0.16 V.
+tcltest::test design-follower-2 {the follower's own margin is returned when it is the lesser} -body {
+    lassign [size::design::follower $follower_device {vdsat 0.2} 0.9 1.2] s margin
+    format "%.3f %.3f" $s $margin
+} -result {0.600 0.160}
+
+tcltest::test design-follower-3 {a sink without Vdsat fails} -body {
+    size::design::follower $follower_device {vgs 0.7} 1.8 1.2
+} -returnCodes error -match glob -result {*vdsat*}
+
+#------------------------------------------------------------------------------
+# loop without crossover
+#------------------------------------------------------------------------------
+
+# One pole p and T0 below unity: the closed loop has one pole at p (1 + T0),
+# and it is 3.0 dB down at sqrt(10^0.3 - 1) of that.
+proc one_pole_bw {t0 p} {
+    return [expr {$p * (1 + $t0) * sqrt(10 ** 0.3 - 1)}]
+}
+
+tcltest::test design-nocross-1 {T0 of 0.5 with one pole has the closed-form bandwidth} -body {
+    set fig [size::design::loop_figures 0.5 {100e6} 0]
+    list [expr {abs([dict get $fig bw_hz] / [one_pole_bw 0.5 100e6] - 1) < 1e-4}] \
+         [dict get $fig pm_deg] [dict get $fig crossover_hz] [dict get $fig peaking_db]
+} -result {1 180.0 0.0 0.0}
+
+tcltest::test design-nocross-2 {T0 of 0.99 is still a loop without crossover} -body {
+    set fig [size::design::loop_figures 0.99 {100e6} 0]
+    expr {abs([dict get $fig bw_hz] / [one_pole_bw 0.99 100e6] - 1) < 1e-4}
+} -result 1
+
+tcltest::test design-nocross-3 {T0 of 1.0 that does not cross unity is an error} -body {
+    size::design::loop_figures 1.0 {100e6} 0
+} -result {error {polelist: the loop gain does not cross unity between 1 MHz and 100 GHz}}
+
+tcltest::test design-nocross-4 {a response that stays within 3 dB up to 100 GHz is an error} -body {
+    size::design::loop_figures 0.5 {200e9} 0
+} -result {error {polelist: the response does not fall 3 dB below 100 GHz}}
+
+tcltest::test design-nocross-5 {a garbled pole is an error} -body {
+    size::design::loop_figures 0.5 {1x0e6} 0
+} -result {error {polelist: a pole must be a positive number in Hz, got "1x0e6"}}
+
+#------------------------------------------------------------------------------
+# node capacitances at the proposal
+#------------------------------------------------------------------------------
+
+# The grid point that params.tcl names in its header, searched as a
+# one-point grid; returns the search result, its figures and the point.
+proc design_proposal {} {
+    if {![info exists ::design_proposal]} {
+        set text [read [set f [open [file join $::divmag_root design tia params.tcl] r]]][close $f]
+        if {![regexp {design grid point ([^)]*)\)} $text -> point]} {
+            error "params.tcl names no design grid point"
+        }
+        set point [regexp -all -inline {[^\s#]+} $point]
+        set grid {}
+        foreach name {icg vin rd i1 r1 r2 rf1 if1 i2 r3 r4 rf2 if2 rf cdom cf} value $point {
+            lappend grid $name [list $value]
+        }
+        set result [size::design::search [design_tables] [design_grid {*}$grid] 0]
+        set ::design_proposal [list $result [size::design::figures $result $point] $point]
+    }
+    return $::design_proposal
+}
+
+# Per-device values and resistors at tt of the proposal, into the caller's
+# arrays gm, gmb, gds, cgs, cgd, cj (by role) and R (by grid variable).
+proc proposal_values {} {
+    upvar 1 gm gm gmb gmb gds gds cgs cgs cgd cgd cj cj R R
+    lassign [design_proposal] result figs point
+    lassign $point icg vin rdv i1 r1v r2v rf1v if1 i2 r3v r4v rf2v if2 rfv
+    set prep [dict get $result prep]
+    foreach role {cg m1 m2 f1 k1 m3 m4 f2 k2} current [list $icg $i1 $i1 $if1 $if1 $i2 $i2 $if2 $if2] {
+        set dev [dict get $prep dev $role $current]
+        foreach key {gm gmb gds cgs cgd} {
+            set ${key}($role) [dict get $dev tt $key]
+        }
+        set cj($role) [expr {$size::design::cj_per_um * [dict get $dev w]}]
+    }
+    foreach name {rd r1 r2 rf1 r3 r4 rf2 rf} value [list $rdv $r1v $r2v $rf1v $r3v $r4v $rf2v $rfv] {
+        set R($name) [dict get $prep res $name $value tt]
+    }
+    set R(rs) [dict get $prep res rs $icg,$vin tt]
+}
+
+# Each node of one side at tt, summed term by term. The shunt pairs see
+# R2 || RF1 and R4 || RF2 without their own gds, as the model takes them.
+proc hand_nodes {} {
+    proposal_values
+    set cload [dict get [dict get [lindex [design_proposal] 0] cload] tt]
+    set par1 [expr {1.0 / (1.0 / $R(r1) + $gds(m1) + 1.0 / $R(rf1))}]
+    set par2 [expr {1.0 / (1.0 / $R(r2) + 1.0 / $R(rf1))}]
+    set par3 [expr {1.0 / (1.0 / $R(r3) + $gds(m3) + 1.0 / $R(rf2))}]
+    set par4 [expr {1.0 / (1.0 / $R(r4) + 1.0 / $R(rf2))}]
+    set af1 [expr {$gm(f1) / ($gm(f1) + $gmb(f1) + $gds(f1) + $gds(k1))}]
+    set af2 [expr {$gm(f2) / ($gm(f2) + $gmb(f2) + $gds(f2) + $gds(k2) + 1.0 / $R(rf))}]
+    return [dict create \
+        cx1  [expr {$cgs(m2) + $cgd(m1) + $cgd(m2) * (1 + $gm(m2) * $par2) + $cj(m1)}] \
+        cy1  [expr {$cgd(m2) + $cgd(f1) + $cgs(f1) * (1 - $af1) + $cj(m2)}] \
+        cx2  [expr {$cgs(m4) + $cgd(m3) + $cgd(m4) * (1 + $gm(m4) * $par4) + $cj(m3)}] \
+        cy2  [expr {$cgd(m4) + $cgd(f2) + $cgs(f2) * (1 - $af2) + $cj(m4)}] \
+        cb1  [expr {$cgs(m3) + $cgd(m3) * (1 + $gm(m3) * $par3) + $cgd(k1) + $cj(f1) + $cj(k1)}] \
+        cout [expr {$cload + $cgd(k2) + $cj(f2) + $cj(k2)}] \
+        cd1  [expr {$cgd(cg) + $cgs(m1) + $cgd(m1) * (1 + $gm(m1) * $par1)}] \
+        cin  $cgs(cg)]
+}
+
+# Names whose two values differ by more than 1e-9 relative.
+proc differ {names hand model} {
+    lmap name $names a $hand b $model {
+        expr {abs($a - $b) <= 1e-9 * abs($a) ? [continue] : $name}
+    }
+}
+
+# params.tcl rounds the proposal's W of three decimals to 0.01 um (237.245
+# to 237.25) and draws the tails and sinks at their reference's finger
+# width, so only the signal path is compared, within 6 nm. Returns the
+# names that differ.
+proc params_mismatches {} {
+    lassign [design_proposal] result figs point
+    lassign $point icg vin rdv i1 r1v r2v rf1v if1 i2 r3v r4v rf2v if2 rfv cdomv cfv
+    set prep [dict get $result prep]
+    set child [interp create]
+    $child eval [list source [file join $::divmag_root design tia params.tcl]]
+    set params [$child eval {set tia::params}]
+    interp delete $child
+    set bad {}
+    foreach {name role current} [list cg cg $icg ch1_in m1 $i1 ch1_fb m2 $i1 buffer f1 $if1 \
+            ch2_in m3 $i2 ch2_fb m4 $i2 output f2 $if2] {
+        set w [dict get $prep dev $role $current w]
+        if {abs([dict get $params device $name w] - $w) > 0.006} {lappend bad $name}
+    }
+    foreach {name var value} [list sink rs $icg,$vin rd rd $rdv ch1_load r1 $r1v ch1_out r2 $r2v \
+            ch1_rf rf1 $rf1v ch2_load r3 $r3v ch2_out r4 $r4v ch2_rf rf2 $rf2v rf rf $rfv] {
+        set res [dict get $prep res $var $value]
+        set drawn [dict get $params resistor $name]
+        if {[dict get $drawn width] ne [dict get $res width] || [dict get $drawn units] != [dict get $res units]
+                || abs([dict get $drawn length] - [dict get $res length]) > 1e-9} {lappend bad $name}
+    }
+    foreach {name value} [list cdom $cdomv cf $cfv] {
+        if {abs([dict get $params capacitor $name side] - [dict get $prep cap $name $value side]) > 1e-9} {
+            lappend bad $name
+        }
+    }
+    return $bad
+}
+
+# Roles whose W, gm, gds, Cgs or Cgd at tt differ from a lookup in the tt
+# table at the role's gm/ID, L and current.
+proc device_mismatches {} {
+    lassign [design_proposal] result figs point
+    lassign $point icg vin rdv i1 r1v r2v rf1v if1 i2
+    set prep [dict get $result prep]
+    set tables [design_tables]
+    set bad {}
+    foreach role {cg m1 f1 k1 m3} current [list $icg $i1 $if1 $if1 $i2] {
+        set spec [dict get $size::design::roles $role]
+        set table [dict get $tables tt [dict get $spec type]]
+        set l [dict get $spec l]
+        set idw [gmid::lookup $table id_w [dict get $spec gmid] -in gm_id -l $l -vds 0.9]
+        set at [list [gmid::lookup $table vgs $idw -in id_w -l $l -vds 0.9] -l $l -vds 0.9]
+        set w [expr {$current / $idw}]
+        set cgd_w [gmid::lookup $table cgd_w {*}$at]
+        set hand [list $w [expr {[gmid::lookup $table gm_id {*}$at] * $current}] \
+                      [expr {[gmid::lookup $table gds_id {*}$at] * $current}] \
+                      [expr {([gmid::lookup $table cgg_w {*}$at] - $cgd_w) * $w}] [expr {$cgd_w * $w}]]
+        set dev [dict get $prep dev $role $current]
+        set model [list [dict get $dev w] {*}[lmap key {gm gds cgs cgd} {dict get $dev tt $key}]]
+        lappend bad {*}[lmap name [differ {w gm gds cgs cgd} $hand $model] {string cat $role.$name}]
+    }
+    return $bad
+}
+
+# Both Cherry-Hooper stages from the hand sums through the 2 x 2 nodal
+# matrix, with each node loaded by its device's gds, then the buffer and
+# output followers.
+proc hand_stage_poles {} {
+    set hand [hand_nodes]
+    proposal_values
+    set twopi [expr {2 * acos(-1)}]
+    foreach {name role} {r1 m1 r2 m2 r3 m3 r4 m4} {
+        set load($name) [expr {1.0 / (1.0 / $R($name) + $gds($role))}]
+    }
+    lassign [size::design::ch_small $gm(m1) $gm(m2) $load(r1) $load(r2) $R(rf1) \
+                 [dict get $hand cx1] [dict get $hand cy1]] a1 p11 p12
+    lassign [size::design::ch_small $gm(m3) $gm(m4) $load(r3) $load(r4) $R(rf2) \
+                 [dict get $hand cx2] [dict get $hand cy2]] a2 p21 p22
+    set pb1 [expr {($gm(f1) + $gmb(f1)) / ($twopi * [dict get $hand cb1])}]
+    set pout [expr {($gm(f2) + $gmb(f2) + 1.0 / $R(rf)) / ($twopi * [dict get $hand cout])}]
+    return [list $p11 $p12 $pb1 $p21 $p22 $pout]
+}
+
+# The dominant pole is RD with Cdom and the CG drain's devices; the input
+# pole is the input conductance with Cpd, the CG device's Cgs and Cf.
+proc hand_front_poles {} {
+    set hand [hand_nodes]
+    proposal_values
+    lassign [design_proposal] result figs point
+    set prep [dict get $result prep]
+    set twopi [expr {2 * acos(-1)}]
+    set cdom [dict get $prep cap cdom [lindex $point 14] tt]
+    set cf [dict get $prep cap cf [lindex $point 15] tt]
+    set cpd [dict get [dict get $result cpd] tt]
+    set g [expr {($gm(cg) + $gmb(cg) + $gds(cg)) / (1 + $gds(cg) * $R(rd))}]
+    set pd1 [expr {1.0 / ($twopi * $R(rd) * ($cdom + [dict get $hand cd1]))}]
+    set pin [expr {($g + 1.0 / $R(rs) + 1.0 / $R(rf)) / ($twopi * ($cpd + [dict get $hand cin] + $cf))}]
+    return [list $pd1 $pin]
+}
+
+proc proposal_loop {} {
+    return [dict get [lindex [design_proposal] 1] tt loop]
+}
+
+tcltest::test design-node-1 {params.tcl holds the devices and resistors of its grid point} -body {
+    params_mismatches
+} -result {}
+
+tcltest::test design-node-2 {the device values are the tt table's at each role's W} -body {
+    device_mismatches
+} -result {}
+
+tcltest::test design-node-3 {each node capacitance at tt equals its sum by hand} -body {
+    set names {cx1 cy1 cx2 cy2 cb1 cout cd1 cin}
+    differ $names [lmap name $names {dict get [hand_nodes] $name}] \
+        [concat [lmap name [lrange $names 0 5] {dict get [proposal_loop] nodes $name}] \
+             [dict get [proposal_loop] cd1_dev] [dict get [proposal_loop] cin_dev]]
+} -result {}
+
+tcltest::test design-node-4 {the stage poles at tt follow from the hand node sums} -body {
+    differ {p11 p12 pb1 p21 p22 pout} [hand_stage_poles] [dict get [proposal_loop] stage_poles]
+} -result {}
+
+tcltest::test design-node-5 {the dominant and input poles at tt follow from the hand node sums} -body {
+    differ {pd1 pin} [hand_front_poles] [lrange [dict get [lindex [design_proposal] 1] tt poles] 0 1]
+} -result {}
+
+tcltest::test design-node-6 {a point off the searched grid fails} -body {
+    size::design::figures [lindex [design_proposal] 0] [lreplace [lindex [design_proposal] 2] 2 2 1400]
+} -returnCodes error -match glob -result {*cgopt(tt,*,1400)*}
+
+#------------------------------------------------------------------------------
+# model against the loop-gain bench
+#------------------------------------------------------------------------------
+
+# Figures of one corner from what `signoff sim` prints for the loopgain
+# bench, as a dict; T0 and p1 must be there.
+proc loopgain_figures {text corner} {
+    if {![regexp -line "^loopgain $corner: (.*)$" $text -> line]} {
+        error "loopgain: no figures for $corner"
+    }
+    set figures [dict create]
+    foreach pair [split $line ,] {
+        lassign [split [string trim $pair] =] name value
+        dict set figures $name $value
+    }
+    foreach name {t0 p1_hz} {
+        if {![dict exists $figures $name] || ![regexp $gmid::number_re [dict get $figures $name]]} {
+            error "loopgain: no number for $name at $corner"
+        }
+    }
+    return $figures
+}
+
+# The bench on the schematic at tt, run once: about 2 s.
+proc loopgain_bench {} {
+    if {![info exists ::loopgain_bench]} {
+        catch {exec signoff sim signoff/tia.toml loopgain --corner tt --schematic \
+                   --out [scratch loopgain_tt] -j 1 2>@1} text
+        if {[catch {loopgain_figures $text tt} figures]} {
+            error "$figures in:\n$text"
+        }
+        set ::loopgain_bench $figures
+    }
+    return $::loopgain_bench
+}
+
+# The model's T0 was 17 percent under the bench's at tt (1.770 against
+# 2.136); both stay within 25 percent.
+tcltest::test design-bench-1 {the model's T0 at tt is within 25 percent of the bench's} -body {
+    expr {abs([dict get [lindex [design_proposal] 1] tt t0] / [dict get [loopgain_bench] t0] - 1) < 0.25}
+} -result 1
+
+# The dominant pole was 4.9 percent over the bench's p1 (147.4 against
+# 140.5 MHz). Cgs of the stage-1 pair taken with the wrong sign in the CG
+# drain moves it to 165 MHz, 18 percent over, so 10 percent tells the two.
+tcltest::test design-bench-2 {the model's dominant pole at tt is within 10 percent of the bench's p1} -body {
+    expr {abs([lindex [dict get [lindex [design_proposal] 1] tt poles] 0] / [dict get [loopgain_bench] p1_hz] - 1) < 0.10}
+} -result 1
+
+tcltest::test design-bench-3 {bench output without p1 fails} -body {
+    loopgain_figures "loopgain tt: t0=2.136, fc_hz=2.5946e+08, p1_hz=nan" tt
+} -returnCodes error -result {loopgain: no number for p1_hz at tt}
 
 #------------------------------------------------------------------------------
 # bad input

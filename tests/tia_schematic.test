@@ -204,6 +204,52 @@ tcltest::test tia-terms-6 {a file without the total fails} -body {
     terms::main [terms_case no_total {"onoise_total = 1e-3"}]
 } -returnCodes error -result {noise_terms: terms.txt holds no inoise_total}
 
+# Every transistor and resistor of the cells, as the noise bench names it,
+# lies in the group written out here for it.
+tcltest::test tia-terms-7 {each device of the cells lies in its own group} -body {
+    set expected {
+        sink      {xrsp xrsn}
+        rd        {xrdp xrdn}
+        cg        {xmcgp xmcgn}
+        ch1       {xm1p xm2p xm1n xm2n xmt1 xmt2 xrap xrbp xrf1p xran xrbn xrf1n}
+        ch2       {xm3p xm4p xm3n xm4n xmt3 xmt4 xrcp xrep xrf2p xrcn xren xrf2n}
+        followers {xmbp xmbsp xmop xmosp xmbn xmbsn xmon xmosn}
+        bias      {xmref xmpref xmpdio xmrsrc xmrep xrrep}
+    }
+    set wrong {}
+    set seen [dict create]
+    set paths {}
+    foreach record [tia::amp_records] {
+        lassign $record name kind
+        if {$kind ne "cap"} {lappend paths xamp.x[string tolower $name]}
+    }
+    foreach side {p n} {
+        foreach record [tia::fb_records] {
+            lassign $record name kind
+            if {$kind ne "cap"} {lappend paths xfb$side.x[string tolower $name]}
+        }
+    }
+    foreach path $paths {
+        set group [terms::group_of $path]
+        regexp {^x(?:amp|fb[pn])\.([^_]+)} $path -> base
+        dict set seen $group 1
+        if {[string match xfb* $path]} {
+            if {$group ne "rf"} {lappend wrong "$path in $group"}
+        } elseif {$base ni [dict get $expected $group]} {
+            lappend wrong "$path in $group"
+        }
+    }
+    list [lsort [dict keys $seen]] $wrong
+} -result {{bias cg ch1 ch2 followers rd rf sink} {}}
+
+tcltest::test tia-terms-8 {a device that no group names fails and is named} -body {
+    terms::main [terms_case stray {
+        "inoise_total = 5e-09"
+        "inoise_total.m.xdut.xamp.xmcgp.msky130_fd_pr__nfet_01v8 = 3e-09"
+        "inoise_total.m.xdut.xamp.xmnew.msky130_fd_pr__nfet_01v8 = 4e-09"
+    }]
+} -returnCodes error -result {noise_terms: device xamp.xmnew belongs to no group}
+
 #------------------------------------------------------------------------------
 # loop-gain probe
 #------------------------------------------------------------------------------

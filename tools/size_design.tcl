@@ -702,12 +702,14 @@ proc size::design::loop_gain {prep c icg cgk i1 ch1k if1 i2 ch2k if2 rfv cgname 
     set par3 [expr {1.0 / (1.0 / $r3 + 1.0 / $rf2)}]
     set cb1 [expr {$cgs(m3) + $cgd(m3) * (1 + $gm(m3) * $par3) + $cgd(k1) + $cj(f1) + $cj(k1)}]
     set pb1 [expr {($gm(f1) + $gmb(f1)) / ($twopi * $cb1)}]
-    set pout [expr {($gm(f2) + $gmb(f2) + 1.0 / $rf) / ($twopi * ($cload + $cgd(k2) + $cj(f2) + $cj(k2)))}]
+    set cout [expr {$cload + $cgd(k2) + $cj(f2) + $cj(k2)}]
+    set pout [expr {($gm(f2) + $gmb(f2) + 1.0 / $rf) / ($twopi * $cout)}]
     set par1 [expr {1.0 / (1.0 / $r1 + 1.0 / $rf1)}]
     return [dict create t0 [expr {$a / $rf}] a $a k $k a1 $a1 a2 $a2 af1 $af1 af2 $af2 g $g \
                 rs $rs rd $rd rf $rf \
                 cd1_dev [expr {$cgd(cg) + $cgs(m1) + $cgd(m1) * (1 + $gm(m1) * $par1)}] \
-                cin_dev $cgs(cg) stage_poles [list $p11 $p12 $pb1 $p21 $p22 $pout]]
+                cin_dev $cgs(cg) stage_poles [list $p11 $p12 $pb1 $p21 $p22 $pout] \
+                nodes [dict create cx1 $cx1 cy1 $cy1 cx2 $cx2 cy2 $cy2 cb1 $cb1 cout $cout]]
 }
 
 proc size::design::noise_total {prep c temp cpd icg cgk i1 rfv cdomv cgname {terms_name ""}} {

@@ -5,7 +5,9 @@
 
 # Reads the noise bench's terms.txt (ngspice's integrated noise of every
 # device) and prints each group's input-referred noise in nA. The group
-# powers must add up to the bench's total within 0.1 percent.
+# powers must add up to the bench's total within 0.1 percent, and a device
+# that no group names fails the run, so that a new device or a renamed one
+# cannot drop out of the figures unseen.
 
 namespace eval terms {
     # groups by instance name inside xdut, first match wins
@@ -65,7 +67,7 @@ proc terms::group_of {path} {
             if {[string match $pattern $path]} {return $group}
         }
     }
-    return rest
+    error "noise_terms: device $path belongs to no group"
 }
 
 proc terms::main {path} {
@@ -73,7 +75,7 @@ proc terms::main {path} {
     set values [read_file $path]
     set total [dict get $values inoise_total]
     set power [dict create]
-    foreach group [concat [dict keys $groups] rest] {dict set power $group 0.0}
+    foreach group [dict keys $groups] {dict set power $group 0.0}
     set sum 0.0
     foreach {instance p} [devices $values] {
         dict set power [group_of $instance] [expr {[dict get $power [group_of $instance]] + $p}]

@@ -353,8 +353,47 @@ The loop gain is about half the architecture's estimate of 3.5, because the leve
 
 The design review estimated 148 s per corner for nine lookups per survivor. `gmid::lookup` selects its rows from the whole table on every call (1 460 rows), so one lookup takes about 2.4 ms and the full grid would take over a day. The hoisted search makes exactly 39 lookups for the tables model (13 currents, three quantities each).
 
-### 4.4 Tests
+### 4.4 Model check at the proposal
+
+The model is checked at tt at the grid point that the header of `design/tia/params.tcl` names, which is the point of `build/sizing/proposal.tcl` (section 4.2). The values in `params.tcl` are not exactly on the grid. Each W is the proposal's three-decimal value rounded to 0.01 um (the stage-2 pair's 237.245 um is drawn as 237.25 um), and the tails and sinks are drawn at their reference's finger width (100.8 um for the stage-1 tail against 100.950 um). The resistors and capacitors are those of the point. The check therefore searches the grid point itself as a one-point grid and takes `size::design::figures` of its survivor.
+
+Each node capacitance of one side is written out term by term from the device values of the tt table and compared with the `nodes`, `cd1_dev` and `cin_dev` that `loop_gain` returns. Cj is the junction estimate of 1 fF per um of W. The Miller factor of a device is 1 + gm R, with R = R1 ∥ RF1 ∥ 1/gds for m1, R2 ∥ RF1 for m2, R3 ∥ RF2 ∥ 1/gds for m3 and R4 ∥ RF2 for m4, as the model takes them. The follower gains are Af1 = 0.812 and Af2 = 0.739. The terms and sums are given below.
+
+| Node | Terms (fF) | Hand sum (fF) | Model (fF) |
+|---|---|---|---|
+| CG drain (cd1, without Cdom) | Cgd(cg) 6.97, Cgs(m1) 48.80, 3.380 Cgd(m1) 43.78 | 99.55 | 99.55 |
+| CG source (cin, without Cpd and Cf) | Cgs(cg) 28.06 | 28.06 | 28.06 |
+| stage 1 x (cx1) | Cgs(m2) 48.80, Cgd(m1) 12.95, 3.347 Cgd(m2) 43.36, Cj(m1) 52.78 | 157.89 | 157.89 |
+| stage 1 y (cy1) | Cgd(m2) 12.95, Cgd(f1) 5.40, (1 − Af1) Cgs(f1) 4.03, Cj(m2) 52.78 | 75.17 | 75.17 |
+| buffer output (cb1) | Cgs(m3) 225.85, 3.469 Cgd(m3) 17.54, Cgd(k1) 12.35, Cj(f1) 21.98, Cj(k1) 50.47 | 328.18 | 328.18 |
+| stage 2 x (cx2) | Cgs(m4) 48.80, Cgd(m3) 5.06, 3.700 Cgd(m4) 47.93, Cj(m3) 237.24 | 339.02 | 339.02 |
+| stage 2 y (cy2) | Cgd(m4) 12.95, Cgd(f2) 5.40, (1 − Af2) Cgs(f2) 5.59, Cj(m4) 52.78 | 76.72 | 76.72 |
+| output (cout) | Cload 100.00, Cgd(k2) 12.35, Cj(f2) 21.98, Cj(k2) 50.47 | 184.80 | 184.80 |
+
+The hand sums equal the model's within 1e-9 relative, as do the poles that follow from them. The poles at tt are given below.
+
+| Pole | Formula | tt (MHz) |
+|---|---|---|
+| dominant (CG drain) | 1 / (2π RD (Cdom + cd1)), with RD 1200.3 Ohm and Cdom 800.0 fF | 147.4 |
+| input | (g + 1/Rs + 1/Rf) / (2π (Cpd + cin + Cf)), with Cpd 2 pF and Cf 90.0 fF | 481.7 |
+| stage 1 | 2 x 2 nodal matrix of cx1 and cy1, a complex pair placed at its natural frequency | 3755, 3755 |
+| buffer output | (gm + gmb) of f1 / (2π cb1) | 2044 |
+| stage 2 | 2 x 2 nodal matrix of cx2 and cy2 | 2371, 2371 |
+| output | (gm + gmb of f2 + 1/Rf) / (2π cout) | 4004 |
+
+The model's T0 and dominant pole are compared with the loop-gain bench on the schematic at tt. The bench was run as `signoff sim signoff/tia.toml loopgain --corner tt --schematic --out DIR` on 2026-12-24, which took 1.4 s, and the tests run it the same way into their scratch folder. The bench's p1 is the frequency where |T| falls to 0.707 T0, so it also holds the higher poles and the zero of Cf. For the same measure the model's pole list gives 138.0 MHz. Both figures are given below.
+
+| Figure | Model | Bench | Model against bench | Test tolerance |
+|---|---|---|---|---|
+| T0 | 1.770 | 2.136 | −17.1 % | ±25 % |
+| p1 (MHz) | 147.4 (dominant pole) | 140.46 | +4.9 % | ±10 % |
+
+The model's T0 is 17 percent low at tt, and the cause has not been traced. In the same run the bench crosses unity at 259 MHz with 92.7 degrees of margin, against the model's 196 MHz and 95.0 degrees. With Cgs(m1) taken with the wrong sign in cd1, the dominant pole moves to 165.3 MHz, 17.7 percent over the bench, so the 10 percent tolerance catches that error.
+
+### 4.5 Tests
 
 `tests/size_report.test` works each report inequality and bound on single points in closed form: one point that meets all of them, and for each a point just past it that fails only that one. Inequalities (1), (2) and (5) cannot fail alone on the report model, as shown above, so each is tested failing with its partner. It checks the search against a point-by-point count on small grids, the pick on a two-point grid in both orders, ties split by the current and then by the ranks, an empty grid, a grid with no feasible point (no proposal written, the binding inequality named), the table device values, the count of 39 lookups, missing and garbled tables, bad options, and the full grid's visits and survivors.
 
 `tests/size_design.test` builds tables at L 0.15 and 0.5 um in a scratch folder. It checks that a Cherry-Hooper input at 0.9 V is rejected at ss_125c because its tail has less than 50 mV of Vds − Vdsat, that 1.15 V is accepted and that the threshold lies between 0.9 and 1.15 V with points 10 mV either side of it on the right sides (finding 7). It checks that Rf of 1.3 kOhm with T0 of 6 gives Tz below 2 kOhm at ff_m40c, with the resistor value and Tz also computed in the test from the table (finding 1), and that 1.9 kOhm passes. It checks the Cherry-Hooper gain and levels in closed form, resistor and capacitor drawing, a one-point grid that fails in the chain and names "ch1 levels", an empty grid, the same pick with grid values in both orders, and a missing table, a garbled table, a missing corner, a garbled corner, an unknown option and a garbled grid value, each of which fails.
+
+It also draws a resistor on a table of one sheet and head value, so that a unit lands exactly at 40 um and is drawn as one unit, while 1 Ohm more gives two units. A table without head resistance fails. A follower returns the lesser of its sink's and its own Vds − Vdsat, each the lesser in turn, and a sink without Vdsat fails. A loop without crossover has the one-pole closed-form bandwidth at T0 of 0.5 and 0.99, and T0 of 1.0, a response that stays within 3 dB to 100 GHz and a garbled pole each give an error. At the proposal (section 4.4) the tests compare `params.tcl` with its grid point, the device values with the table, and each node sum and pole with the model, and a point off the grid fails. T0 and p1 are compared with the bench within the tolerances of section 4.4, and bench output without p1 fails.

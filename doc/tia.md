@@ -113,7 +113,7 @@ The input node follows the sink resistor up and down with the resistor corner, w
 
 ## 6. Noise
 
-The noise bench integrates ngspice's input-referred noise of the differential input from 1 to 350 MHz, and its post script `benches/tia/noise_terms.tcl` adds each device's integrated input-referred noise into groups; the group powers add up to the total within 0.1 percent or the run fails. The terms below are differential, both halves together, from the same sign-off run. The architecture's budget gives one half at ss_125c; its figures are shown divided by √2 for comparison.
+The noise bench integrates ngspice's input-referred noise of the differential input from 1 to 350 MHz, and its post script `benches/tia/noise_terms.tcl` adds each device's integrated input-referred noise into groups; the group powers add up to the total within 0.1 percent or the run fails, and a device that no group names fails the run too. The terms below are differential, both halves together, from the same sign-off run. The architecture's budget gives one half at ss_125c; its figures are shown divided by √2 for comparison.
 
 | Term | tt | ss_125c | ff_m40c | Budget, ss_125c |
 |---|---|---|---|---|
