@@ -13,9 +13,9 @@ PRIM_GDS   := $(PRIM_CELLS:%=build/primitives/%.gds)
 LIB_TCL    := $(wildcard lib/*.tcl)
 CONFIGS    := signoff/primitives.toml signoff/tia.toml
 
-.PHONY: all primitives tables sizing bench-sizing schematics benches netlists cf test signoff check-figures check-guard clean
+.PHONY: all primitives tables sizing bench-sizing schematics benches netlists layout cf test signoff check-figures check-guard clean
 
-all: primitives tables sizing netlists
+all: primitives tables sizing netlists layout
 	$(MAKE) signoff
 	$(MAKE) check-figures
 
@@ -94,6 +94,19 @@ build/benches/tia/%.spice: benches/tia/%.sch $(TIA_CELLS:%=design/tia/%.sch) $(T
 		> build/benches/tia/$*.log 2>&1 || { cat build/benches/tia/$*.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no $@"; exit 1; }
 
+#------------------------------------------------------------------------------
+# amplifier layout
+#------------------------------------------------------------------------------
+
+# Every drawn cell, or those named, for example LAYOUT_CELLS=tia_fb in a
+# fault's build so that only the patched cell is remade.
+LAYOUT_CELLS :=
+
+layout:
+	@mkdir -p build/tia
+	DIVMAG_CELLS="$(LAYOUT_CELLS)" DIVMAG_OUT=build/tia $(MAGIC) design/tia/layout.tcl \
+		> build/tia/layout.log 2>&1 || { tail -n 20 build/tia/layout.log; exit 1; }
+
 # Cf of the amplifier by the formula and the root-locus methods at three
 # corners; a study for the doc, outside the default target.
 cf: build/design/tia_amp.spice build/design/tia_fb.spice
@@ -103,11 +116,14 @@ cf: build/design/tia_amp.spice build/design/tia_fb.spice
 # guard-ring rule
 #------------------------------------------------------------------------------
 
-# Another layout is checked with, for example,
+# Each pair names the protected instance and its ring by their full
+# instance paths from the checked cell. Until tia is drawn the check runs
+# on tia_fb, the one drawn cell with a ring. Another layout is checked
+# with, for example,
 #   make check-guard GUARD_LAYOUT=build/x/x.gds GUARD_PAIRS="a:a_ring"
-GUARD_LAYOUT := build/tia/tia.gds
+GUARD_LAYOUT := build/tia/tia_fb.gds
 GUARD_CELL    = $(basename $(notdir $(GUARD_LAYOUT)))
-GUARD_PAIRS  := input_pair:input_pair_ring feedback:feedback_ring
+GUARD_PAIRS  := feedback:feedback_ring
 
 # The check itself fails every pair while the layout does not exist.
 check-guard:
@@ -121,7 +137,7 @@ test:
 	$(TCLSH) tests/run.tcl
 
 # Every configuration is run whole; the target fails when any run fails.
-signoff: primitives netlists
+signoff: primitives netlists layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \

@@ -286,3 +286,100 @@ name their runs below.
      - ``doc/tia.md``, section 2, now gives vod = Tz (Ip - In) / 2 and states
        that a single lit diode sees half of Tz.
      - Read against the op bench's ``dvout_10ua_mv``.
+
+Fourth review
+-------------
+
+The landed schematic and the layout plan were read again, once for the
+circuit in ordinary use and at its limits, and once for the layout,
+extraction and fault plan where the parts meet. The table keeps the
+architecture's numbering. An entry whose cover belongs to a part not built
+yet names that part, and is brought up to date as the part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 23
+     - The rows hang on an ideal, temperature-flat 50 uA reference. At
+       ss_125c a reference 10 percent low gives 349.8 MHz; ff, 125 C and low
+       resistance give 1741 Ohm and 336 MHz.
+     - high
+     - The block's own reference with a current that goes as T/R, with
+       startup, and the levels re-centred around it.
+     - Not built yet: the reference, its startup bench and the crossing
+       corners run by CI come with the bias reference work. Until then the
+       crossing cases stand in ``signoff/pending``.
+   * - 24
+     - 70 fF of wiring on each signal node of each side gives 1.00 dB of
+       peaking at ff_m40c while the phase margin stays above 76 degrees.
+     - high
+     - A budget per node and side (architecture, section 1.5) and Cf trimmed
+       again on the extracted netlist.
+     - Not built yet: the node table of ``tia_amp`` and the peaking row on
+       the extracted ``tia``. The nodes of ``tia_fb`` are measured now
+       (``doc/tia.md``, section 12).
+   * - 25
+     - 100 uA of DC on one input at ss_125c gives 258 MHz; 200 uA collapses
+       Tz to 117 Ohm.
+     - medium
+     - No DC-restore loop in this release; the datasheet's 50 uA limit
+       stands.
+     - Not built yet: the op and ac benches with 50 uA on one input, with
+       the hand-over views.
+   * - 26
+     - A 2 mA, 5 ns pulse into inp leaves a -313 mV tail on the output that
+       takes 7.1 ns to recover to 1.55 mV.
+     - medium
+     - No input clamp in this release; the recovery is recorded.
+     - Not built yet: the overload step bench, with the hand-over views.
+   * - 27
+     - The guard-ring rule as a command bench is refused on a clean layout
+       and cannot catch an open ring.
+     - high
+     - Each guard fault is a ``[[fault]]`` with ``command = "make
+       check-guard"`` and ``says`` set to the ring's FAIL line; sign-off runs
+       the command on the clean copy too.
+     - ``guard_ring_removed`` in ``signoff run signoff/tia.toml``, caught
+       with ``FAIL  feedback:feedback_ring`` while the clean check passes.
+       ``guard_ring_opened`` comes with the ``tia_amp`` layout.
+   * - 28
+     - The guard pairs named top-level instances, so the clean ``tia`` would
+       report both rings missing, and one pair covered one branch.
+     - high
+     - Pairs with full instance paths from the checked cell.
+     - ``make check-guard`` on ``tia_fb`` with ``feedback:feedback_ring``.
+       The three paths from ``tia`` come with the ``tia`` layout.
+   * - 29
+     - diff_pair stops at 32 fingers a side, current_mirror at 6 outputs,
+       and the CG finger of 3.54625 um is off the 0.005 um grid.
+     - high
+     - Extend the primitives, give each finger width on the grid and the
+       finger count in ``params.tcl``.
+     - Not built yet: comes with the ``tia_amp`` layout. ``tia_fb`` needs
+       neither primitive.
+   * - 30
+     - The op and noise benches read devices by schematic name, which
+       extraction renumbers, so they cannot run on the extracted netlist.
+     - high
+     - Benches that feed rows print port quantities only; the per-device
+       levels and noise terms move to a target of their own on the
+       schematic.
+     - Not built yet: comes with the bias reference work.
+   * - 31
+     - The node table read 0 fF because RC extraction puts the wiring on
+       ``NODE__*`` pieces, and 10 fF on the top-level wires cannot hold with
+       the outputs far from the inputs they feed.
+     - high
+     - Sum each node with its ``NODE__*`` pieces; ``tia_amp`` brings each
+       output beside the input it feeds, and ``tia_fb`` puts ``a`` and
+       ``b`` on the edge that faces it.
+     - ``tests/tia_layout.test`` sums node ``a`` of the extracted
+       ``tia_fb`` with its pieces and checks it by hand within 10 percent.
+       The node table of ``tia_amp`` and the wiring of ``tia`` come with
+       those layouts.

@@ -44,6 +44,10 @@ proc divmag::load_rules {} {
     dict set rules m4_width       0.30  ;# met4.1
     dict set rules m4_spacing     0.30  ;# met4.2
     dict set rules m4_wide_space  0.40  ;# met4.5b
+    dict set rules m1_area        0.083 ;# met1.6
+    dict set rules m2_area        0.0676 ;# met2.6
+    dict set rules m3_area        0.24  ;# met3.6
+    dict set rules m4_area        0.24  ;# met4.4a
     dict set rules mim_width      1.00  ;# capm.1
     dict set rules mim_spacing    0.84  ;# capm.2a
     dict set rules mim_m3_space   1.34  ;# capm.11 unrelated metal3

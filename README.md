@@ -36,7 +36,7 @@ The folders below hold the sources. Nothing under `build/` is committed.
 | Folder | Contents |
 |---|---|
 | lib | primitive procedures and shared layout helpers (rules, vias, taps, labels, netlist writer, parameter files) |
-| design/tia | the amplifier's sizes, device list and generated xschem schematics and symbols |
+| design/tia | the amplifier's sizes, device list, generated xschem schematics and symbols, and its layout generator |
 | tools | batch drivers and design tools |
 | benches | ngspice benches and xschem testbenches run by sign-off |
 | signoff | configurations, copies of the locked limits, the pending list |
@@ -53,7 +53,8 @@ The folders below hold the sources. Nothing under `build/` is committed.
 | tables | device tables of the kit at the three corners into `build/tables/` |
 | sizing | the report's grid search and the design search, `build/sizing/proposal.tcl` |
 | netlists | xschem netlists of the amplifier and its testbenches |
+| layout | draws the amplifier's laid-out cells (today `tia_fb`) into `build/tia/` |
 | signoff | `signoff run` on every configuration |
 | check-figures | second checks of the amplifier's bench figures on the last sign-off run |
 
-`make schematics` and `make benches` rewrite the committed schematics and testbenches from their scripts, `make cf` runs the compensation study of `doc/tia.md`, and `make bench-sizing` times the grid search.
+`make schematics` and `make benches` rewrite the committed schematics and testbenches from their scripts, `make cf` runs the compensation study of `doc/tia.md`, `make bench-sizing` times the grid search, and `make check-guard` runs the guard-ring rule on the drawn layout.
