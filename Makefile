@@ -133,7 +133,9 @@ check-guard:
 # tests and sign-off
 #------------------------------------------------------------------------------
 
-test:
+# Some tests run sign-off benches and extraction on the amplifier's
+# netlists, so they are written first.
+test: netlists
 	$(TCLSH) tests/run.tcl
 
 # Every configuration is run whole; the target fails when any run fails.
