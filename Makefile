@@ -70,7 +70,7 @@ XSCHEM     := xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc -q -
 # xschem keeps only the last --tcl option, so each call passes one
 XSCHEM_LIB := append XSCHEM_LIBRARY_PATH :$(CURDIR)/design/tia
 TIA_CELLS  := tia tia_amp tia_fb
-TIA_BENCH  := op ac noise loopgain step offset psrr
+TIA_BENCH  := op ac noise loopgain step offset psrr startup
 TIA_GEN    := design/tia/make_schematics.tcl design/tia/circuit.tcl design/tia/params.tcl
 
 # The schematics and testbenches are committed; these targets rewrite them.

@@ -429,9 +429,11 @@ proc proposal_loop {} {
     return [dict get [lindex [design_proposal] 1] tt loop]
 }
 
+# The stage-2 pairs were re-centred by hand for the PTAT reference, at W
+# the search's gm/ID does not give; params.tcl says so in its header.
 tcltest::test design-node-1 {params.tcl holds the devices and resistors of its grid point} -body {
     params_mismatches
-} -result {}
+} -result {ch2_in ch2_fb}
 
 tcltest::test design-node-2 {the device values are the tt table's at each role's W} -body {
     device_mismatches
@@ -492,15 +494,15 @@ proc loopgain_bench {} {
     return $::loopgain_bench
 }
 
-# The model's T0 was 17 percent under the bench's at tt (1.770 against
-# 2.136); both stay within 25 percent.
+# The model's T0 is 21 percent under the bench's at tt (1.666 against
+# 2.099); both stay within 25 percent.
 tcltest::test design-bench-1 {the model's T0 at tt is within 25 percent of the bench's} -body {
     expr {abs([dict get [lindex [design_proposal] 1] tt t0] / [dict get [loopgain_bench] t0] - 1) < 0.25}
 } -result 1
 
-# The dominant pole was 4.9 percent over the bench's p1 (147.4 against
-# 140.5 MHz). Cgs of the stage-1 pair taken with the wrong sign in the CG
-# drain moves it to 165 MHz, 18 percent over, so 10 percent tells the two.
+# The dominant pole is 3.9 percent over the bench's p1 (135.6 against
+# 130.6 MHz). Cgs of the stage-1 pair taken with the wrong sign in the CG
+# drain moves it to 150 MHz, 15 percent over, so 10 percent tells the two.
 tcltest::test design-bench-2 {the model's dominant pole at tt is within 10 percent of the bench's p1} -body {
     expr {abs([lindex [dict get [lindex [design_proposal] 1] tt poles] 0] / [dict get [loopgain_bench] p1_hz] - 1) < 0.10}
 } -result 1

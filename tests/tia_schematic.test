@@ -68,7 +68,7 @@ tcltest::test tia-sch-1 {the committed schematics and symbols are those params.t
 tcltest::test tia-sch-2 {the committed testbenches are those the bench script generates} -body {
     set dir [scratch tia_bench_regen]
     exec tclsh [file join $::divmag_root benches tia make_benches.tcl] $dir
-    differing $dir [file join $::divmag_root benches tia] {op.sch ac.sch noise.sch loopgain.sch step.sch offset.sch psrr.sch}
+    differing $dir [file join $::divmag_root benches tia] {op.sch ac.sch noise.sch loopgain.sch step.sch offset.sch psrr.sch startup.sch}
 } -result {}
 
 # A changed W in params.tcl shows as a difference: the check is not
@@ -92,7 +92,7 @@ tcltest::test tia-net-1 {every .subckt has the port order of the port table} -bo
     set out [scratch tia_net]
     set text [read_text [xschem_netlist [file join $::divmag_root design tia tia.sch] $out]]
     lmap line [regexp -all -inline -line {^\.subckt .*$} $text] {string trim $line}
-} -result {{.subckt tia inp inn outp outn ibias vdd vss} {.subckt tia_amp inp inn outp outn ibias vdd vss} {.subckt tia_fb a b vss}}
+} -result {{.subckt tia inp inn outp outn vdd vss} {.subckt tia_amp inp inn outp outn vdd vss} {.subckt tia_fb a b vss}}
 
 # xschem's netlist of tia_amp holds exactly the devices of circuit.tcl, on
 # the same nets, with the W, L and fingers of params.tcl.
@@ -182,6 +182,22 @@ tcltest::test tia-terms-2 {group figures of a small case} -body {
     set power
 } -result {cg 3 sink 4}
 
+# A pnp's total counts once; its component lines do not.
+tcltest::test tia-terms-7 {a pnp of the reference counts in its group} -body {
+    set path [terms_case pnp {
+        "inoise_total = 5e-09"
+        "inoise_total.m.xdut.xamp.xmcgp.msky130_fd_pr__nfet_01v8 = 3e-09"
+        "inoise_total_q.xdut.xamp.xqa.qsky130_fd_pr__pnp_05v5_w3p40l3p40 = 4e-09"
+        "inoise_total_q.xdut.xamp.xqa.qsky130_fd_pr__pnp_05v5_w3p40l3p40_ic = 4e-09"
+    }]
+    set values [terms::read_file $path]
+    set power [dict create]
+    foreach {instance p} [terms::devices $values] {
+        dict lappend power [terms::group_of $instance] [format %.3g [expr {sqrt($p) * 1e9}]]
+    }
+    set power
+} -result {cg 3 reference 4}
+
 tcltest::test tia-terms-3 {terms that do not add up to the total fail} -body {
     set path [terms_case short {
         "inoise_total = 6e-09"
@@ -215,6 +231,7 @@ tcltest::test tia-terms-7 {each device of the cells lies in its own group} -body
         ch2       {xm3p xm4p xm3n xm4n xmt3 xmt4 xrcp xrep xrf2p xrcn xren xrf2n}
         followers {xmbp xmbsp xmop xmosp xmbn xmbsn xmon xmosn}
         bias      {xmref xmpref xmpdio xmrsrc xmrep xrrep}
+        reference {xmpa xmpb xmea xmeb xmla xmlb xmtail xmrout xmsi xmsu xrsha xrshb xrptat xrst xqa xqb}
     }
     set wrong {}
     set seen [dict create]
@@ -240,7 +257,7 @@ tcltest::test tia-terms-7 {each device of the cells lies in its own group} -body
         }
     }
     list [lsort [dict keys $seen]] $wrong
-} -result {{bias cg ch1 ch2 followers rd rf sink} {}}
+} -result {{bias cg ch1 ch2 followers rd reference rf sink} {}}
 
 tcltest::test tia-terms-8 {a device that no group names fails and is named} -body {
     terms::main [terms_case stray {

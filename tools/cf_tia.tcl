@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] corners.tcl]
 namespace eval cf_tia {
     variable root      [file normalize [file join [file dirname [info script]] ..]]
     variable pi        [expr {acos(-1)}]
-    variable amp_ports {inp inn outp outn ibias vdd vss}
+    variable amp_ports {inp inn outp outn vdd vss}
     variable fb_ports  {a b vss}
     variable defaults {
         -limits  signoff/tia.limits.toml
@@ -132,7 +132,6 @@ proc cf_tia::network {} {
     return [join {
         "* source network"
         "Vvdd vdd 0 {vdd}"
-        "Iref vdd ibias 50u"
         "Cpdp inp 0 {cpd}"
         "Cpdn inn 0 {cpd}"
         "Clp  outp 0 {cload}"
@@ -148,7 +147,7 @@ proc cf_tia::loop_deck {corner} {
         ".include cells.spice" \
         "" \
         "* amplifier and feedback branches" \
-        "xamp inp inn outp outn ibias vdd 0 tia_amp" \
+        "xamp inp inn outp outn vdd 0 tia_amp" \
         "xrfp outn fbp 0 tia_rf" \
         "xrfn outp fbn 0 tia_rf" \
         "" \
@@ -195,7 +194,7 @@ proc cf_tia::closed_deck {corner} {
         ".include cells.spice" \
         "" \
         "* amplifier and feedback branches" \
-        "xamp inp inn outp outn ibias vdd 0 tia_amp" \
+        "xamp inp inn outp outn vdd 0 tia_amp" \
         "xrfp outn inp 0 tia_rf" \
         "xrfn outp inn 0 tia_rf" \
         "Cfp  outn inp {cf}" \

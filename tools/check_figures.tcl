@@ -28,7 +28,7 @@ namespace eval figures {
     variable number_re    {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     variable noise_terms  {noise_rd_na noise_cg_na noise_ch1_na noise_ch2_na
-                           noise_followers_na noise_bias_na}
+                           noise_followers_na noise_bias_na noise_reference_na}
     variable defaults {
         -run    build/signoff/tia/spec
         -tables build/tables

@@ -6,51 +6,47 @@ S {}
 E {}
 T {divmag tia loop gain, Tian probes in antiphase} 0 -120 0 0 0.4 0.4 {}
 C {tia_amp.sym} 0 0 0 0 {name=xdut}
-C {lab_pin.sym} -100 10 0 0 {name=l69 sig_type=std_logic lab=inp}
-C {lab_pin.sym} -100 30 0 0 {name=l70 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 100 10 0 0 {name=l71 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 100 30 0 0 {name=l72 sig_type=std_logic lab=outn}
-C {lab_pin.sym} -100 50 0 0 {name=l73 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 100 50 0 0 {name=l74 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 70 0 0 {name=l75 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 10 0 0 {name=l78 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -100 30 0 0 {name=l79 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 100 10 0 0 {name=l80 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 100 30 0 0 {name=l81 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 100 50 0 0 {name=l82 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 70 0 0 {name=l83 sig_type=std_logic lab=0}
 C {tia_fb.sym} 400 0 0 0 {name=xfbp}
-C {lab_pin.sym} 500 10 0 0 {name=l76 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 500 30 0 0 {name=l77 sig_type=std_logic lab=fbp}
-C {lab_pin.sym} 500 50 0 0 {name=l78 sig_type=std_logic lab=0}
+C {lab_pin.sym} 500 10 0 0 {name=l84 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 500 30 0 0 {name=l85 sig_type=std_logic lab=fbp}
+C {lab_pin.sym} 500 50 0 0 {name=l86 sig_type=std_logic lab=0}
 C {tia_fb.sym} 400 200 0 0 {name=xfbn}
-C {lab_pin.sym} 500 210 0 0 {name=l79 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 500 230 0 0 {name=l80 sig_type=std_logic lab=fbn}
-C {lab_pin.sym} 500 250 0 0 {name=l81 sig_type=std_logic lab=0}
+C {lab_pin.sym} 500 210 0 0 {name=l87 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 500 230 0 0 {name=l88 sig_type=std_logic lab=fbn}
+C {lab_pin.sym} 500 250 0 0 {name=l89 sig_type=std_logic lab=0}
 C {vsource.sym} 120 400 0 0 {name=Vvdd value="\{vdd\}" savecurrent=false}
-C {lab_pin.sym} 120 370 0 0 {name=l82 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 120 430 0 0 {name=l83 sig_type=std_logic lab=0}
-C {isource.sym} 240 400 0 0 {name=Iref value="50u"}
-C {lab_pin.sym} 240 370 0 0 {name=l84 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 240 430 0 0 {name=l85 sig_type=std_logic lab=ibias}
-C {capa.sym} 360 400 0 0 {name=Cpdp value="\{cpd\}" m=1}
-C {lab_pin.sym} 360 370 0 0 {name=l86 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 360 430 0 0 {name=l87 sig_type=std_logic lab=0}
-C {capa.sym} 480 400 0 0 {name=Cpdn value="\{cpd\}" m=1}
-C {lab_pin.sym} 480 370 0 0 {name=l88 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 480 430 0 0 {name=l89 sig_type=std_logic lab=0}
-C {capa.sym} 600 400 0 0 {name=Clp value="\{cload\}" m=1}
-C {lab_pin.sym} 600 370 0 0 {name=l90 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 600 430 0 0 {name=l91 sig_type=std_logic lab=0}
-C {capa.sym} 720 400 0 0 {name=Cln value="\{cload\}" m=1}
-C {lab_pin.sym} 720 370 0 0 {name=l92 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 720 430 0 0 {name=l93 sig_type=std_logic lab=0}
-C {vsource.sym} 840 400 0 0 {name=Vtp value="dc 0 ac 1" savecurrent=false}
-C {lab_pin.sym} 840 370 0 0 {name=l94 sig_type=std_logic lab=fbp}
-C {lab_pin.sym} 840 430 0 0 {name=l95 sig_type=std_logic lab=inp}
-C {vsource.sym} 960 400 0 0 {name=Vtn value="dc 0 ac -1" savecurrent=false}
-C {lab_pin.sym} 960 370 0 0 {name=l96 sig_type=std_logic lab=fbn}
-C {lab_pin.sym} 960 430 0 0 {name=l97 sig_type=std_logic lab=inn}
-C {isource.sym} 1080 400 0 0 {name=Itp value="dc 0 ac 0"}
-C {lab_pin.sym} 1080 370 0 0 {name=l98 sig_type=std_logic lab=0}
-C {lab_pin.sym} 1080 430 0 0 {name=l99 sig_type=std_logic lab=inp}
-C {isource.sym} 1200 400 0 0 {name=Itn value="dc 0 ac 0"}
-C {lab_pin.sym} 1200 370 0 0 {name=l100 sig_type=std_logic lab=0}
-C {lab_pin.sym} 1200 430 0 0 {name=l101 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 120 370 0 0 {name=l90 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 430 0 0 {name=l91 sig_type=std_logic lab=0}
+C {capa.sym} 240 400 0 0 {name=Cpdp value="\{cpd\}" m=1}
+C {lab_pin.sym} 240 370 0 0 {name=l92 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 240 430 0 0 {name=l93 sig_type=std_logic lab=0}
+C {capa.sym} 360 400 0 0 {name=Cpdn value="\{cpd\}" m=1}
+C {lab_pin.sym} 360 370 0 0 {name=l94 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 360 430 0 0 {name=l95 sig_type=std_logic lab=0}
+C {capa.sym} 480 400 0 0 {name=Clp value="\{cload\}" m=1}
+C {lab_pin.sym} 480 370 0 0 {name=l96 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 480 430 0 0 {name=l97 sig_type=std_logic lab=0}
+C {capa.sym} 600 400 0 0 {name=Cln value="\{cload\}" m=1}
+C {lab_pin.sym} 600 370 0 0 {name=l98 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 600 430 0 0 {name=l99 sig_type=std_logic lab=0}
+C {vsource.sym} 720 400 0 0 {name=Vtp value="dc 0 ac 1" savecurrent=false}
+C {lab_pin.sym} 720 370 0 0 {name=l100 sig_type=std_logic lab=fbp}
+C {lab_pin.sym} 720 430 0 0 {name=l101 sig_type=std_logic lab=inp}
+C {vsource.sym} 840 400 0 0 {name=Vtn value="dc 0 ac -1" savecurrent=false}
+C {lab_pin.sym} 840 370 0 0 {name=l102 sig_type=std_logic lab=fbn}
+C {lab_pin.sym} 840 430 0 0 {name=l103 sig_type=std_logic lab=inn}
+C {isource.sym} 960 400 0 0 {name=Itp value="dc 0 ac 0"}
+C {lab_pin.sym} 960 370 0 0 {name=l104 sig_type=std_logic lab=0}
+C {lab_pin.sym} 960 430 0 0 {name=l105 sig_type=std_logic lab=inp}
+C {isource.sym} 1080 400 0 0 {name=Itn value="dc 0 ac 0"}
+C {lab_pin.sym} 1080 370 0 0 {name=l106 sig_type=std_logic lab=0}
+C {lab_pin.sym} 1080 430 0 0 {name=l107 sig_type=std_logic lab=inn}
 C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".control
 ac dec 50 1e5 1e10
 let vx1 = v(inp)

@@ -49,11 +49,10 @@ proc bench::cell {cell name nets x y} {
 }
 
 # The photodiode connection: each input its own cpd to ground, each output
-# cload, the 50 uA reference into ibias, and the supply.
+# cload, and the supply.
 proc bench::sources {first} {
     set k $first
     element vsource.sym Vvdd {{vdd}} vdd 0 [incr k] " savecurrent=false"
-    element isource.sym Iref 50u vdd ibias [incr k]
     element capa.sym Cpdp {{cpd}} inp 0 [incr k] " m=1"
     element capa.sym Cpdn {{cpd}} inn 0 [incr k] " m=1"
     element capa.sym Clp {{cload}} outp 0 [incr k] " m=1"
@@ -114,7 +113,7 @@ proc bench::margin_lines {} {
 proc bench::branch_lines {} {
     set out {}
     set terms {}
-    foreach name {Mcgp Mcgn Mt1 Mt2 Mt3 Mt4 Mbsp Mbsn Mosp Mosn Mref Mpref Mrsrc} {
+    foreach name {Mcgp Mcgn Mt1 Mt2 Mt3 Mt4 Mbsp Mbsn Mosp Mosn Mref Mpref Mrsrc Mpa Mpb Mla Mlb} {
         set record [lsearch -inline -index 0 [tia::amp_records] $name]
         set model sky130_fd_pr__[dict get [lindex $record 2] model]
         lappend terms "abs(@m.xdut.xamp.x[string tolower $name].m$model\[id\])"
@@ -127,7 +126,7 @@ proc bench::branch_lines {} {
 }
 
 proc bench::op {} {
-    cell tia xdut {inp inn outp outn ibias vdd 0} 0 0
+    cell tia xdut {inp inn outp outn vdd 0} 0 0
     cell tia_fb xrf {rfa 0 0} 400 0
     set k [sources 0]
     element vsource.sym Vrf 0.1 rfa 0 [incr k] " savecurrent=false"
@@ -138,9 +137,10 @@ let idd_ma = -i(vvdd) * 1e3
 let vin_v = v(inp)
 let vout_v = v(outp)
 let cg_ma = @m.xdut.xamp.xmcgp.msky130_fd_pr__nfet_01v8[id] * 1e3
+let iref_ua = abs(@m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let rf_ohm = 0.1 / abs(i(vrf))
 let rf_dc_ua = (v(outn) - v(inp)) / rf_ohm * 1e6
-print idd_ma vin_v vout_v cg_ma rf_ohm rf_dc_ua
+print idd_ma vin_v vout_v cg_ma iref_ua rf_ohm rf_dc_ua
 } [branch_lines] {
 } [margin_lines] {
 alter iin dc = 10u
@@ -152,11 +152,52 @@ print dvout_10ua_mv
 }
 
 #------------------------------------------------------------------------------
+# startup
+#------------------------------------------------------------------------------
+
+# The supply ramps from 0 V to its corner value in 1 us, so the transient
+# starts from the state with no current anywhere. The reference current into
+# the bias diode and the supply current at 5 us are compared with the
+# operating point at the full supply, and the ripple over the last
+# microsecond shows whether the reference loop settles or oscillates.
+proc bench::startup {} {
+    variable lines
+    cell tia xdut {inp inn outp outn vdd 0} 0 0
+    set k [sources 0]
+    set at [lsearch -glob $lines "*name=Vvdd *"]
+    set lines [lreplace $lines $at $at \
+        "C {vsource.sym} 120 400 0 0 {name=Vvdd value=\"dc \\{vdd\\} pwl(0 0 1u \\{vdd\\})\" savecurrent=false}"]
+    element isource.sym Iin 0 inp inn [incr k]
+    write startup "divmag tia startup from 0 V supply" {.control
+op
+let iref_op_ua = abs(@m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let idd_op_ma = -i(vvdd) * 1e3
+print iref_op_ua idd_op_ma
+save @m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[id] vvdd#branch
+tran 2n 5u
+let iref = abs(@m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let idd = -i(vvdd) * 1e3
+meas tran iref_5us_ua find iref at=5u
+meas tran idd_5us_ma find idd at=5u
+meas tran iref_ripple_ua pp iref from=4u to=5u
+let iref_err_pct = 100 * (iref_5us_ua / op1.iref_op_ua - 1)
+let iref_err_abs_pct = abs(iref_err_pct)
+let idd_err_pct = 100 * (idd_5us_ma / op1.idd_op_ma - 1)
+let iref_ripple_pct = 100 * iref_ripple_ua / op1.iref_op_ua
+let band = 0.98 * op1.iref_op_ua
+meas tran t_band when iref = band rise=1
+let t_band_us = t_band * 1e6
+print iref_err_pct iref_err_abs_pct idd_err_pct iref_ripple_pct t_band_us
+.endc
+}
+}
+
+#------------------------------------------------------------------------------
 # closed-loop AC
 #------------------------------------------------------------------------------
 
 proc bench::ac {} {
-    cell tia xdut {inp inn outp outn ibias vdd 0} 0 0
+    cell tia xdut {inp inn outp outn vdd 0} 0 0
     set k [sources 0]
     element isource.sym Iin "dc 0 ac 1" inp inn [incr k]
     write ac "divmag tia closed-loop AC" {.control
@@ -181,7 +222,7 @@ print bw_3db_mhz peaking_db
 #------------------------------------------------------------------------------
 
 proc bench::noise {} {
-    cell tia xdut {inp inn outp outn ibias vdd 0} 0 0
+    cell tia xdut {inp inn outp outn vdd 0} 0 0
     set k [sources 0]
     element isource.sym Iin "dc 0 ac 1" inp inn [incr k]
     write noise "divmag tia input-referred noise" {.control
@@ -203,7 +244,7 @@ print all > terms.txt
 # the input. Both branches are driven in antiphase. T follows from two runs,
 # voltage then current injection, with the side p figures.
 proc bench::loopgain {} {
-    cell tia_amp xdut {inp inn outp outn ibias vdd 0} 0 0
+    cell tia_amp xdut {inp inn outp outn vdd 0} 0 0
     cell tia_fb xfbp {outn fbp 0} 400 0
     cell tia_fb xfbn {outp fbn 0} 400 200
     set k [sources 0]
@@ -249,7 +290,7 @@ print pm_deg fc_mhz p1_mhz f135_mhz
 # The step draws 10 uA out of inp and into inn, which lowers outp, so the
 # response is taken as outn - outp.
 proc bench::step {} {
-    cell tia xdut {inp inn outp outn ibias vdd 0} 0 0
+    cell tia xdut {inp inn outp outn vdd 0} 0 0
     set k [sources 0]
     element isource.sym Iin "pulse(0 10u 100p 1p 1p 10n 20n)" inp inn [incr k]
     write step "divmag tia differential current step" {.control
@@ -281,7 +322,7 @@ print rise_ps overshoot_pct step_tz_ohm
 # The output offset of one mismatch sample, and the same offset found by
 # sweeping the input current to null the output.
 proc bench::offset {} {
-    cell tia xdut {inp inn outp outn ibias vdd 0} 0 0
+    cell tia xdut {inp inn outp outn vdd 0} 0 0
     set k [sources 0]
     element isource.sym Iin 0 inp inn [incr k]
     write offset "divmag tia output offset with mismatch" {.control
@@ -310,7 +351,7 @@ print vos_null_mv tz_dc_ohm
 # figure is then held at 240 dB.
 proc bench::psrr {} {
     variable lines
-    cell tia xdut {inp inn outp outn ibias vdd 0} 0 0
+    cell tia xdut {inp inn outp outn vdd 0} 0 0
     set k [sources 0]
     set lines [lreplace $lines [lsearch -glob $lines "*name=Vvdd *"] [lsearch -glob $lines "*name=Vvdd *"] \
         "C {vsource.sym} 120 400 0 0 {name=Vvdd value=\"dc \\{vdd\\} ac 1\" savecurrent=false}"]
@@ -326,6 +367,6 @@ print psrr_10mhz_db
 }
 
 set outdir [expr {[llength $argv] ? [lindex $argv 0] : $here}]
-foreach name {op ac noise loopgain step offset psrr} {
+foreach name {op startup ac noise loopgain step offset psrr} {
     bench::$name
 }

@@ -20,6 +20,8 @@ namespace eval terms {
         ch2       {xamp.xm[34][pn] xamp.xmt[34] xamp.xr[ce][pn]* xamp.xrf2[pn]*}
         followers {xamp.xmb[pn] xamp.xmbs[pn] xamp.xmo[pn] xamp.xmos[pn]}
         bias      {xamp.xmref xamp.xmpref xamp.xmpdio xamp.xmrsrc xamp.xmrep xamp.xrrep*}
+        reference {xamp.xmp[ab] xamp.xme[ab] xamp.xml[ab] xamp.xmtail xamp.xmrout xamp.xms[iu]
+                   xamp.xrsh[ab]* xamp.xrptat* xamp.xrst* xamp.xq[ab]}
     }
 }
 
@@ -47,13 +49,15 @@ proc terms::read_file {path} {
 }
 
 # Device totals: transistors by their model instance, resistors by body
-# and head, each as {instance power}.
+# and head, pnp by their total, each as {instance power}.
 proc terms::devices {values} {
     set out {}
     dict for {name value} $values {
         if {[regexp {^inoise_total\.m\.xdut\.(\S+)\.msky130_fd_pr__[np]fet_01v8$} $name -> path]} {
             lappend out $path [expr {$value * $value}]
         } elseif {[regexp {^inoise_total_r\.xdut\.(\S+)\.x0\.(rbody|rhead)$} $name -> path]} {
+            lappend out $path [expr {$value * $value}]
+        } elseif {[regexp {^inoise_total_q\.xdut\.(\S+)\.qsky130_fd_pr__pnp_05v5_w[0-9p]+l[0-9p]+$} $name -> path]} {
             lappend out $path [expr {$value * $value}]
         }
     }

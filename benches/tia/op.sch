@@ -10,50 +10,57 @@ C {lab_pin.sym} -100 10 0 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -100 30 0 0 {name=l2 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 100 10 0 0 {name=l3 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 100 30 0 0 {name=l4 sig_type=std_logic lab=outn}
-C {lab_pin.sym} -100 50 0 0 {name=l5 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 100 50 0 0 {name=l6 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 70 0 0 {name=l7 sig_type=std_logic lab=0}
+C {lab_pin.sym} 100 50 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 70 0 0 {name=l6 sig_type=std_logic lab=0}
 C {tia_fb.sym} 400 0 0 0 {name=xrf}
-C {lab_pin.sym} 500 10 0 0 {name=l8 sig_type=std_logic lab=rfa}
-C {lab_pin.sym} 500 30 0 0 {name=l9 sig_type=std_logic lab=0}
-C {lab_pin.sym} 500 50 0 0 {name=l10 sig_type=std_logic lab=0}
+C {lab_pin.sym} 500 10 0 0 {name=l7 sig_type=std_logic lab=rfa}
+C {lab_pin.sym} 500 30 0 0 {name=l8 sig_type=std_logic lab=0}
+C {lab_pin.sym} 500 50 0 0 {name=l9 sig_type=std_logic lab=0}
 C {vsource.sym} 120 400 0 0 {name=Vvdd value="\{vdd\}" savecurrent=false}
-C {lab_pin.sym} 120 370 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 120 430 0 0 {name=l12 sig_type=std_logic lab=0}
-C {isource.sym} 240 400 0 0 {name=Iref value="50u"}
-C {lab_pin.sym} 240 370 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 240 430 0 0 {name=l14 sig_type=std_logic lab=ibias}
-C {capa.sym} 360 400 0 0 {name=Cpdp value="\{cpd\}" m=1}
-C {lab_pin.sym} 360 370 0 0 {name=l15 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 360 430 0 0 {name=l16 sig_type=std_logic lab=0}
-C {capa.sym} 480 400 0 0 {name=Cpdn value="\{cpd\}" m=1}
-C {lab_pin.sym} 480 370 0 0 {name=l17 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 480 430 0 0 {name=l18 sig_type=std_logic lab=0}
-C {capa.sym} 600 400 0 0 {name=Clp value="\{cload\}" m=1}
-C {lab_pin.sym} 600 370 0 0 {name=l19 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 600 430 0 0 {name=l20 sig_type=std_logic lab=0}
-C {capa.sym} 720 400 0 0 {name=Cln value="\{cload\}" m=1}
-C {lab_pin.sym} 720 370 0 0 {name=l21 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 720 430 0 0 {name=l22 sig_type=std_logic lab=0}
-C {vsource.sym} 840 400 0 0 {name=Vrf value="0.1" savecurrent=false}
-C {lab_pin.sym} 840 370 0 0 {name=l23 sig_type=std_logic lab=rfa}
-C {lab_pin.sym} 840 430 0 0 {name=l24 sig_type=std_logic lab=0}
-C {isource.sym} 960 400 0 0 {name=Iin value="0"}
-C {lab_pin.sym} 960 370 0 0 {name=l25 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 960 430 0 0 {name=l26 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 120 370 0 0 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 430 0 0 {name=l11 sig_type=std_logic lab=0}
+C {capa.sym} 240 400 0 0 {name=Cpdp value="\{cpd\}" m=1}
+C {lab_pin.sym} 240 370 0 0 {name=l12 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 240 430 0 0 {name=l13 sig_type=std_logic lab=0}
+C {capa.sym} 360 400 0 0 {name=Cpdn value="\{cpd\}" m=1}
+C {lab_pin.sym} 360 370 0 0 {name=l14 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 360 430 0 0 {name=l15 sig_type=std_logic lab=0}
+C {capa.sym} 480 400 0 0 {name=Clp value="\{cload\}" m=1}
+C {lab_pin.sym} 480 370 0 0 {name=l16 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 480 430 0 0 {name=l17 sig_type=std_logic lab=0}
+C {capa.sym} 600 400 0 0 {name=Cln value="\{cload\}" m=1}
+C {lab_pin.sym} 600 370 0 0 {name=l18 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 600 430 0 0 {name=l19 sig_type=std_logic lab=0}
+C {vsource.sym} 720 400 0 0 {name=Vrf value="0.1" savecurrent=false}
+C {lab_pin.sym} 720 370 0 0 {name=l20 sig_type=std_logic lab=rfa}
+C {lab_pin.sym} 720 430 0 0 {name=l21 sig_type=std_logic lab=0}
+C {isource.sym} 840 400 0 0 {name=Iin value="0"}
+C {lab_pin.sym} 840 370 0 0 {name=l22 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 840 430 0 0 {name=l23 sig_type=std_logic lab=inn}
 C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".control
 op
 let idd_ma = -i(vvdd) * 1e3
 let vin_v = v(inp)
 let vout_v = v(outp)
 let cg_ma = @m.xdut.xamp.xmcgp.msky130_fd_pr__nfet_01v8[id] * 1e3
+let iref_ua = abs(@m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let rf_ohm = 0.1 / abs(i(vrf))
 let rf_dc_ua = (v(outn) - v(inp)) / rf_ohm * 1e6
-print idd_ma vin_v vout_v cg_ma rf_ohm rf_dc_ua
-let branch_sum_ma = (abs(@m.xdut.xamp.xmcgp.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmcgn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmt1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmt2.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmt3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xamp.xmt4.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmbsp.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmbsn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmosp.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmosn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmref.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmpref.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmrsrc.msky130_fd_pr__pfet_01v8[id])) * 1e3
+print idd_ma vin_v vout_v cg_ma iref_ua rf_ohm rf_dc_ua
+let branch_sum_ma = (abs(@m.xdut.xamp.xmcgp.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmcgn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmt1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmt2.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmt3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xamp.xmt4.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmbsp.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmbsn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmosp.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmosn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmref.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmpref.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmrsrc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xamp.xmpa.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xamp.xmpb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xamp.xmla.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xamp.xmlb.msky130_fd_pr__pfet_01v8[id])) * 1e3
 let x2_v = v(xdut.xamp.x2p)
 let y2_v = v(xdut.xamp.y2p)
 print branch_sum_ma x2_v y2_v
+let m_mpa = (abs(@m.xdut.xamp.xmpa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmpa.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let m_mpb = (abs(@m.xdut.xamp.xmpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmpb.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let m_mea = (abs(@m.xdut.xamp.xmea.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmea.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_meb = (abs(@m.xdut.xamp.xmeb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmeb.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_mla = (abs(@m.xdut.xamp.xmla.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmla.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let m_mlb = (abs(@m.xdut.xamp.xmlb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmlb.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let m_mtail = (abs(@m.xdut.xamp.xmtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmtail.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m_mrout = (abs(@m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let m_msi = (abs(@m.xdut.xamp.xmsi.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmsi.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
+let m_msu = (abs(@m.xdut.xamp.xmsu.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmsu.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 let m_mref = (abs(@m.xdut.xamp.xmref.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmref.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 let m_mpref = (abs(@m.xdut.xamp.xmpref.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmpref.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 let m_mpdio = (abs(@m.xdut.xamp.xmpdio.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmpdio.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
@@ -81,8 +88,48 @@ let m_mt1 = (abs(@m.xdut.xamp.xmt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.
 let m_mt2 = (abs(@m.xdut.xamp.xmt2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmt2.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 let m_mt3 = (abs(@m.xdut.xamp.xmt3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmt3.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
 let m_mt4 = (abs(@m.xdut.xamp.xmt4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmt4.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let least = m_mref
-set least_name = m_mref
+let least = m_mpa
+set least_name = m_mpa
+if m_mpb < least
+  let least = m_mpb
+  set least_name = m_mpb
+end
+if m_mea < least
+  let least = m_mea
+  set least_name = m_mea
+end
+if m_meb < least
+  let least = m_meb
+  set least_name = m_meb
+end
+if m_mla < least
+  let least = m_mla
+  set least_name = m_mla
+end
+if m_mlb < least
+  let least = m_mlb
+  set least_name = m_mlb
+end
+if m_mtail < least
+  let least = m_mtail
+  set least_name = m_mtail
+end
+if m_mrout < least
+  let least = m_mrout
+  set least_name = m_mrout
+end
+if m_msi < least
+  let least = m_msi
+  set least_name = m_msi
+end
+if m_msu < least
+  let least = m_msu
+  set least_name = m_msu
+end
+if m_mref < least
+  let least = m_mref
+  set least_name = m_mref
+end
 if m_mpref < least
   let least = m_mpref
   set least_name = m_mpref
@@ -187,6 +234,16 @@ if m_mt4 < least
   let least = m_mt4
   set least_name = m_mt4
 end
+print m_mpa
+print m_mpb
+print m_mea
+print m_meb
+print m_mla
+print m_mlb
+print m_mtail
+print m_mrout
+print m_msi
+print m_msu
 print m_mref
 print m_mpref
 print m_mpdio

@@ -6,12 +6,12 @@ namespace eval tia {
     variable here [file dirname [file normalize [info script]]]
     # ports in the order of the architecture's port table
     variable ports {
-        tia     {inp inn outp outn ibias vdd vss}
-        tia_amp {inp inn outp outn ibias vdd vss}
+        tia     {inp inn outp outn vdd vss}
+        tia_amp {inp inn outp outn vdd vss}
         tia_fb  {a b vss}
     }
     variable directions {
-        inp in inn in outp out outn out ibias in vdd inout vss inout a inout b inout
+        inp in inn in outp out outn out vdd inout vss inout a inout b inout
     }
 }
 source [file join $tia::here params.tcl]
@@ -50,6 +50,14 @@ proc tia::res {name role from to {units ""}} {
     return $records
 }
 
+# A substrate pnp_05v5, collector and base pins as the kit orders them.
+proc tia::pnp {name role collector base emitter} {
+    variable params
+    set dev [dict get $params bipolar $role]
+    return [list $name pnp [list model [dict get $dev type] m [dict get $dev m]] \
+                [list C $collector B $base E $emitter]]
+}
+
 proc tia::cap {name role top bottom} {
     variable params
     set side [dict get $params capacitor $role side]
@@ -60,14 +68,54 @@ proc tia::cap {name role top bottom} {
 # cells
 #------------------------------------------------------------------------------
 
+# PTAT reference: the error amplifier holds the two pfet drains equal, so
+# the unit pnp's Vbe equals the ratioed side's Vbe plus the drop on Rptat,
+# and the current is Vt ln 8 / Rptat. The equal shift resistors lift the
+# amplifier's nfet pair about 0.25 V above Vbe, which its tail needs at
+# 125 C; they also turn any mismatch of Mpa and Mpb into offset, hence the
+# large pfets.
+proc tia::ptat_records {} {
+    set r {}
+
+    # core
+    lappend r [mos Mpa ref_source {da pg vdd vdd}]
+    lappend r [mos Mpb ref_source {db pg vdd vdd}]
+    lappend r {*}[res Rsha ref_shift da ea]
+    lappend r {*}[res Rshb ref_shift db xr]
+    lappend r {*}[res Rptat ref_ptat xr eb]
+    lappend r [pnp Qa ref_unit vss vss ea]
+    lappend r [pnp Qb ref_ratio vss vss eb]
+
+    # error amplifier
+    lappend r [mos Mea ref_pair {pg da tail vss}]
+    lappend r [mos Meb ref_pair {dl db tail vss}]
+    lappend r [mos Mla ref_load {dl dl vdd vdd}]
+    lappend r [mos Mlb ref_load {pg dl vdd vdd}]
+    lappend r [mos Mtail ref_tail {tail nbias vss vss}]
+
+    # output into the bias diode
+    lappend r [mos Mrout ref_out {nbias pg vdd vdd}]
+
+    # Startup: while no bias runs, the CG gate vgcg is low, Msi holds st
+    # high and Msu pulls the pfet gates low. Running, vgcg is above 1.1 V,
+    # Msi is off and Rst holds Msu off.
+    lappend r [mos Msi start_sense {st vgcg vdd vdd}]
+    lappend r {*}[res Rst startup st vss]
+    lappend r [mos Msu start_pull {pg st vss vss}]
+    return $r
+}
+
 proc tia::amp_records {} {
     variable params
     set replica [dict get $params replica ratio]
     set r {}
 
+    # reference and its startup
+    lappend r {*}[ptat_records]
+
     # bias: reference diode, pfet diode, replica of the CG device and its sink
-    lappend r [mos Mref   bias_ref   {ibias ibias vss vss}]
-    lappend r [mos Mpref  bias_nfet  {pbias ibias vss vss}]
+    lappend r [mos Mref   bias_ref   {nbias nbias vss vss}]
+    lappend r [mos Mpref  bias_nfet  {pbias nbias vss vss}]
     lappend r [mos Mpdio  bias_pdiode {pbias pbias vdd vdd}]
     lappend r [mos Mrsrc  rep_source {vgcg pbias vdd vdd}]
     lappend r [mos Mrep   cg_replica {vgcg vgcg reps vss}]
@@ -89,7 +137,7 @@ proc tia::amp_records {} {
 
         # isolating buffer
         lappend r [mos Mb$side buffer [list vdd y1$side b$side vss]]
-        lappend r [mos Mbs$side buf_sink [list b$side ibias vss vss]]
+        lappend r [mos Mbs$side buf_sink [list b$side nbias vss vss]]
 
         # Cherry-Hooper stage 2, pfet pair in its own well at its source
         lappend r [mos M3$side ch2_in [list x2$side b$side s3 s3]]
@@ -100,14 +148,14 @@ proc tia::amp_records {} {
 
         # output follower
         lappend r [mos Mo$side output [list vdd y2$side out$side vss]]
-        lappend r [mos Mos$side out_sink [list out$side ibias vss vss]]
+        lappend r [mos Mos$side out_sink [list out$side nbias vss vss]]
     }
 
     # tails
-    lappend r [mos Mt1 ch1_tail {s1 ibias vss vss}]
-    lappend r [mos Mt2 ch1_tfb  {s2 ibias vss vss}]
+    lappend r [mos Mt1 ch1_tail {s1 nbias vss vss}]
+    lappend r [mos Mt2 ch1_tfb  {s2 nbias vss vss}]
     lappend r [mos Mt3 ch2_tail {s3 pbias vdd vdd}]
-    lappend r [mos Mt4 ch2_tfb  {s4 ibias vss vss}]
+    lappend r [mos Mt4 ch2_tfb  {s4 nbias vss vss}]
     return $r
 }
 
@@ -140,6 +188,10 @@ proc tia::spice_line {record} {
         res {
             return "X$name [join $nets] sky130_fd_pr__[dict get $values model] L=[dict get $values L] mult=1 m=1"
         }
+        pnp {
+            set m [dict get $values m]
+            return "X$name [join $nets] sky130_fd_pr__[dict get $values model] m=$m mult=$m"
+        }
         cap {
             return "X$name [join $nets] sky130_fd_pr__[dict get $values model] W=[dict get $values W] L=[dict get $values L] MF=1 m=1"
         }
@@ -161,7 +213,7 @@ proc tia::spice_top {} {
     variable ports
     set lines [list [spice_subckt tia_amp [amp_records]] [spice_subckt tia_fb [fb_records]]]
     lappend lines ".subckt tia [dict get $ports tia]"
-    lappend lines "xamp inp inn outp outn ibias vdd vss tia_amp"
+    lappend lines "xamp inp inn outp outn vdd vss tia_amp"
     lappend lines "xfbp outn inp vss tia_fb"
     lappend lines "xfbn outp inn vss tia_fb"
     lappend lines ".ends tia"

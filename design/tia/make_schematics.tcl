@@ -16,6 +16,7 @@ namespace eval tia::sch {
         pfet {D {20 30} G {-20 0} S {20 -30} B {20 0}}
         res  {P {0 -30} M {0 30} B {-20 0}}
         cap  {c0 {0 -30} c1 {0 30}}
+        pnp  {C {20 30} B {-20 0} E {20 -30}}
     }
     variable pitch_x 240
     variable pitch_y 160
@@ -29,6 +30,7 @@ proc tia::sch::symbol_of {record} {
         pfet    {return sky130_fd_pr/pfet_01v8.sym}
         res     {return sky130_fd_pr/res_high_po_[dict get $values width].sym}
         cap     {return sky130_fd_pr/cap_mim_m3_1.sym}
+        pnp     {return sky130_fd_pr/pnp_05v5.sym}
     }
     error "tia: unknown device kind $kind"
 }
@@ -44,6 +46,9 @@ proc tia::sch::properties {record} {
         }
         cap {
             return "name=$name model=cap_mim_m3_1 W=[dict get $values W] L=[dict get $values L] MF=1 spiceprefix=X"
+        }
+        pnp {
+            return "name=$name\nmodel=[dict get $values model]\nm=[dict get $values m]\nspiceprefix=X"
         }
     }
 }

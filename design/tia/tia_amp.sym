@@ -25,9 +25,6 @@ T {outp} 75 4 0 1 0.2 0.2 {}
 L 7 100 30 80 30 {}
 B 5 97.5 27.5 102.5 32.5 {name=outn dir=out}
 T {outn} 75 24 0 1 0.2 0.2 {}
-L 7 -100 50 -80 50 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=ibias dir=in}
-T {ibias} -75 44 0 0 0.2 0.2 {}
 L 7 100 50 80 50 {}
 B 5 97.5 47.5 102.5 52.5 {name=vdd dir=inout}
 T {vdd} 75 44 0 1 0.2 0.2 {}

@@ -355,7 +355,7 @@ The design review estimated 148 s per corner for nine lookups per survivor. `gmi
 
 ### 4.4 Model check at the proposal
 
-The model is checked at tt at the grid point that the header of `design/tia/params.tcl` names, which is the point of `build/sizing/proposal.tcl` (section 4.2). The values in `params.tcl` are not exactly on the grid. Each W is the proposal's three-decimal value rounded to 0.01 um (the stage-2 pair's 237.245 um is drawn as 237.25 um), and the tails and sinks are drawn at their reference's finger width (100.8 um for the stage-1 tail against 100.950 um). The resistors and capacitors are those of the point. The check therefore searches the grid point itself as a one-point grid and takes `size::design::figures` of its survivor.
+The model is checked at tt at the grid point that the header of `design/tia/params.tcl` names as drawn. It is the point of `build/sizing/proposal.tcl` (section 4.2) with RD, the stage-2 load and Cdom moved to the values that give the drawn lengths (1150.8 Ohm, 1774.9 Ohm and 920.2 fF), because the levels were re-centred for the PTAT reference (`doc/tia.md`, section 5.3). The values in `params.tcl` are not exactly on the grid. Each W is the proposal's three-decimal value rounded to 0.01 um, the tails and sinks are drawn at their reference's finger width, and the stage-2 pairs were re-sized by hand at a W that the search's gm/ID does not give; `design-node-1` holds those two as the only departures. The resistors and capacitors are those of the point. The check therefore searches the grid point itself as a one-point grid and takes `size::design::figures` of its survivor.
 
 Each node capacitance of one side is written out term by term from the device values of the tt table and compared with the `nodes`, `cd1_dev` and `cin_dev` that `loop_gain` returns. Cj is the junction estimate of 1 fF per um of W. The Miller factor of a device is 1 + gm R, with R = R1 ∥ RF1 ∥ 1/gds for m1, R2 ∥ RF1 for m2, R3 ∥ RF2 ∥ 1/gds for m3 and R4 ∥ RF2 for m4, as the model takes them. The follower gains are Af1 = 0.812 and Af2 = 0.739. The terms and sums are given below.
 
@@ -365,7 +365,7 @@ Each node capacitance of one side is written out term by term from the device va
 | CG source (cin, without Cpd and Cf) | Cgs(cg) 28.06 | 28.06 | 28.06 |
 | stage 1 x (cx1) | Cgs(m2) 48.80, Cgd(m1) 12.95, 3.347 Cgd(m2) 43.36, Cj(m1) 52.78 | 157.89 | 157.89 |
 | stage 1 y (cy1) | Cgd(m2) 12.95, Cgd(f1) 5.40, (1 − Af1) Cgs(f1) 4.03, Cj(m2) 52.78 | 75.17 | 75.17 |
-| buffer output (cb1) | Cgs(m3) 225.85, 3.469 Cgd(m3) 17.54, Cgd(k1) 12.35, Cj(f1) 21.98, Cj(k1) 50.47 | 328.18 | 328.18 |
+| buffer output (cb1) | Cgs(m3) 225.85, 3.378 Cgd(m3) 17.09, Cgd(k1) 12.35, Cj(f1) 21.98, Cj(k1) 50.47 | 327.74 | 327.74 |
 | stage 2 x (cx2) | Cgs(m4) 48.80, Cgd(m3) 5.06, 3.700 Cgd(m4) 47.93, Cj(m3) 237.24 | 339.02 | 339.02 |
 | stage 2 y (cy2) | Cgd(m4) 12.95, Cgd(f2) 5.40, (1 − Af2) Cgs(f2) 5.59, Cj(m4) 52.78 | 76.72 | 76.72 |
 | output (cout) | Cload 100.00, Cgd(k2) 12.35, Cj(f2) 21.98, Cj(k2) 50.47 | 184.80 | 184.80 |
@@ -374,21 +374,21 @@ The hand sums equal the model's within 1e-9 relative, as do the poles that follo
 
 | Pole | Formula | tt (MHz) |
 |---|---|---|
-| dominant (CG drain) | 1 / (2π RD (Cdom + cd1)), with RD 1200.3 Ohm and Cdom 800.0 fF | 147.4 |
-| input | (g + 1/Rs + 1/Rf) / (2π (Cpd + cin + Cf)), with Cpd 2 pF and Cf 90.0 fF | 481.7 |
+| dominant (CG drain) | 1 / (2π RD (Cdom + cd1)), with RD 1150.8 Ohm and Cdom 920.2 fF | 135.6 |
+| input | (g + 1/Rs + 1/Rf) / (2π (Cpd + cin + Cf)), with Cpd 2 pF and Cf 90.0 fF | 485.8 |
 | stage 1 | 2 x 2 nodal matrix of cx1 and cy1, a complex pair placed at its natural frequency | 3755, 3755 |
-| buffer output | (gm + gmb) of f1 / (2π cb1) | 2044 |
-| stage 2 | 2 x 2 nodal matrix of cx2 and cy2 | 2371, 2371 |
+| buffer output | (gm + gmb) of f1 / (2π cb1) | 2047 |
+| stage 2 | 2 x 2 nodal matrix of cx2 and cy2 | 2395, 2395 |
 | output | (gm + gmb of f2 + 1/Rf) / (2π cout) | 4004 |
 
-The model's T0 and dominant pole are compared with the loop-gain bench on the schematic at tt. The bench was run as `signoff sim signoff/tia.toml loopgain --corner tt --schematic --out DIR` on 2026-12-24, which took 1.4 s, and the tests run it the same way into their scratch folder. The bench's p1 is the frequency where |T| falls to 0.707 T0, so it also holds the higher poles and the zero of Cf. For the same measure the model's pole list gives 138.0 MHz. Both figures are given below.
+The model's T0 and dominant pole are compared with the loop-gain bench on the schematic at tt. The bench was run as `signoff sim signoff/tia.toml loopgain --corner tt --schematic --out DIR` on 2026-12-24, and the tests run it the same way into their scratch folder. The bench's p1 is the frequency where |T| falls to 0.707 T0, so it also holds the higher poles and the zero of Cf. Both figures are given below.
 
 | Figure | Model | Bench | Model against bench | Test tolerance |
 |---|---|---|---|---|
-| T0 | 1.770 | 2.136 | −17.1 % | ±25 % |
-| p1 (MHz) | 147.4 (dominant pole) | 140.46 | +4.9 % | ±10 % |
+| T0 | 1.666 | 2.099 | −20.6 % | ±25 % |
+| p1 (MHz) | 135.6 (dominant pole) | 130.55 | +3.9 % | ±10 % |
 
-The model's T0 is 17 percent low at tt, and the cause has not been traced. In the same run the bench crosses unity at 259 MHz with 92.7 degrees of margin, against the model's 196 MHz and 95.0 degrees. With Cgs(m1) taken with the wrong sign in cd1, the dominant pole moves to 165.3 MHz, 17.7 percent over the bench, so the 10 percent tolerance catches that error.
+The model's T0 is 21 percent low at tt, and the cause has not been traced; the model also keeps the stage-2 pairs at the search's own W. In the same run the bench crosses unity at 236 MHz with 91.7 degrees of margin, against the model's 168 MHz and 101.3 degrees. On the proposal point before the re-centring, Cgs(m1) taken with the wrong sign in cd1 moved the dominant pole from 4.9 to 17.7 percent over the bench, so the 10 percent tolerance catches that error.
 
 ### 4.5 Tests
 

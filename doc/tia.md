@@ -1,6 +1,6 @@
 # tia: differential wideband transimpedance amplifier
 
-tia converts the current of a photodiode pair into a differential voltage. Each half is a common-gate input with a resistor sink, two DC-coupled Cherry-Hooper gain stages with a source follower between them (the second stage with a pfet input pair), and a source-follower output. A res_high_po Rf in parallel with a cap_mim_m3_1 Cf feeds each output back to the opposite input, and a MIM capacitor at each common-gate drain sets the dominant pole of the loop. The topology follows the MOS design of the EE214 design project report (Part 2, sections 1.1 and 1.2), with the level chain, the sink and the compensation changed as the architecture describes. Bias comes from one 50 uA reference through nfet and pfet mirrors, and the common-gate gate voltage from a replica of the common-gate device and its sink at 1/8 of its current. The block holds only kit devices (nfet_01v8, pfet_01v8, res_high_po_1p41 and cap_mim_m3_1).
+tia converts the current of a photodiode pair into a differential voltage. Each half is a common-gate input with a resistor sink, two DC-coupled Cherry-Hooper gain stages with a source follower between them (the second stage with a pfet input pair), and a source-follower output. A res_high_po Rf in parallel with a cap_mim_m3_1 Cf feeds each output back to the opposite input, and a MIM capacitor at each common-gate drain sets the dominant pole of the loop. The topology follows the MOS design of the EE214 design project report (Part 2, sections 1.1 and 1.2), with the level chain, the sink and the compensation changed as the architecture describes. Bias comes from the block's own PTAT reference (section 5.3), 50 uA at tt, through nfet and pfet mirrors, and the common-gate gate voltage from a replica of the common-gate device and its sink at 1/8 of its current. The block holds only kit devices (nfet_01v8, pfet_01v8, pnp_05v5, res_high_po_1p41, res_high_po_0p35 and cap_mim_m3_1).
 
 ## 1. Ports
 
@@ -10,7 +10,6 @@ The ports are listed below in the order of the cell's subcircuit.
 |---|---|---|
 | inp, inn | input | differential current input, one photodiode on each |
 | outp, outn | output | differential voltage output |
-| ibias | input | reference current, 50 uA into the pin |
 | vdd | supply | 1.8 V |
 | vss | supply | ground and substrate |
 
@@ -25,7 +24,7 @@ The limits below come from the third review of the design (`doc/design_review.rs
 | DC difference of the two input currents | 50 uA | at ss_125c 60 uA takes the bandwidth to 363 MHz and 80 uA to 316 MHz; at ff_m40c 150 uA collapses Tz |
 | common DC input current (dark current) | 200 uA | Tz changes by 1.5 percent and the bandwidth stays at 522 MHz at tt |
 | input current pulse | 2 mA | there is no input clamp; above about 2.1 mA the input rises past 1.95 V and Rf pulls the output common mode above vdd |
-| cathode bias of each diode | at most 1.3 V above vss | so that the diode itself clamps a large pulse | The benches model each diode as its capacitance {cpd} = 2 pF from its input to ground, the signal as one current source between inp and inn, each output load as {cload} = 100 fF to ground, and the reference as an ideal 50 uA source into ibias. These ideal elements belong to the benches only.
+| cathode bias of each diode | at most 1.3 V above vss | so that the diode itself clamps a large pulse | The benches model each diode as its capacitance {cpd} = 2 pF from its input to ground, the signal as one current source between inp and inn, each output load as {cload} = 100 fF to ground, and the supply as an ideal source. These ideal elements belong to the benches only.
 
 ## 3. Schematic
 
@@ -110,6 +109,26 @@ The op bench prints the figures below from the same run. The least Vds − Vdsat
 | least Vds − Vdsat (mV) | 108 (tail of stage 2's nfet pair) | 108 (the same) | 84 (pfet tail of stage 2) |
 
 The input node follows the sink resistor up and down with the resistor corner, while the output common mode moves the other way, so Rf carries up to 68 uA of DC current at ff_m40c. The architecture aims at 30 uA; the current lowers the CG current by up to 19 percent of its 0.5 mA design value, and every row still holds. The replica sets the CG current to 0.45 mA at tt rather than 0.5 mA, because the replica device is a single finger against the CG device's eight and because the Rf current at tt flows into the input node.
+
+### 5.3 Reference
+
+The bias tree is fed by a PTAT reference inside tia_amp. An error amplifier (Mea, Meb) holds the drains of two equal pfet sources (Mpa, Mpb) at one voltage, so the Vbe of the unit pnp_05v5 (W3p40L3p40) equals the Vbe of the eight-unit side plus the drop on Rptat, and the current is Vt ln 8 / Rptat. Mrout delivers it to the bias diode Mref, 50 uA at tt, 35 uA cold with high resistance and 75 uA hot with low resistance. Equal shift resistors lift the amplifier's input pair about 0.25 V above Vbe, because its tail has no headroom at 125 C otherwise. While no bias runs, the CG gate vgcg is low, so Msi holds st high and Msu pulls the pfet gates low. Once the bias tree runs, vgcg is above 1.1 V and Rst holds Msu off.
+
+A constant-gm reference, a beta multiplier with a res_high_po source resistor, was compared with a first cut of the PTAT reference (with smaller pfet sources and error amplifier) on the levels of the previous release, both at 50 uA at tt. The figures below are from `signoff sim CONFIG BENCH --corner CORNER --schematic` with op, ac and loopgain. Both meet peaking (at most 0.11 dB), phase margin (at least 85 degrees), noise (at most 197 nA) and supply current (at most 7.9 mA) at every corner.
+
+| Corner | PTAT Tz (Ohm) | PTAT BW (MHz) | PTAT least Vds − Vdsat (mV) | Constant-gm Tz (Ohm) | Constant-gm BW (MHz) | Constant-gm least Vds − Vdsat (mV) |
+|---|---|---|---|---|---|---|
+| tt | 3125 | 569 | 108 (Mt4) | 3158 | 584 | 109 (Mt4) |
+| ss_125c | 3964 | 517 | 69 (M3) | 3872 | 481 | 92 (M3) |
+| ff_m40c | 2467 | 640 | 78 (Mt3) | 2599 | 717 | 82 (Mt3) |
+| ss_125c_res_low | 2787 | 716 | 41 (Mt1) | 2720 | 672 | −44 (Mt1) |
+| ff_m40c_res_high | 3500 | 430 | 91 (Mt3) | 3253 | 368 | 85 (Mt3) |
+| ff_125c_res_low | 2566 | 560 | 27 (M3) | 2573 | 563 | 16 (M3) |
+| ff_125c_res_low_171 | 2367 | 486 | 0 (M3) | 2360 | 483 | −4 (M3) |
+| tt_125c | 3294 | 545 | 50 (M3) | 3257 | 531 | 61 (M3) |
+| ss_m40c | 3346 | 431 | 52 (Mt4) | 3450 | 464 | 53 (Mt4) |
+
+Both references mend the hot, low-resistance cases of section 10. The constant-gm current goes as 1/(μ R²), from 32 uA at ff_m40c_res_high to 87 uA at ss_125c_res_low, against 34 to 75 uA for the PTAT current, and every level drop grows with it. The stage-1 tail therefore leaves saturation at ss_125c_res_low, and the bandwidth at ff_m40c_res_high falls to 368 MHz. The PTAT reference was chosen, and the levels were re-centred around it (section 3.1). On those levels every binding row holds at all nine corners, and every transistor keeps at least 62 mV (the stage-2 input pair at ff_125c_res_low_171). Over 40 mismatch samples at tt the reference current has a sigma of 4.7 percent.
 
 ## 6. Noise
 
