@@ -11,12 +11,13 @@ PRIM_CASES := $(wildcard tests/cases/primitives/*.params)
 PRIM_CELLS := $(basename $(notdir $(PRIM_CASES)))
 PRIM_GDS   := $(PRIM_CELLS:%=build/primitives/%.gds)
 LIB_TCL    := $(wildcard lib/*.tcl)
-CONFIGS    := signoff/primitives.toml signoff/tia.toml
+CONFIGS    := signoff/primitives.toml signoff/tia.toml signoff/crossing.toml
 
-.PHONY: all primitives tables sizing bench-sizing schematics benches netlists layout cf test signoff check-figures check-guard clean
+.PHONY: all primitives tables sizing bench-sizing schematics benches netlists layout cf test signoff levels check-figures check-guard clean
 
 all: primitives tables sizing netlists layout
 	$(MAKE) signoff
+	$(MAKE) levels
 	$(MAKE) check-figures
 
 #------------------------------------------------------------------------------
@@ -70,7 +71,7 @@ XSCHEM     := xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc -q -
 # xschem keeps only the last --tcl option, so each call passes one
 XSCHEM_LIB := append XSCHEM_LIBRARY_PATH :$(CURDIR)/design/tia
 TIA_CELLS  := tia tia_amp tia_fb
-TIA_BENCH  := op ac noise loopgain step offset psrr startup
+TIA_BENCH  := op ac noise loopgain step offset psrr startup levels terms startup_ref
 TIA_GEN    := design/tia/make_schematics.tcl design/tia/circuit.tcl design/tia/params.tcl
 
 # The schematics and testbenches are committed; these targets rewrite them.
@@ -145,7 +146,14 @@ signoff: primitives netlists layout
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-# Second checks of the amplifier's bench figures, on the last sign-off run.
+# Device levels, noise terms and the reference's startup, from benches that
+# probe devices by their schematic names, at every corner of
+# signoff/levels.toml; the runs are kept in build/levels.
+levels: netlists
+	$(TCLSH) tools/check_levels.tcl -out build/levels -jobs 3
+
+# Second checks of the amplifier's bench figures, on the last sign-off run
+# and the last levels run.
 check-figures: build/tables/.done
 	$(TCLSH) tools/check_figures.tcl
 

@@ -231,12 +231,11 @@ name their runs below.
        at 27 C to 1.30 at 125 C. The specification's hot corner has high
        resistance, which hides the loss.
      - high
-     - A reference that rises with temperature and the resistor corner (the
-       planned PTAT reference), with the levels re-centred. Not mended in
-       this release.
-     - ``signoff sim signoff/crossing.toml`` at ff_125c_res_low,
-       ff_125c_res_low_171 and tt_125c (``doc/tia.md``, section 10); listed
-       as ``crossing:ff_125c_res_low`` and ``crossing:ff_125c_res_low_171``.
+     - The block's own PTAT reference, whose current goes as T/R, with the
+       levels re-centred (finding 23).
+     - ``signoff run signoff/crossing.toml`` in CI: at ff, 125 C and low
+       resistance Tz is 2658 Ohm and the bandwidth 590 MHz on the schematic
+       (``doc/tia.md``, section 10).
    * - 16
      - A DC difference of the input currents of 60 uA takes the bandwidth at
        ss_125c to 363 MHz and 80 uA to 316 MHz; at ff_m40c 150 uA collapses
@@ -264,9 +263,15 @@ name their runs below.
      - At 1.71 V, ss, -40 C and high resistance the stage-2 nfet tail keeps
        35 mV of Vds - Vdsat, below the 50 mV rule, while every row holds.
      - low
-     - A smaller stage-2 load or a wider tail in the next sizing; 1.71 V is
-       not a specification corner.
-     - The crossing study at low supply, not run yet.
+     - Not mended. With the PTAT reference the case is worse: at 1.71 V,
+       ss, -40 C and high resistance the reference's error-amplifier device
+       Mea keeps 21.1 mV and the stage-2 nfet tail 30.5 mV (``signoff sim
+       signoff/levels.toml levels --corner ss_m40c --at vdd=1.71
+       --schematic`` of 2026-12-24), while the reference current holds at
+       33.8 uA against 35.0 uA at 1.8 V. The case is not a corner of
+       ``signoff/levels.toml``; 1.71 V is run hot with low resistance only.
+     - ``make levels`` covers the nine corners, where the least figure is
+       61.9 mV; this case is run by hand only.
    * - 20
      - The offset stretch row needs a sigma 4.8 times lower than the 20 mV
        measured, about 23 times the area of the dominant devices.
@@ -312,9 +317,14 @@ yet names that part, and is brought up to date as the part lands.
      - high
      - The block's own reference with a current that goes as T/R, with
        startup, and the levels re-centred around it.
-     - Not built yet: the reference, its startup bench and the crossing
-       corners run by CI come with the bias reference work. Until then the
-       crossing cases stand in ``signoff/pending``.
+     - ``signoff run signoff/crossing.toml`` in CI, which holds every
+       binding row at the three specification corners and six crossing
+       corners (all met on the schematic), the project row ``startup`` in
+       ``signoff/tia.toml`` and ``signoff/crossing.toml``, and ``make levels``
+       (``tools/check_levels.tcl``), which fails when a transistor has less
+       than 50 mV of Vds - Vdsat or the reference current at 5 us is more
+       than 2 percent off at any of the nine corners (least 61.9 mV, on the
+       stage-2 pfet pair at ff, 125 C, low resistance, 1.71 V).
    * - 24
      - 70 fF of wiring on each signal node of each side gives 1.00 dB of
        peaking at ff_m40c while the phase margin stays above 76 degrees.
@@ -370,7 +380,12 @@ yet names that part, and is brought up to date as the part lands.
      - Benches that feed rows print port quantities only; the per-device
        levels and noise terms move to a target of their own on the
        schematic.
-     - Not built yet: comes with the bias reference work.
+     - The benches of ``signoff/tia.toml`` print port quantities only,
+       held by ``check_levels-split`` in ``tests/check_levels.test``, with
+       one exception: the stretch row ``reference_spread`` reads the
+       reference current from the device while ``tia`` has no layout. The
+       levels, noise terms and reference startup run on the schematic in
+       ``signoff/levels.toml`` through ``make levels``, which CI runs.
    * - 31
      - The node table read 0 fF because RC extraction puts the wiring on
        ``NODE__*`` pieces, and 10 fF on the top-level wires cannot hold with

@@ -19,8 +19,8 @@ proc figures_tool {args} {
 }
 
 # A copy of the case folder in the scratch folder, laid out as a sign-off
-# run: the case keeps each run's figures as run.txt and post.txt, which the
-# copy names run.log and post.log.
+# run (run) and a levels run (levels): the case keeps each run's figures as
+# run.txt and post.txt, which the copy names run.log and post.log.
 proc figures_copy {name} {
     set dir [file join [scratch figures_$name] case]
     file delete -force $dir
@@ -40,8 +40,8 @@ proc figures_copy {name} {
 }
 
 proc figures_case_run {dir} {
-    figures_tool -run [file join $dir run] -tables [file join $dir tables] \
-        -limits [file join $dir tia.limits.toml]
+    figures_tool -run [file join $dir run] -levels [file join $dir levels] \
+        -tables [file join $dir tables] -limits [file join $dir tia.limits.toml]
 }
 
 proc figures_edit {path from to} {
@@ -333,10 +333,19 @@ tcltest::test check_figures-cli-sample {a missing offset sample fails} -body {
 
 tcltest::test check_figures-cli-term {a missing noise term fails though it is not checked} -body {
     set dir [figures_copy no_term]
-    figures_edit [file join $dir run noise tt post.log] {^noise_cg_na = .*\n} {}
+    figures_edit [file join $dir levels terms tt post.log] {^noise_cg_na = .*\n} {}
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{terms tt noise_terms - - - - FAIL run/noise/tt/post.log has no figure noise_cg_na}} {24 of 25 checks passed, 1 failed}}
+} -result {1 {{terms tt noise_terms - - - - FAIL levels/terms/tt/post.log has no figure noise_cg_na}} {24 of 25 checks passed, 1 failed}}
+
+# Rf for its noise term and the branch sum come from the levels run, Tz's
+# Rf from the sign-off run's op bench.
+tcltest::test check_figures-cli-levels {a missing levels run fails the checks that read it} -body {
+    set dir [figures_copy no_levels]
+    file delete [file join $dir levels levels ss_125c run.log]
+    lassign [figures_case_run $dir] status output
+    list $status [figures_failures $output $dir] [lindex [split $output \n] end]
+} -result {1 {{noise ss_125c noise_rf_na - - - - FAIL levels/levels/ss_125c/run.log is missing} {supply ss_125c idd_ma - - - - FAIL levels/levels/ss_125c/run.log is missing}} {22 of 24 checks passed, 2 failed}}
 
 tcltest::test check_figures-cli-table {a missing resistor table fails the checks that need it} -body {
     set dir [figures_copy no_table]
@@ -348,4 +357,4 @@ tcltest::test check_figures-cli-table {a missing resistor table fails the checks
 tcltest::test check_figures-cli-option {an unknown option fails with the usage} -body {
     figures_tool -corner tt
 } -result {1 {check_figures: unknown option "-corner"
-usage: tclsh tools/check_figures.tcl [-run DIR] [-tables DIR] [-limits FILE]}}
+usage: tclsh tools/check_figures.tcl [-run DIR] [-levels DIR] [-tables DIR] [-limits FILE]}}

@@ -68,7 +68,7 @@ tcltest::test tia-sch-1 {the committed schematics and symbols are those params.t
 tcltest::test tia-sch-2 {the committed testbenches are those the bench script generates} -body {
     set dir [scratch tia_bench_regen]
     exec tclsh [file join $::divmag_root benches tia make_benches.tcl] $dir
-    differing $dir [file join $::divmag_root benches tia] {op.sch ac.sch noise.sch loopgain.sch step.sch offset.sch psrr.sch startup.sch}
+    differing $dir [file join $::divmag_root benches tia] {op.sch ac.sch noise.sch loopgain.sch step.sch offset.sch psrr.sch startup.sch levels.sch terms.sch startup_ref.sch}
 } -result {}
 
 # A changed W in params.tcl shows as a difference: the check is not

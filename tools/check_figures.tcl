@@ -29,12 +29,15 @@ namespace eval figures {
 
     variable noise_terms  {noise_rd_na noise_cg_na noise_ch1_na noise_ch2_na
                            noise_followers_na noise_bias_na noise_reference_na}
+    # Device figures and noise terms come from the schematic runs of
+    # make levels, the rest from the sign-off run.
     variable defaults {
         -run    build/signoff/tia/spec
+        -levels build/levels/spec
         -tables build/tables
         -limits signoff/tia.limits.toml
     }
-    variable usage {usage: tclsh tools/check_figures.tcl [-run DIR] [-tables DIR] [-limits FILE]}
+    variable usage {usage: tclsh tools/check_figures.tcl [-run DIR] [-levels DIR] [-tables DIR] [-limits FILE]}
     variable rows {}
 }
 
@@ -183,7 +186,7 @@ proc figures::peaking {peaking_db t0 fc_mhz pm_deg} {
     return $result
 }
 
-# Every vdd current passes one of the op bench's summed branches once,
+# Every vdd current passes one of the levels bench's summed branches once,
 # except each stage-2 RF current (y2 to x2) and each Rf current, signed.
 proc figures::supply {idd_ma branch_ma rf_dc_ua x2_v y2_v rf2_ohm} {
     variable supply_tol
@@ -406,6 +409,7 @@ proc figures::main {arguments} {
     variable noise_terms
     set options [options $arguments]
     set run    [file normalize [file join $root [dict get $options -run]]]
+    set levels [file normalize [file join $root [dict get $options -levels]]]
     set tables [file normalize [file join $root [dict get $options -tables]]]
     set limits [file normalize [file join $root [dict get $options -limits]]]
     set params [file join $root design tia params.tcl]
@@ -416,7 +420,7 @@ proc figures::main {arguments} {
         set c [dict get $corner name]
         set temp [dict get $corner temp]
         set table [file join $tables res_high_po_$c.tbl]
-        set post [file join $run noise $c post.log]
+        set post [file join $levels terms $c post.log]
 
         attempt bandwidth $c rise_ps {
             lassign [pick [log $run step $c] rise_ps] rise
@@ -435,7 +439,7 @@ proc figures::main {arguments} {
             noise noise_sink_na $sink $rs $temp
         }
         attempt noise $c noise_rf_na {
-            lassign [pick [log $run op $c] rf_ohm] rf
+            lassign [pick [log $levels levels $c] rf_ohm] rf
             lassign [pick $post noise_rf_na] rf_na
             noise noise_rf_na $rf_na $rf $temp
         }
@@ -454,7 +458,8 @@ proc figures::main {arguments} {
         }
         attempt supply $c idd_ma {
             set rf2 [resistor [gmid::load $table] [dict get [resistors $params] ch2_rf]]
-            supply {*}[pick [log $run op $c] {idd_ma branch_sum_ma rf_dc_ua x2_v y2_v}] $rf2
+            lassign [pick [log $run op $c] idd_ma] idd
+            supply $idd {*}[pick [log $levels levels $c] {branch_sum_ma rf_dc_ua x2_v y2_v}] $rf2
         }
     }
 

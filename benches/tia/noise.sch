@@ -35,6 +35,5 @@ noise v(outp, outn) iin dec 50 1e6 350e6 1
 setplot noise2
 let irn_na = inoise_total * 1e9
 print irn_na
-print all > terms.txt
 .endc
 "}

@@ -3,7 +3,7 @@
 # noise_terms.tcl    Input-referred noise of the amplifier by device group
 #------------------------------------------------------------------------------
 
-# Reads the noise bench's terms.txt (ngspice's integrated noise of every
+# Reads the terms bench's terms.txt (ngspice's integrated noise of every
 # device) and prints each group's input-referred noise in nA. The group
 # powers must add up to the bench's total within 0.1 percent, and a device
 # that no group names fails the run, so that a new device or a renamed one

@@ -42,238 +42,9 @@ op
 let idd_ma = -i(vvdd) * 1e3
 let vin_v = v(inp)
 let vout_v = v(outp)
-let cg_ma = @m.xdut.xamp.xmcgp.msky130_fd_pr__nfet_01v8[id] * 1e3
-let iref_ua = abs(@m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let rf_ohm = 0.1 / abs(i(vrf))
 let rf_dc_ua = (v(outn) - v(inp)) / rf_ohm * 1e6
-print idd_ma vin_v vout_v cg_ma iref_ua rf_ohm rf_dc_ua
-let branch_sum_ma = (abs(@m.xdut.xamp.xmcgp.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmcgn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmt1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmt2.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmt3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xamp.xmt4.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmbsp.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmbsn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmosp.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmosn.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmref.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmpref.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xamp.xmrsrc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xamp.xmpa.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xamp.xmpb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xamp.xmla.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xamp.xmlb.msky130_fd_pr__pfet_01v8[id])) * 1e3
-let x2_v = v(xdut.xamp.x2p)
-let y2_v = v(xdut.xamp.y2p)
-print branch_sum_ma x2_v y2_v
-let m_mpa = (abs(@m.xdut.xamp.xmpa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmpa.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let m_mpb = (abs(@m.xdut.xamp.xmpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmpb.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let m_mea = (abs(@m.xdut.xamp.xmea.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmea.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_meb = (abs(@m.xdut.xamp.xmeb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmeb.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_mla = (abs(@m.xdut.xamp.xmla.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmla.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let m_mlb = (abs(@m.xdut.xamp.xmlb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmlb.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let m_mtail = (abs(@m.xdut.xamp.xmtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmtail.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_mrout = (abs(@m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let m_msi = (abs(@m.xdut.xamp.xmsi.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmsi.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let m_msu = (abs(@m.xdut.xamp.xmsu.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmsu.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_mref = (abs(@m.xdut.xamp.xmref.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmref.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_mpref = (abs(@m.xdut.xamp.xmpref.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmpref.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_mpdio = (abs(@m.xdut.xamp.xmpdio.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmpdio.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let m_mrsrc = (abs(@m.xdut.xamp.xmrsrc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmrsrc.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let m_mrep = (abs(@m.xdut.xamp.xmrep.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmrep.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_mcgp = (abs(@m.xdut.xamp.xmcgp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmcgp.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_m1p = (abs(@m.xdut.xamp.xm1p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xm1p.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_m2p = (abs(@m.xdut.xamp.xm2p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xm2p.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_mbp = (abs(@m.xdut.xamp.xmbp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmbp.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_mbsp = (abs(@m.xdut.xamp.xmbsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmbsp.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_m3p = (abs(@m.xdut.xamp.xm3p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xm3p.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let m_m4p = (abs(@m.xdut.xamp.xm4p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xm4p.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_mop = (abs(@m.xdut.xamp.xmop.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmop.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_mosp = (abs(@m.xdut.xamp.xmosp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmosp.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_mcgn = (abs(@m.xdut.xamp.xmcgn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmcgn.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_m1n = (abs(@m.xdut.xamp.xm1n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xm1n.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_m2n = (abs(@m.xdut.xamp.xm2n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xm2n.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_mbn = (abs(@m.xdut.xamp.xmbn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmbn.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_mbsn = (abs(@m.xdut.xamp.xmbsn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmbsn.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_m3n = (abs(@m.xdut.xamp.xm3n.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xm3n.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let m_m4n = (abs(@m.xdut.xamp.xm4n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xm4n.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_mon = (abs(@m.xdut.xamp.xmon.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmon.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_mosn = (abs(@m.xdut.xamp.xmosn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmosn.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_mt1 = (abs(@m.xdut.xamp.xmt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmt1.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_mt2 = (abs(@m.xdut.xamp.xmt2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmt2.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let m_mt3 = (abs(@m.xdut.xamp.xmt3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xamp.xmt3.msky130_fd_pr__pfet_01v8[vdsat])) * 1e3
-let m_mt4 = (abs(@m.xdut.xamp.xmt4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xmt4.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
-let least = m_mpa
-set least_name = m_mpa
-if m_mpb < least
-  let least = m_mpb
-  set least_name = m_mpb
-end
-if m_mea < least
-  let least = m_mea
-  set least_name = m_mea
-end
-if m_meb < least
-  let least = m_meb
-  set least_name = m_meb
-end
-if m_mla < least
-  let least = m_mla
-  set least_name = m_mla
-end
-if m_mlb < least
-  let least = m_mlb
-  set least_name = m_mlb
-end
-if m_mtail < least
-  let least = m_mtail
-  set least_name = m_mtail
-end
-if m_mrout < least
-  let least = m_mrout
-  set least_name = m_mrout
-end
-if m_msi < least
-  let least = m_msi
-  set least_name = m_msi
-end
-if m_msu < least
-  let least = m_msu
-  set least_name = m_msu
-end
-if m_mref < least
-  let least = m_mref
-  set least_name = m_mref
-end
-if m_mpref < least
-  let least = m_mpref
-  set least_name = m_mpref
-end
-if m_mpdio < least
-  let least = m_mpdio
-  set least_name = m_mpdio
-end
-if m_mrsrc < least
-  let least = m_mrsrc
-  set least_name = m_mrsrc
-end
-if m_mrep < least
-  let least = m_mrep
-  set least_name = m_mrep
-end
-if m_mcgp < least
-  let least = m_mcgp
-  set least_name = m_mcgp
-end
-if m_m1p < least
-  let least = m_m1p
-  set least_name = m_m1p
-end
-if m_m2p < least
-  let least = m_m2p
-  set least_name = m_m2p
-end
-if m_mbp < least
-  let least = m_mbp
-  set least_name = m_mbp
-end
-if m_mbsp < least
-  let least = m_mbsp
-  set least_name = m_mbsp
-end
-if m_m3p < least
-  let least = m_m3p
-  set least_name = m_m3p
-end
-if m_m4p < least
-  let least = m_m4p
-  set least_name = m_m4p
-end
-if m_mop < least
-  let least = m_mop
-  set least_name = m_mop
-end
-if m_mosp < least
-  let least = m_mosp
-  set least_name = m_mosp
-end
-if m_mcgn < least
-  let least = m_mcgn
-  set least_name = m_mcgn
-end
-if m_m1n < least
-  let least = m_m1n
-  set least_name = m_m1n
-end
-if m_m2n < least
-  let least = m_m2n
-  set least_name = m_m2n
-end
-if m_mbn < least
-  let least = m_mbn
-  set least_name = m_mbn
-end
-if m_mbsn < least
-  let least = m_mbsn
-  set least_name = m_mbsn
-end
-if m_m3n < least
-  let least = m_m3n
-  set least_name = m_m3n
-end
-if m_m4n < least
-  let least = m_m4n
-  set least_name = m_m4n
-end
-if m_mon < least
-  let least = m_mon
-  set least_name = m_mon
-end
-if m_mosn < least
-  let least = m_mosn
-  set least_name = m_mosn
-end
-if m_mt1 < least
-  let least = m_mt1
-  set least_name = m_mt1
-end
-if m_mt2 < least
-  let least = m_mt2
-  set least_name = m_mt2
-end
-if m_mt3 < least
-  let least = m_mt3
-  set least_name = m_mt3
-end
-if m_mt4 < least
-  let least = m_mt4
-  set least_name = m_mt4
-end
-print m_mpa
-print m_mpb
-print m_mea
-print m_meb
-print m_mla
-print m_mlb
-print m_mtail
-print m_mrout
-print m_msi
-print m_msu
-print m_mref
-print m_mpref
-print m_mpdio
-print m_mrsrc
-print m_mrep
-print m_mcgp
-print m_m1p
-print m_m2p
-print m_mbp
-print m_mbsp
-print m_m3p
-print m_m4p
-print m_mop
-print m_mosp
-print m_mcgn
-print m_m1n
-print m_m2n
-print m_mbn
-print m_mbsn
-print m_m3n
-print m_m4n
-print m_mon
-print m_mosn
-print m_mt1
-print m_mt2
-print m_mt3
-print m_mt4
-let vds_margin_mv = least
-print vds_margin_mv
-echo least_device = $least_name
+print idd_ma vin_v vout_v rf_ohm rf_dc_ua
 alter iin dc = 10u
 op
 let dvout_10ua_mv = (v(outp) - v(outn)) * 1e3

@@ -32,23 +32,23 @@ C {lab_pin.sym} 720 370 0 0 {name=l40 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 720 430 0 0 {name=l41 sig_type=std_logic lab=inn}
 C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".control
 op
-let iref_op_ua = abs(@m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let idd_op_ma = -i(vvdd) * 1e3
-print iref_op_ua idd_op_ma
-save @m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[id] vvdd#branch
+let vocm_op_v = (v(outp) + v(outn)) / 2
+print idd_op_ma vocm_op_v
+save vvdd#branch outp outn
 tran 2n 5u
-let iref = abs(@m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let idd = -i(vvdd) * 1e3
-meas tran iref_5us_ua find iref at=5u
+let vocm = (v(outp) + v(outn)) / 2
 meas tran idd_5us_ma find idd at=5u
-meas tran iref_ripple_ua pp iref from=4u to=5u
-let iref_err_pct = 100 * (iref_5us_ua / op1.iref_op_ua - 1)
-let iref_err_abs_pct = abs(iref_err_pct)
+meas tran vocm_5us_v find vocm at=5u
+meas tran idd_ripple_ma pp idd from=4u to=5u
 let idd_err_pct = 100 * (idd_5us_ma / op1.idd_op_ma - 1)
-let iref_ripple_pct = 100 * iref_ripple_ua / op1.iref_op_ua
-let band = 0.98 * op1.iref_op_ua
-meas tran t_band when iref = band rise=1
+let idd_err_abs_pct = abs(idd_err_pct)
+let idd_ripple_pct = 100 * idd_ripple_ma / op1.idd_op_ma
+let vocm_err_mv = (vocm_5us_v - op1.vocm_op_v) * 1e3
+let band = 0.98 * op1.idd_op_ma
+meas tran t_band when idd = band rise=1
 let t_band_us = t_band * 1e6
-print iref_err_pct iref_err_abs_pct idd_err_pct iref_ripple_pct t_band_us
+print idd_err_pct idd_err_abs_pct idd_ripple_pct vocm_err_mv t_band_us
 .endc
 "}
