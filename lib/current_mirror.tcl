@@ -4,7 +4,7 @@
 
 namespace eval divmag {
     variable mirror_types   {nfet_01v8 pfet_01v8}
-    variable mirror_outputs 6
+    variable mirror_outputs 10
     variable mirror_units   128
     variable mirror_total   256
 

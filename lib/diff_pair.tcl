@@ -20,7 +20,7 @@ namespace eval divmag {
 proc divmag::diff_pair_check {params} {
     set what diff_pair
     divmag::check_keys $what $params \
-        {procedure type w l fingers dummies pattern source taps}
+        {procedure type w l fingers dummies pattern rows source taps}
 
     if {[dict exists $params procedure]} {
         divmag::check_choice $what procedure [dict get $params procedure] {diff_pair}
@@ -37,7 +37,7 @@ proc divmag::diff_pair_check {params} {
         }
         set $key [expr {round($value / 0.005) * 0.005}]
     }
-    set fingers [divmag::check_int $what fingers [divmag::need $what $params fingers] 2 32]
+    set fingers [divmag::check_int $what fingers [divmag::need $what $params fingers] 2 64]
 
     set dummies 1
     if {[dict exists $params dummies]} {
@@ -56,15 +56,29 @@ proc divmag::diff_pair_check {params} {
     if {[dict exists $params pattern]} {
         set pattern [dict get $params pattern]
     }
-    set rows [divmag::pair_pattern_rows $what $pattern $fingers]
+    set tile [divmag::pair_pattern_rows $what $pattern]
+    set rows [llength $tile]
+    if {[dict exists $params rows]} {
+        set rows [divmag::check_int $what rows [dict get $params rows] 1 8]
+        if {$rows % [llength $tile] != 0} {
+            error "$what: rows = $rows is not a multiple of the [llength $tile] rows\
+                   of pattern \"$pattern\""
+        }
+    }
+    set units [expr {[regexp -all A $pattern] * $rows / [llength $tile]}]
+    if {$fingers % $units != 0} {
+        set where [expr {$rows == [llength $tile] ? "" : " in $rows rows"}]
+        error "$what: fingers = $fingers is not a multiple of the $units A units\
+               of pattern \"$pattern\"$where"
+    }
 
     return [dict create type $type w $w l $l fingers $fingers dummies $dummies \
-                pattern $pattern rows $rows source $source taps $taps]
+                pattern $pattern tile $tile rows $rows source $source taps $taps]
 }
 
 # A pattern is one tile of letters A and B, one or two rows separated by
 # "/", bottom row first. Returns the rows of the tile.
-proc divmag::pair_pattern_rows {what pattern fingers} {
+proc divmag::pair_pattern_rows {what pattern} {
     if {![regexp {^[AB]+(/[AB]+)?$} $pattern]} {
         error "$what: pattern \"$pattern\" must be letters A and B in one row or two\
                rows joined by /"
@@ -78,10 +92,6 @@ proc divmag::pair_pattern_rows {what pattern fingers} {
     set count_b [regexp -all B $pattern]
     if {$count_a != $count_b} {
         error "$what: pattern \"$pattern\" has $count_a of A and $count_b of B"
-    }
-    if {$fingers % $count_a != 0} {
-        error "$what: fingers = $fingers is not a multiple of the $count_a A units\
-               of pattern \"$pattern\""
     }
     return $rows
 }
@@ -117,19 +127,23 @@ proc divmag::pair_centroids {rows} {
 # Rows bottom first, each unit {row col side flip} with side A, B or D for a
 # dummy and flip 1 where the drain is the right-hand strip; the vertical
 # stack of tap rows, track groups and unit rows; each unit's connections;
-# the end links of nets with two tracks; and the ports. Pure Tcl, no drawing.
+# the end links of nets with more than one track; and the ports. Pure Tcl,
+# no drawing.
 proc divmag::diff_pair_plan {checked} {
     set what diff_pair
-    set tile    [dict get $checked rows]
-    set dummies [dict get $checked dummies]
-    set source  [dict get $checked source]
-    set nrows   [llength $tile]
-    set repeat  [expr {[dict get $checked fingers] / [regexp -all A [join $tile ""]]}]
+    set tile      [dict get $checked tile]
+    set dummies   [dict get $checked dummies]
+    set source    [dict get $checked source]
+    set tile_rows [llength $tile]
+    set blocks    [expr {[dict get $checked rows] / $tile_rows}]
+    set repeat    [expr {[dict get $checked fingers] / ([regexp -all A [join $tile ""]] * $blocks)}]
 
     # tiled rows and the centring test
     set rows {}
-    foreach row $tile {
-        lappend rows [string repeat $row $repeat]
+    for {set b 0} {$b < $blocks} {incr b} {
+        foreach row $tile {
+            lappend rows [string repeat $row $repeat]
+        }
     }
     set centroids [divmag::pair_centroids $rows]
     set centre [dict get $centroids all]
@@ -144,17 +158,26 @@ proc divmag::diff_pair_plan {checked} {
     set pad [string repeat D $dummies]
     set rows [lmap row $rows {string cat $pad $row $pad}]
 
-    # Track groups bottom-up. Each side's drain and source lie nearer one row
-    # than the other, and each side has half its units in each row, so both
-    # sides have the same stub lengths when there are two rows.
+    # Track groups bottom-up, one block of rows for each repeat of the tile.
+    # Each side's drain and source lie nearer one row than the other, and
+    # each side has half its units in each row, so both sides have the same
+    # stub lengths when there are two rows. Blocks are separated by tap rows
+    # that stop short of the end links.
     set s_nets [expr {$source eq "common" ? {s} : {sa sb}}]
-    if {$nrows == 1} {
-        set stack [list tap [list tracks sd [list db da {*}[lreverse $s_nets]]] \
-                       {row 0 top} [list tracks gate {ga gb}]]
-    } else {
-        set stack [list tap [list tracks gate {gb ga}] {row 0 bottom} \
-                       [list tracks sd [list {*}$s_nets da db {*}$s_nets]] \
-                       {row 1 top} [list tracks gate {gb ga}]]
+    set stack [list tap]
+    for {set b 0} {$b < $blocks} {incr b} {
+        set r [expr {$b * $tile_rows}]
+        if {$b > 0} {
+            lappend stack {tap inner}
+        }
+        if {$tile_rows == 1} {
+            lappend stack [list tracks sd [list db da {*}[lreverse $s_nets]]] \
+                [list row $r top] [list tracks gate {ga gb}]
+        } else {
+            lappend stack [list tracks gate {gb ga}] [list row $r bottom] \
+                [list tracks sd [list {*}$s_nets da db {*}$s_nets]] \
+                [list row [expr {$r + 1}] top] [list tracks gate {gb ga}]
+        }
     }
     if {[dict get $checked taps] == 2} {
         lappend stack tap
@@ -164,9 +187,9 @@ proc divmag::diff_pair_plan {checked} {
     # takes the one nearer to it
     set units {}
     set stubs {}
-    for {set r 0} {$r < $nrows} {incr r} {
+    for {set r 0} {$r < [llength $rows]} {incr r} {
         set row [lindex $rows $r]
-        set flip [expr {$r == 1}]
+        set flip [expr {$r % $tile_rows == 1}]
         set at [lsearch -glob $stack "row $r *"]
         for {set c 0} {$c < [string length $row]} {incr c} {
             set side [string index $row $c]
@@ -182,9 +205,10 @@ proc divmag::diff_pair_plan {checked} {
         }
     }
 
-    # end links, inner first, for nets with more than one track
+    # end links, inner first, for nets with more than one track; each link
+    # lists every track of its net from the lowest to the highest
     set links {}
-    foreach net [list {*}$s_nets ga gb] {
+    foreach net [list da db {*}$s_nets ga gb] {
         set found {}
         set k 0
         foreach item $stack {
@@ -196,10 +220,10 @@ proc divmag::diff_pair_plan {checked} {
             incr k
         }
         if {[llength $found] > 1} {
-            lappend links [list $net [lindex $found 0] [lindex $found end]]
+            lappend links [list $net $found]
         }
     }
-    divmag::pair_check_columns $stubs
+    divmag::pair_check_columns $stubs $tile_rows
 
     if {$source eq "common"} {
         set ports {da db ga gb s body}
@@ -207,7 +231,7 @@ proc divmag::diff_pair_plan {checked} {
         set ports {da db ga gb sa sb body}
     }
     return [dict create rows $rows units $units stack $stack stubs $stubs \
-                links $links centroids $centroids ports $ports]
+                links $links centroids $centroids ports $ports tile_rows $tile_rows]
 }
 
 # One connection {row col strip net stack_item track_index}: the track of
@@ -226,12 +250,12 @@ proc divmag::pair_stub {stack at group net unit} {
 
 # Stubs of two rows that share a column of a track group must not overlap:
 # the lower row's stub has to end below the upper row's.
-proc divmag::pair_check_columns {stubs} {
+proc divmag::pair_check_columns {stubs tile_rows} {
     set reach [dict create]
     foreach stub $stubs {
         lassign $stub r c strip net k index
         if {$strip eq "gate"} {continue}
-        set flip [expr {$r == 1}]
+        set flip [expr {$r % $tile_rows == 1}]
         set left [expr {($strip eq "drain") != $flip}]
         dict lappend reach $k,$c,$left [list $r $index $net]
     }
@@ -354,7 +378,7 @@ proc divmag::diff_pair {params} {
         switch -- [lindex $item 0] {
             tap {
                 if {$k > 0} {set y [expr {$y + $pair_clear - $pair_track_gap}]}
-                lappend tap_boxes [list $y [expr {$y + $tap_h}]]
+                lappend tap_boxes [list $y [expr {$y + $tap_h}] [expr {[lindex $item 1] eq "inner"}]]
                 set y [expr {$y + $tap_h + $pair_clear}]
             }
             tracks {
@@ -378,16 +402,18 @@ proc divmag::diff_pair {params} {
         incr k
     }
 
-    # Horizontal extent: the rows, then end links on both sides. Source links
-    # lie inside the gate links, and the right side mirrors the order of each
-    # group, so that neither side's links are always the outer ones.
+    # Horizontal extent: the rows, then end links on both sides. Drain links
+    # lie inside the source links and those inside the gate links, and the
+    # right side mirrors the order of each group, so that neither side's
+    # links are always the outer ones.
     set row_left  [expr {-$metal_x}]
     set row_right [expr {($ncols - 1) * $pitch + $metal_x}]
     set links [dict get $plan links]
     set link_x [dict create]
     set step [expr {$pair_link + $pair_track_gap}]
     set n 0
-    foreach group [list [lsearch -all -inline -regexp -index 0 $links {^s}] \
+    foreach group [list [lsearch -all -inline -regexp -index 0 $links {^d}] \
+                       [lsearch -all -inline -regexp -index 0 $links {^s}] \
                        [lsearch -all -inline -regexp -index 0 $links {^g}]] {
         set size [llength $group]
         for {set k 0} {$k < $size} {incr k} {
@@ -432,7 +458,7 @@ proc divmag::diff_pair {params} {
         lassign [dict get $track_y $k,$index] y0 y1
         set ym [expr {($y0 + $y1) / 2.0}]
         set xc [expr {$c * $pitch}]
-        set flip [expr {$r == 1}]
+        set flip [expr {$r % [dict get $plan tile_rows] == 1}]
         set half [expr {$stub / 2.0}]
         switch -- $strip {
             drain  {set x [expr {$flip ? $xc + $strip_x : $xc - $strip_x}]}
@@ -446,25 +472,29 @@ proc divmag::diff_pair {params} {
             [expr {$x + $via / 2.0}] [expr {$ym + $via / 2.0}]
     }
 
-    # end links between the tracks of one net
+    # end links between the tracks of one net, with a via on each of them
     foreach link $links {
-        lassign $link net from to
-        lassign [dict get $track_y [join $from ,]] a0 a1
-        lassign [dict get $track_y [join $to ,]] b0 b1
-        set ya [expr {($a0 + $a1) / 2.0}]
-        set yb [expr {($b0 + $b1) / 2.0}]
+        lassign $link net tracks
+        set ys [lmap track $tracks {
+            lassign [dict get $track_y [join $track ,]] t0 t1
+            expr {($t0 + $t1) / 2.0}
+        }]
+        set ya [lindex $ys 0]
+        set yb [lindex $ys end]
         foreach x [dict get $link_x $net] {
             divmag::pair_rect metal1 [list [expr {$x - $pair_link / 2.0}] [expr {$ya - $via_pad / 2.0}] \
                                            [expr {$x + $pair_link / 2.0}] [expr {$yb + $via_pad / 2.0}]]
-            foreach yv [list $ya $yb] {
+            foreach yv $ys {
                 divmag::via_stack m1 m2 [expr {$x - $via / 2.0}] [expr {$yv - $via / 2.0}] \
                     [expr {$x + $via / 2.0}] [expr {$yv + $via / 2.0}]
             }
         }
     }
 
-    # body tap rows, widened for body links when no dummy joins them
-    set body_links [expr {[dict get $checked dummies] == 0 && [llength $tap_boxes] == 2}]
+    # Body tap rows, widened for body links when no dummy joins them. Tap
+    # rows between blocks span the unit rows only, so that the end links
+    # pass them on metal1.
+    set body_links [expr {[dict get $checked dummies] == 0 && [llength $tap_boxes] > 1}]
     set tap_left  $left
     set tap_right $right
     if {$body_links} {
@@ -473,18 +503,38 @@ proc divmag::diff_pair {params} {
     }
     set tap_kind [expr {$type eq "nfet" ? "p" : "n"}]
     set tap_m1 {}
+    set inner_m1 {}
     foreach tap $tap_boxes {
-        lassign $tap y0 y1
-        lappend tap_m1 [divmag::tap_row $tap_kind $tap_left $y0 $tap_right $y1]
-        set extent [divmag::union $extent [list $tap_left $y0 $tap_right $y1]]
+        lassign $tap y0 y1 inner
+        if {$inner} {
+            lappend inner_m1 [divmag::tap_row $tap_kind $row_left $y0 $row_right $y1]
+            lappend tap_m1 [lindex $inner_m1 end]
+        } else {
+            lappend tap_m1 [divmag::tap_row $tap_kind $tap_left $y0 $tap_right $y1]
+            set extent [divmag::union $extent [list $tap_left $y0 $tap_right $y1]]
+        }
     }
     set body_m1 [lindex $tap_m1 0]
     lassign $body_m1 - tap_y0
     lassign [lindex $tap_m1 end] - - - tap_y1
     if {$body_links} {
-        foreach x [list [expr {$tap_left + $pair_link / 2.0}] [expr {$tap_right - $pair_link / 2.0}]] {
+        set link_xs [list [expr {$tap_left + $pair_link / 2.0}] [expr {$tap_right - $pair_link / 2.0}]]
+        foreach x $link_xs {
             divmag::rect metal1 [expr {$x - $pair_link / 2.0}] $tap_y0 \
                 [expr {$x + $pair_link / 2.0}] $tap_y1
+        }
+
+        # an inner tap row reaches the body links on metal2, over the end links
+        set inset [expr {$pair_link / 2.0}]
+        foreach box $inner_m1 {
+            lassign $box x0 y0 x1 y1
+            set ym [expr {($y0 + $y1) / 2.0}]
+            divmag::rect metal2 $tap_left [expr {$ym - $via_pad / 2.0}] \
+                $tap_right [expr {$ym + $via_pad / 2.0}]
+            foreach x [list {*}$link_xs [expr {$x0 + $inset}] [expr {$x1 - $inset}]] {
+                divmag::via_stack m1 m2 [expr {$x - $via / 2.0}] [expr {$ym - $via / 2.0}] \
+                    [expr {$x + $via / 2.0}] [expr {$ym + $via / 2.0}]
+            }
         }
     }
 
@@ -494,7 +544,7 @@ proc divmag::diff_pair {params} {
         lassign $unit r c side
         if {$side ne "D"} {continue}
         lassign [dict get $row_y $r] yc pads
-        if {[llength $tap_boxes] == 2} {
+        if {[dict get $checked taps] == 2} {
             set top $tap_y1
         } elseif {$pads eq "top"} {
             set top [expr {$yc + [dict get $shape($pads) pad] + $pair_strip_half}]

@@ -29,7 +29,8 @@ proc cm_plan {changes} {
 tcltest::test current_mirror-limit-1 {limits themselves are accepted} -body {
     foreach changes {
         {w 0.5} {w 20} {l 0.15} {l 4} {w 4.71 l 0.51} {type pfet_01v8}
-        {ratio 1:1 placement interdigitated} {ratio 1:1:1:1:1:1:1 placement interdigitated}
+        {ratio 1:1 placement interdigitated} {ratio 1:1:1:1:1:1:1:1:1:1:1 placement interdigitated}
+        {ratio 2:2:24:24:24:12:12:12:12} {ratio 2:2:2:2:2:2:2:2:2:2:2}
         {ratio 128:128} {ratio 2:128:126} {dummies 0} {dummies 4} {taps ring}
         {placement interdigitated}
     } {
@@ -74,9 +75,9 @@ tcltest::test current_mirror-limit-10 {an output of 129 units} -body {
     cm_try {ratio 2:129 placement interdigitated}
 } -returnCodes error -result {current_mirror: ratio count = 129 is out of range 1 to 128}
 
-tcltest::test current_mirror-limit-11 {seven outputs} -body {
-    cm_try {ratio 1:1:1:1:1:1:1:1 placement interdigitated}
-} -returnCodes error -result {current_mirror: ratio 1:1:1:1:1:1:1:1 has 7 outputs, at most 6}
+tcltest::test current_mirror-limit-11 {eleven outputs} -body {
+    cm_try {ratio 1:1:1:1:1:1:1:1:1:1:1:1 placement interdigitated}
+} -returnCodes error -result {current_mirror: ratio 1:1:1:1:1:1:1:1:1:1:1:1 has 11 outputs, at most 10}
 
 tcltest::test current_mirror-limit-12 {257 units in all} -body {
     cm_try {ratio 128:128:1 placement interdigitated}
@@ -183,7 +184,7 @@ tcltest::test current_mirror-plan-1 {common-centroid rows of the medium size} -b
 
 tcltest::test current_mirror-plan-2 {every centroid plan centres each device on the array} -body {
     set out {}
-    foreach ratio {2:12:6 4:24:12 2:2 8:96 2:4:6:8} {
+    foreach ratio {2:12:6 4:24:12 2:2 8:96 2:4:6:8 2:2:24:24:24:12:12:12:12 2:2:4:4:4:2:2:2:2:2:2} {
         foreach dummies {0 2} {
             set plan [cm_plan [list ratio $ratio dummies $dummies]]
             dict for {net delta} [dict get $plan centroids] {
@@ -206,6 +207,19 @@ tcltest::test current_mirror-plan-3 {unit counts per device and dummies at the r
     set row [lindex [dict get $plan rows] 0]
     lappend out [lrange $row 0 1] [lrange $row end-1 end]
 } -result {ref 4 out1 24 out2 12 . 8 {. .} {. .}}
+
+tcltest::test current_mirror-plan-8 {ten outputs: unit counts, dummies at the row ends and the reversed top row} -body {
+    set plan [cm_plan {ratio 2:2:4:4:4:2:2:2:2:2:2}]
+    set rows [dict get $plan rows]
+    set out [list [dict get $plan nets]]
+    foreach net [concat [dict get $plan nets] .] {
+        set n 0
+        foreach row $rows {incr n [llength [lsearch -all -exact $row $net]]}
+        lappend out $n
+    }
+    lappend out [dict get $plan columns] [lindex $rows 0 0] [lindex $rows 0 end] \
+        [expr {[lindex $rows 1] eq [lreverse [lindex $rows 0]]}]
+} -result {{ref out1 out2 out3 out4 out5 out6 out7 out8 out9 out10} 2 2 4 4 4 2 2 2 2 2 2 4 16 . . 1}
 
 tcltest::test current_mirror-plan-4 {a plan that is not centred is refused} -body {
     set plan [cm_plan {}]
@@ -304,3 +318,19 @@ tcltest::test current_mirror-build-3 {an array too wide for side taps stops the 
                   "procedure current_mirror\ntype nfet_01v8\nw 4.2\nl 0.5\nratio 2:24:24\ntaps sides\n"]
     build_case $path [scratch cm_reach]
 } -returnCodes error -match glob -result {*current_mirror: a unit lies * um from the nearest body tap, beyond the 15 um latch-up rule; use taps ring or fewer units*}
+
+# Ten outputs, the most a mirror takes, on the unit of the nfet bias tree
+# in a tap ring, checked against its own netlist by Magic and netgen.
+# The case current_mirror_xlarge, which signoff/primitives.toml also signs off.
+tcltest::test current_mirror-build-4 {ten outputs give each device its width in the netlist} -body {
+    set path [file join $::divmag_root tests cases primitives current_mirror_xlarge.params]
+    set checked [divmag::current_mirror_check [divmag::read_params $path]]
+    set counts [dict get $checked counts]
+    set base [build_case $path [scratch cm_outputs]]
+    set got [cm_netlist_widths $base.spice]
+    set out [list [dict get $got count]]
+    foreach net [divmag::mirror_nets [llength $counts]] n $counts {
+        lappend out [expr {abs([dict get $got $net] - $n * [dict get $checked w]) < 1e-6}]
+    }
+    concat $out [list ports [dict get [read_info $base.info] ports]]
+} -result {32 1 1 1 1 1 1 1 1 1 1 1 ports {ref out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 s body}}

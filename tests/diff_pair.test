@@ -27,9 +27,11 @@ proc pair_plan {changes} {
 
 tcltest::test diff_pair-limit-1 {limits themselves are accepted} -body {
     foreach changes {
-        {w 0.42} {w 20} {l 0.15} {l 4} {fingers 2} {fingers 32} {dummies 0}
+        {w 0.42} {w 20} {l 0.15} {l 4} {fingers 2} {fingers 64} {dummies 0}
         {dummies 4} {taps 1} {taps 2} {type pfet} {source separate}
         {pattern ABBA/BAAB fingers 4} {pattern AB/BA fingers 2} {procedure diff_pair}
+        {rows 1} {rows 8 fingers 16} {pattern ABBA/BAAB rows 8 fingers 64}
+        {pattern ABBA/BAAB rows 4 fingers 8}
     } {
         pair_try $changes
     }
@@ -66,11 +68,11 @@ tcltest::test diff_pair-limit-8 {L an odd number of grid steps} -body {
 
 tcltest::test diff_pair-limit-9 {one finger a side} -body {
     pair_try {fingers 1}
-} -returnCodes error -result {diff_pair: fingers = 1 is out of range 2 to 32}
+} -returnCodes error -result {diff_pair: fingers = 1 is out of range 2 to 64}
 
 tcltest::test diff_pair-limit-10 {too many fingers} -body {
-    pair_try {fingers 33}
-} -returnCodes error -result {diff_pair: fingers = 33 is out of range 2 to 32}
+    pair_try {fingers 65}
+} -returnCodes error -result {diff_pair: fingers = 65 is out of range 2 to 64}
 
 tcltest::test diff_pair-limit-11 {negative dummies} -body {
     pair_try {dummies -1}
@@ -139,6 +141,22 @@ tcltest::test diff_pair-limit-26 {missing type} -body {
 tcltest::test diff_pair-limit-27 {misspelt key} -body {
     pair_try {finger 10}
 } -returnCodes error -match glob -result {diff_pair: unknown parameter "finger" *}
+
+tcltest::test diff_pair-limit-28 {no unit row} -body {
+    pair_try {rows 0}
+} -returnCodes error -result {diff_pair: rows = 0 is out of range 1 to 8}
+
+tcltest::test diff_pair-limit-29 {nine unit rows} -body {
+    pair_try {pattern ABBA/BAAB rows 9 fingers 36}
+} -returnCodes error -result {diff_pair: rows = 9 is out of range 1 to 8}
+
+tcltest::test diff_pair-limit-30 {rows that do not repeat a two-row tile} -body {
+    pair_try {pattern ABBA/BAAB rows 3 fingers 12}
+} -returnCodes error -result {diff_pair: rows = 3 is not a multiple of the 2 rows of pattern "ABBA/BAAB"}
+
+tcltest::test diff_pair-limit-31 {fingers that do not fill whole tiles in every row} -body {
+    pair_try {pattern ABBA/BAAB rows 4 fingers 20}
+} -returnCodes error -result {diff_pair: fingers = 20 is not a multiple of the 8 A units of pattern "ABBA/BAAB" in 4 rows}
 
 #------------------------------------------------------------------------------
 # parameter files
@@ -224,6 +242,50 @@ tcltest::test diff_pair-plan-8 {nets with two tracks have end links} -body {
     }
 } -result {sa sb ga gb}
 
+tcltest::test diff_pair-plan-9 {64 fingers in four rows: both centroids at the array centre} -body {
+    set plan [pair_plan {pattern ABBA/BAAB rows 4 fingers 64}]
+    set rows [dict get $plan rows]
+    list [dict get $plan centroids] [llength $rows] [lsort -unique [lmap row $rows {string length $row}]] \
+        [lindex $rows 0] [lindex $rows 1] [expr {[lrange $rows 2 3] eq [lrange $rows 0 1]}]
+} -result {{A {15.5 1.5} B {15.5 1.5} all {15.5 1.5}} 4 34 DABBAABBAABBAABBAABBAABBAABBAABBAD DBAABBAABBAABBAABBAABBAABBAABBAABD 1}
+
+tcltest::test diff_pair-plan-10 {in four rows each side's stubs reach equally far in every block} -body {
+    set plan [pair_plan {pattern ABBA/BAAB rows 4 fingers 64 source separate}]
+    set sums [dict create]
+    set stack [dict get $plan stack]
+    foreach stub [dict get $plan stubs] {
+        lassign $stub r c strip net k index
+        set row_at [lsearch -glob $stack "row $r *"]
+        set count [llength [lindex $stack $k 2]]
+        set reach [expr {$k > $row_at ? $index : $count - 1 - $index}]
+        dict incr sums [expr {$r / 2}],$strip,[string index $net end] $reach
+    }
+    set out {}
+    foreach block {0 1} {
+        foreach strip {drain source gate} {
+            lappend out [expr {[dict get $sums $block,$strip,a] == [dict get $sums $block,$strip,b]}]
+        }
+    }
+    return $out
+} -result {1 1 1 1 1 1}
+
+tcltest::test diff_pair-plan-11 {dummies sit at both ends of every row of four} -body {
+    set plan [pair_plan {pattern ABBA/BAAB rows 4 fingers 64 dummies 2}]
+    set out {}
+    foreach unit [dict get $plan units] {
+        lassign $unit r c side
+        if {$side eq "D"} {lappend out $r,$c}
+    }
+    return $out
+} -result {0,0 0,1 0,34 0,35 1,0 1,1 1,34 1,35 2,0 2,1 2,34 2,35 3,0 3,1 3,34 3,35}
+
+tcltest::test diff_pair-plan-12 {blocks of rows are parted by tap rows and every net's tracks are linked} -body {
+    set plan [pair_plan {pattern ABBA/BAAB rows 4 fingers 16 source separate}]
+    set kinds [lmap item [dict get $plan stack] {lrange $item 0 1}]
+    set links [lmap link [dict get $plan links] {list [lindex $link 0] [llength [lindex $link 1]]}]
+    list $kinds $links
+} -result {{tap {tracks gate} {row 0} {tracks sd} {row 1} {tracks gate} {tap inner} {tracks gate} {row 2} {tracks sd} {row 3} {tracks gate} tap} {{da 2} {db 2} {sa 4} {sb 4} {ga 4} {gb 4}}}
+
 #------------------------------------------------------------------------------
 # netlist
 #------------------------------------------------------------------------------
@@ -251,7 +313,7 @@ tcltest::test diff_pair-build-1 {device count and W a side of two built sizes} -
     foreach size {small large} {
         set path [file join $cases diff_pair_$size.params]
         set checked [divmag::diff_pair_check [divmag::read_params $path]]
-        set rows [llength [dict get $checked rows]]
+        set rows [dict get $checked rows]
         set fingers [dict get $checked fingers]
         set w [dict get $checked w]
         set expect [dict create \
@@ -277,6 +339,33 @@ tcltest::test diff_pair-build-2 {dummies have every pin on body and sides their 
     set devices [divmag::diff_pair_devices [pair_try {pattern ABBA/BAAB fingers 4 source separate}] $plan]
     lsort -unique [lmap dev $devices {dict get $dev pins}]
 } -result {{body body body body} {da ga sa body} {db gb sb body}}
+
+# The stage-2 pfet pair's finger W at the limit of 64 fingers a side, and a
+# pair without dummies whose inner tap row reaches the body links on metal2.
+# Each is checked against its own netlist by Magic and netgen.
+# The case diff_pair_xlarge, which signoff/primitives.toml also signs off,
+# and a pair of 16 fingers in four rows with no dummies and one tap row.
+tcltest::test diff_pair-build-4 {64 fingers a side in four rows give every finger in the netlist} -body {
+    set xlarge [file join $::divmag_root tests cases primitives diff_pair_xlarge.params]
+    set f16 [write_file [file join [scratch pair_rows] diff_pair_f16.params] \
+                 "procedure diff_pair\ntype nfet\nw 2\nl 0.15\nfingers 16\ndummies 0\npattern ABBA/BAAB\nrows 4\nsource separate\ntaps 1\n"]
+    set out {}
+    foreach path [list $xlarge $f16] {
+        set checked [divmag::diff_pair_check [divmag::read_params $path]]
+        set fingers [dict get $checked fingers]
+        set w [dict get $checked w]
+        set dummies [expr {2 * [dict get $checked rows] * [dict get $checked dummies]}]
+        set base [build_case $path [scratch pair_rows]]
+        set got [netlist_sides $base.spice]
+        set same 1
+        foreach {key n} [list da $fingers db $fingers body $dummies] {
+            lassign [dict get $got $key] count total
+            if {$count != $n || abs($total - $n * $w) > 1e-6} {set same 0}
+        }
+        lappend out [file rootname [file tail $path]] $same [divmag::netlist_count $base.spice]
+    }
+    return $out
+} -result {diff_pair_xlarge 1 136 diff_pair_f16 1 32}
 
 #------------------------------------------------------------------------------
 # area

@@ -98,6 +98,8 @@ In one row every finger has its drain on the left, the gate contacts are on top 
 
 Each dummy has its strips and gate covered by one metal1 column that runs across the tracks to the tap rows, so every terminal of a dummy is on the body. The tap rows run the full width below the array and, with two tap rows, above it. They are p+ taps in the substrate for an nfet pair, or n+ taps for a pfet pair in an n-well that encloses the whole cell.
 
+A large pair can also repeat its tile upward, so that the array does not become a long strip. The array is then a stack of blocks, each drawn as one or two rows exactly as above with its own tracks, and every block holds the same tiled rows. A tap row lies between neighbouring blocks, so each finger stays next to a tap row. It spans the unit rows only, and the end links pass it on metal1. Each net's tracks in all blocks are joined by its end links, which have a via on every track of the net, so the drains also get end links once there is more than one block. Drain links lie inside the source links. In a pair without dummies, each inner tap row is joined to the body links by a metal2 strip across the end links.
+
 ### 3.2 Parameters
 
 The parameters are listed below.
@@ -108,15 +110,27 @@ The parameters are listed below.
 | type | nfet, pfet | required | nfet_01v8 or pfet_01v8 |
 | w | 0.42 to 20 um, multiples of 0.01 um | required | W of one finger |
 | l | 0.15 to 4 um, multiples of 0.01 um | required | gate length |
-| fingers | 2 to 32, a multiple of the A units of the pattern | required | fingers a side |
+| fingers | 2 to 64, a multiple of the A units in all rows | required | fingers a side |
 | dummies | 0 to 4 | 1 | dummy fingers at each end of every row |
 | pattern | letters A and B, one row or two rows joined by `/`, bottom row first | ABBA | tile repeated along the rows |
+| rows | 1 to 8, a multiple of the rows of the pattern | rows of the pattern | unit rows, the tile repeated upward in blocks |
 | source | common, separate | common | one source net, or one a side |
 | taps | 1, 2 | 2 | tap row below the array, or below and above |
 
-The planner finds the centroid of each side's fingers in column and row positions, and a pattern whose A or B centroid is not the centre of the array stops the build with a message that names both. ABBA and ABBA/BAAB pass, and AABB or AA/BB are refused. ABBA/BAAB takes a multiple of four fingers a side, so the stage-1 pair with ten fingers a side is drawn in one row, or in two rows with the whole-row tile ABBAABBAAB/BAABBAABBA.
+The planner finds the centroid of each side's fingers in column and row positions, and a pattern whose A or B centroid is not the centre of the array stops the build with a message that names both. ABBA and ABBA/BAAB pass, and AABB or AA/BB are refused. ABBA/BAAB takes a multiple of four fingers a side, so the stage-1 pair with ten fingers a side is drawn in one row, or in two rows with the whole-row tile ABBAABBAAB/BAABBAABBA. In four rows ABBA/BAAB takes a multiple of eight.
 
-The ports are `da db ga gb s body` for a common source and `da db ga gb sa sb body` for separate sources, in that order. The drain, gate and source ports are on metal2 at the middle of their tracks, and where a net has two tracks the port is on the lower one. The body is on metal1 of the bottom tap row. Each finger appears in the netlist as `sky130_fd_pr__nfet_01v8` or `sky130_fd_pr__pfet_01v8` with its `w` and `l`, and each dummy has all four pins on body.
+Each further block adds a tap row, its own track groups and longer end links, so more rows cost area, and they pay where the pair would otherwise be several times longer than it is high. The builds below show the trade for the stage-2 pfet pair (5.93 um fingers, L 0.15 um, ABBA/BAAB, common source, one dummy an end). The sizes are Magic's bounding boxes, without the implant margin.
+
+| Fingers a side | Rows | Columns | Size (um) | Area (um2) |
+|---|---|---|---|---|
+| 40 | 2 | 42 | 46.32 x 21.18 | 981.1 |
+| 40 | 4 | 22 | 28.52 x 41.55 | 1185.0 |
+| 64 | 2 | 66 | 70.56 x 21.18 | 1494.5 |
+| 64 | 4 | 34 | 40.64 x 41.55 | 1688.6 |
+
+The 40 fingers of `design/tia/params.tcl` fit two rows at a ratio of about 2 to 1. A pair grown towards 64 fingers is drawn in four rows, which gives a nearly square cell for 13 percent more area.
+
+The ports are `da db ga gb s body` for a common source and `da db ga gb sa sb body` for separate sources, in that order. The drain, gate and source ports are on metal2 at the middle of their tracks, and where a net has more than one track the port is on the lowest. The body is on metal1 of the bottom tap row. Each finger appears in the netlist as `sky130_fd_pr__nfet_01v8` or `sky130_fd_pr__pfet_01v8` with its `w` and `l`, and each dummy has all four pins on body.
 
 ### 3.3 Sizes built
 
@@ -180,12 +194,12 @@ The parameters are listed below.
 | type | nfet_01v8, pfet_01v8 | required | kit device |
 | w | 0.5 to 20 um, multiples of 0.01 um | required | W of one unit |
 | l | 0.15 to 4 um, multiples of 0.01 um | required | L of one unit |
-| ratio | unit counts joined by colons, reference first (as 2:12:6) | required | 1 to 128 units a device, 1 to 6 outputs, 256 units in all |
+| ratio | unit counts joined by colons, reference first (as 2:12:6) | required | 1 to 128 units a device, 1 to 10 outputs, 256 units in all |
 | dummies | 0 to 4 | 1 | dummy units at each end of every row |
 | placement | interdigitated, centroid | centroid when every count is even, else interdigitated | unit arrangement |
 | taps | sides, ring | sides | a tap column on each side, or a ring |
 
-The centroid placement needs an even unit count for every device, and other ratios stop with a message. The planner checks every centroid plan and refuses one in which a device's centroid is off the array centre. The ports are listed below, in their netlist order.
+The centroid placement needs an even unit count for every device, and other ratios stop with a message. The planner checks every centroid plan and refuses one in which a device's centroid is off the array centre. Each output adds a track for each row and, in two rows, a join column right of the array at a pitch of 0.82 um, so a mirror with many outputs moves its right tap column away from the units. The amplifier's nfet bias tree (bias_ref with bias_nfet, the three tails and two each of buf_sink and out_sink, 2:2:24:24:24:12:12:12:12 on the 4.2 um unit) has eight outputs and 124 units, and it is drawn in two rows of 64 columns with `taps ring`, 95.1 x 20.2 um. With `taps sides` the latch-up check stops it. The ports are listed below, in their netlist order.
 
 | Port | Layer | Net |
 |---|---|---|
@@ -453,6 +467,8 @@ The plug of b_plugged closes the ring exactly, and the test `guard-plug-1` shows
 
 ## 8. Tests
 
-`make test` runs `tests/res_array.test`, `tests/cap_array.test`, `tests/diff_pair.test`, `tests/current_mirror.test`, `tests/guard_ring.test`, `tests/pnp_array.test` and `tests/guard_check.test`. For each procedure they check a value just past every parameter limit, unknown, missing and non-numeric parameters, a missing and a garbled parameter file, the device count of two built sizes against the count the parameters imply, and the area of one built size against a hand calculation from its parameters within 10 percent. `tests/diff_pair.test` also checks the centroids of ABBA and ABBA/BAAB against the array centre, three patterns that are not centred, the equal stub reach of both sides in two rows, and the W a side of the small and large sizes. `tests/current_mirror.test` also checks the centroids of the common-centroid plan, refuses a plan that is not centred, and checks the W of each output.
+`make test` runs `tests/res_array.test`, `tests/cap_array.test`, `tests/diff_pair.test`, `tests/current_mirror.test`, `tests/guard_ring.test`, `tests/pnp_array.test` and `tests/guard_check.test`. For each procedure they check a value just past every parameter limit, unknown, missing and non-numeric parameters, a missing and a garbled parameter file, the device count of two built sizes against the count the parameters imply, and the area of one built size against a hand calculation from its parameters within 10 percent. `tests/diff_pair.test` also checks the centroids of ABBA and ABBA/BAAB against the array centre, three patterns that are not centred, the equal stub reach of both sides in two rows, and the W a side of the small and large sizes. At 64 fingers a side in four rows it checks the centroids, the equal stub reach in each block, the dummies at the ends of every row, the inner tap row and the end links of every net. `tests/current_mirror.test` also checks the centroids of the common-centroid plan, refuses a plan that is not centred, and checks the W of each output. It checks the centroids and unit counts of plans with eight and ten outputs.
+
+Each of the two primitives has a fourth size beyond its first limit, signed off with the other sizes by `signoff run signoff/primitives.toml`: `diff_pair_xlarge` is a pfet pair of 64 fingers of 5.93 um a side in four rows, and `current_mirror_xlarge` an nfet mirror with ten outputs (2:2:4:4:4:2:2:2:2:2:2 on the 4.2 um unit) in a tap ring. `diff_pair-build-4` and `current_mirror-build-4` check the device count and the W of each side or output in the netlist that the procedure writes for these cases. `diff_pair-build-4` also draws an nfet pair of 16 fingers a side in four rows without dummies and with `taps 1`, whose netlist it checks; that layout is not signed off.
 
 `tests/guard_ring.test` also checks that the plan of a closed ring encloses its inner box with no break, that a ring with a gap has exactly one opening of the given width on the given side, and, on a built ring read back from its GDS, the closed tap loop and its one port. `tests/pnp_array.test` checks a value just past every parameter limit, unknown, missing and non-numeric parameters, patterns of the wrong letters, shape or content, and a missing and a garbled parameter file. It checks the side counts and centroids of the default plans with and without the dummy ring, refuses a reference off the centre, checks the device pins of the dummies, the device count on each emitter net of the built small and medium sizes, and the area of the small size against the hand calculation of section 6.3. `tests/guard_check.test` builds every guard case of section 7 and compares its verdict with the table.
