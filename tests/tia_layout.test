@@ -4,98 +4,15 @@
 
 source [file join $::divmag_root tests helpers.tcl]
 source [file join $::divmag_root tools lookup.tcl]
+source [file join $::divmag_root tools node_caps.tcl]
 source [file join $::divmag_root design tia params.tcl]
 
 #------------------------------------------------------------------------------
 # extracted netlist
 #------------------------------------------------------------------------------
 
-proc tl_number {text what} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp -nocase {^([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} \
-              $text - value - - suffix]} {
-        error "$what: \"$text\" is not a number"
-    }
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
-    }
-    return [expr {double($value)}]
-}
-
-proc tl_on_node {name node} {
-    return [expr {$name eq $node || [string match ${node}__* $name]}]
-}
-
-# Capacitance of one node of a flat extracted netlist, in F: its MIM devices
-# at the coefficients ca (F/um2) and cp (F/um), and every capacitor on the
-# node or on its RC pieces NODE__*. Returns a dict of mim and wiring.
 proc tl_node_cap {path node ca cp} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "tl_node_cap: $path cannot be read"
-    }
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    set text [regsub -all {\n\+} $text " "]
-
-    set mim 0.0
-    set wiring 0.0
-    set seen 0
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        set kind [string tolower [string index [lindex $fields 0] 0]]
-        if {$kind in {"" * .}} {
-            if {[string tolower [lindex $fields 0]] eq ".subckt"} {
-                foreach name [lrange $fields 2 end] {
-                    if {[tl_on_node $name $node]} {set seen 1}
-                }
-            }
-            continue
-        }
-        set pins [lmap field [lrange $fields 1 end] {
-            if {[string match *=* $field]} {break}
-            set field
-        }]
-        foreach name [lrange $pins 0 end-1] {
-            if {[tl_on_node $name $node]} {set seen 1}
-        }
-
-        # capacitors
-        if {$kind eq "c"} {
-            if {[llength $fields] != 4} {
-                error "tl_node_cap: capacitor line \"$line\" is not NAME N1 N2 VALUE"
-            }
-            set value [tl_number [lindex $fields 3] "tl_node_cap: capacitor [lindex $fields 0]"]
-            if {[tl_on_node [lindex $fields 1] $node] || [tl_on_node [lindex $fields 2] $node]} {
-                set wiring [expr {$wiring + $value}]
-            }
-            continue
-        }
-
-        # MIM devices, sizes in um as Magic writes them
-        if {$kind ne "x" || ![string match *cap_mim_m3_1 [lindex $pins end]]} {continue}
-        set size [dict create m 1]
-        foreach field [lrange $fields [llength $pins]+1 end] {
-            if {![regexp {^([A-Za-z]+)=(.*)$} $field - key value]} {
-                error "tl_node_cap: MIM line \"$line\" has a bad parameter \"$field\""
-            }
-            dict set size [string tolower $key] \
-                [tl_number $value "tl_node_cap: MIM [lindex $fields 0] $key"]
-        }
-        if {![dict exists $size w] || ![dict exists $size l] ||
-            [dict get $size w] < 0.1 || [dict get $size l] < 0.1} {
-            error "tl_node_cap: MIM line \"$line\" lacks w or l in um"
-        }
-        if {[tl_on_node [lindex $pins 0] $node] || [tl_on_node [lindex $pins 1] $node]} {
-            set w [dict get $size w]
-            set l [dict get $size l]
-            set mim [expr {$mim + [dict get $size m] * ($ca * $w * $l + $cp * 2 * ($w + $l))}]
-        }
-    }
-    if {!$seen} {
-        error "tl_node_cap: $path has no node \"$node\""
-    }
-    return [dict create mim $mim wiring $wiring]
+    return [nodecaps::node_cap [nodecaps::read_netlist $path] $node $ca $cp]
 }
 
 # A hand value passes within 10 percent of the extracted one.
@@ -270,64 +187,6 @@ proc tl_extract {} {
 #------------------------------------------------------------------------------
 # parser and comparison
 #------------------------------------------------------------------------------
-
-tcltest::test tia_layout-parse-1 {MIMs and capacitors on a and its pieces, either terminal first} -body {
-    set path [write_file [file join [scratch tl_parse] pieces.spice] [join {
-        {* tia_fb, extracted by Magic}
-        {.subckt tia_fb a b vss}
-        {X1 b a__1 vss sky130_fd_pr__res_high_po_1p41 l=8.78}
-        {X3 a b sky130_fd_pr__cap_mim_m3_1 l=6.56}
-        {+ w=6.56}
-        {X4 b a__1 sky130_fd_pr__cap_mim_m3_1 w=2 l=3 m=2}
-        {X5 b vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5}
-        {C0 a b 4.5f}
-        {C1 vss a__1 2e-15}
-        {C2 a__12 vss 0.5f}
-        {C3 b vss 7e-15}
-        {C4 a_237_n862# vss 1f}
-        {.ends tia_fb}
-    } \n]\n]
-    set cap [tl_node_cap $path a 2e-15 1.5e-16]
-    list [format %.4f [expr {[dict get $cap mim] * 1e15}]] \
-        [format %.4f [expr {[dict get $cap wiring] * 1e15}]]
-} -result {117.0032 7.0000}
-
-tcltest::test tia_layout-parse-2 {a missing netlist fails} -body {
-    tl_node_cap [file join [scratch tl_parse] absent.spice] a 2e-15 1.5e-16
-} -returnCodes error -match glob -result {tl_node_cap: *absent.spice cannot be read}
-
-tcltest::test tia_layout-parse-3 {garbled capacitor and MIM lines fail} -body {
-    set out {}
-    foreach line {
-        {C1 a vss 3.8x}
-        {C1 a vss}
-        {C1 a vss 3.8f 2}
-        {X3 a b sky130_fd_pr__cap_mim_m3_1 l=6.56}
-        {X3 a b sky130_fd_pr__cap_mim_m3_1 l=6.56u w=6.56u}
-        {X3 a b sky130_fd_pr__cap_mim_m3_1 l=6.56 w=six}
-    } {
-        set path [write_file [file join [scratch tl_parse] garbled.spice] \
-                      ".subckt tia_fb a b vss\n$line\n.ends tia_fb\n"]
-        catch {tl_node_cap $path a 2e-15 1.5e-16} message
-        lappend out $message
-    }
-    join $out \n
-} -result {tl_node_cap: capacitor C1: "3.8x" is not a number
-tl_node_cap: capacitor line "C1 a vss" is not NAME N1 N2 VALUE
-tl_node_cap: capacitor line "C1 a vss 3.8f 2" is not NAME N1 N2 VALUE
-tl_node_cap: MIM line "X3 a b sky130_fd_pr__cap_mim_m3_1 l=6.56" lacks w or l in um
-tl_node_cap: MIM line "X3 a b sky130_fd_pr__cap_mim_m3_1 l=6.56u w=6.56u" lacks w or l in um
-tl_node_cap: MIM X3 w: "six" is not a number}
-
-tcltest::test tia_layout-parse-4 {a netlist without node a fails} -body {
-    set path [write_file [file join [scratch tl_parse] other.spice] [join {
-        {.subckt tia_fb an b vss}
-        {C0 an b 4.5f}
-        {C1 a_1 vss 1f}
-        {.ends tia_fb}
-    } \n]\n]
-    tl_node_cap $path a 2e-15 1.5e-16
-} -returnCodes error -match glob -result {tl_node_cap: *other.spice has no node "a"}
 
 tcltest::test tia_layout-compare-1 {9.5 percent off passes and 10.5 percent fails, above and below} -body {
     lmap hand {1.095 1.105 0.905 0.895} {tl_within $hand 1.0}
