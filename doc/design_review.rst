@@ -398,3 +398,87 @@ yet names that part, and is brought up to date as the part lands.
        ``tia_fb`` with its pieces and checks it by hand within 10 percent.
        The node table of ``tia_amp`` and the wiring of ``tia`` come with
        those layouts.
+
+Fifth review
+------------
+
+The move of the reference into the block changed the architecture, so the
+reference and the re-centred levels were read once more by a fresh reader,
+in two passes: ordinary use with its limits and mode changes, and budgets
+with the gaps in verification. Each case was run on the schematic with the
+sign-off models; the decks were made for the review and not kept, and the
+cases that the project now runs name their runs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 32
+     - The reference's own mismatch takes the bandwidth below 350 MHz cold:
+       at ss_m40c 5 of 40 samples miss (least 306.5 MHz), at
+       ff_m40c_res_high 4 of 40 (least 313.7 MHz). The bandwidth follows
+       the reference current at 2.2 percent per percent; 1 percent more W
+       on Mpa gives 4.2 percent more current.
+     - high
+     - Not mended in this release. Less gain from the cell's own mismatch
+       (smaller shift resistors or a pfet-input error amplifier, a larger
+       pnp ratio, more gate area on Mpa, Mpb, Mea and Meb) is the fix.
+       The specification's rows take mismatch at tt only.
+     - ``signoff sim signoff/crossing.toml ac --corner ss_m40c --schematic
+       --samples 40``, run by hand; listed as
+       ``miss:tia:bw_reference_mismatch``. The stretch row
+       ``reference_spread`` holds the current's spread at tt (0.047).
+   * - 33
+     - Cold, the error amplifier runs out of headroom just below 1.8 V: at
+       ff_m40c and 1.71 V the reference current is 6.8 percent low and Mea
+       keeps 5.4 mV of Vds - Vdsat; at ss_m40c, 1.62 V gives 223 MHz.
+     - medium
+     - Not mended: a lower Vsg on Mpa, Mpb and Mrout or a lower input level
+       of the error amplifier. 1.71 V is a corner only hot with low
+       resistance.
+     - Listed as ``miss:tia:levels_ss_m40c_171`` with the figures at ss
+       and ff, -40 C, 1.71 V.
+   * - 34
+     - The startup sense Msi conducts at the top of the supply: at ff_m40c
+       and 1.98 V it draws 7.7 uA, and at 2.1 V the reference current is
+       17 percent high.
+     - low
+     - Not mended: sense with a ground-referenced nfet against a weak
+       pull-up. The specification's supply is 1.8 V.
+     - None in the project yet.
+   * - 35
+     - At power-up the bias overshoots: with the 1 us ramp the reference
+       peaks at 183 uA at tt and the supply at 13.1 mA at ff_m40c.
+     - low
+     - Not mended: a weaker startup pull or a release on the reference
+       current itself.
+     - None in the project yet; the startup bench prints the settled
+       figures only.
+   * - 36
+     - No row read a startup figure and no fault removed the startup, so a
+       reference that never starts would have passed.
+     - medium
+     - The project row ``startup`` (supply current at 5 us within 2
+       percent) and the fault ``startup_removed``, which leaves out Msu.
+     - ``signoff run signoff/tia.toml``: ``startup_removed`` is caught by
+       ``spec:startup/schematic`` with 75.8 percent at tt; ``make levels``
+       holds the reference current itself at every corner.
+   * - 37
+     - ``doc/tia.md`` described the previous release.
+     - low
+     - Brought up to date from the runs of 2026-12-24.
+     - Read against ``params.tcl`` and the sign-off runs.
+   * - 38
+     - The pnp pair runs at 20 uA a side, where its delta-Vbe is 3.1
+       percent over Vt ln 8, while the pnp_array rows test it at 2 uA; 10
+       Ohm in the unit emitter's path moves the current by 0.37 percent.
+     - low
+     - In the layout: the large 3 x 3 array with the unit in the centre,
+       the unit emitter taken to its shift resistor on wide, symmetric
+       wiring.
+     - Comes with the ``tia_amp`` layout.

@@ -201,10 +201,7 @@ let idd_err_pct = 100 * (idd_5us_ma / op1.idd_op_ma - 1)
 let idd_err_abs_pct = abs(idd_err_pct)
 let idd_ripple_pct = 100 * idd_ripple_ma / op1.idd_op_ma
 let vocm_err_mv = (vocm_5us_v - op1.vocm_op_v) * 1e3
-let band = 0.98 * op1.idd_op_ma
-meas tran t_band when idd = band rise=1
-let t_band_us = t_band * 1e6
-print idd_err_pct idd_err_abs_pct idd_ripple_pct vocm_err_mv t_band_us
+print idd_err_pct idd_err_abs_pct idd_ripple_pct vocm_err_mv
 .endc
 }
 }

@@ -249,7 +249,7 @@ The offset bench prints the differential output offset of each sample. PSRR is t
 
 Both stretch rows are missed and stand in `signoff/pending` as `miss:tia:offset` and `miss:tia:psrr`. The offset has a sigma of 22.5 mV over the samples (mean −4.2 mV), which is about 7.2 uA at the input. The sources were not separated term by term. The stage-1 input pair's threshold mismatch, referred through a CG gain of about 5, and the mismatch of the small drain and load resistors (single 1p41 units of 2 to 7 um) are the likely main terms. Larger resistor units and a larger stage-1 pair would reduce both, at the cost of area and bandwidth. PSRR follows from the same mismatch, because a matched pair rejects the supply ripple as common mode.
 
-## 9. Fault cg_w_halved
+## 9. Schematic faults
 
 The fault `cg_w_halved` (`tests/faults/cg_w_halved.patch`) halves the W of both common-gate devices in `params.tcl` at the same finger count. Sign-off applies it to a copy, rewrites the schematics and netlists, and runs the ac bench at the three corners. While there is no layout the `bw_3db` item fails on a clean copy too, so the entry names the row's schematic item. The figures of the patched schematic in `signoff run signoff/tia.toml` of 2026-12-24 (build/signoff/tia/faults/cg_w_halved) are given below.
 
@@ -260,6 +260,8 @@ The fault `cg_w_halved` (`tests/faults/cg_w_halved.patch`) halves the W of both 
 | ff_m40c | 623 | 527 | 2361 | 0.12 |
 
 The bandwidth falls by 13.5 to 15.4 percent and still meets the 350 MHz row at every corner, so sign-off does not catch the fault, as the design review expected (finding 5). The entry stays as written and `tia:faults:cg_w_halved` is listed in `signoff/pending` with these figures. The design is not slowed to catch it.
+
+The fault `startup_removed` (`tests/faults/startup_removed.patch`) leaves the startup pull-down Msu out of the reference in `circuit.tcl`. The operating point still finds the running state, but from a 0 V supply the reference never starts, and at tt the supply current 5 us after the ramp is 1.23 mA against 5.09 mA, 75.8 percent low (`signoff sim signoff/tia.toml startup --corner tt --schematic` on a patched copy, 2026-12-24). `signoff run signoff/tia.toml` catches the fault through the `startup/schematic` item.
 
 ## 10. Crossing corners
 
