@@ -6,6 +6,7 @@ SHELL      := /bin/bash
 MAGIC      := tools/magic.sh
 TCLSH      := tclsh
 SIGNOFF    := signoff
+PYTHON_EXE ?= python3
 
 PRIM_CASES := $(wildcard tests/cases/primitives/*.params)
 PRIM_CELLS := $(basename $(notdir $(PRIM_CASES)))
@@ -13,7 +14,8 @@ PRIM_GDS   := $(PRIM_CELLS:%=build/primitives/%.gds)
 LIB_TCL    := $(wildcard lib/*.tcl)
 CONFIGS    := signoff/primitives.toml signoff/tia.toml signoff/crossing.toml
 
-.PHONY: all primitives tables sizing bench-sizing schematics benches netlists layout cf test signoff levels check-figures check-guard clean
+
+.PHONY: all primitives tables sizing bench-sizing schematics benches netlists layout cf test signoff levels check-figures check-guard pictures clean
 
 all: primitives tables sizing netlists layout
 	$(MAKE) signoff
@@ -71,7 +73,7 @@ XSCHEM     := xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc -q -
 # xschem keeps only the last --tcl option, so each call passes one
 XSCHEM_LIB := append XSCHEM_LIBRARY_PATH :$(CURDIR)/design/tia
 TIA_CELLS  := tia tia_amp tia_fb
-TIA_BENCH  := op ac noise loopgain step offset psrr startup levels terms startup_ref
+TIA_BENCH  := op ac ac_cells noise loopgain step offset psrr startup levels terms startup_ref
 TIA_GEN    := design/tia/make_schematics.tcl design/tia/circuit.tcl design/tia/params.tcl
 
 # The schematics and testbenches are committed; these targets rewrite them.
@@ -108,6 +110,11 @@ layout:
 	DIVMAG_CELLS="$(LAYOUT_CELLS)" DIVMAG_OUT=build/tia $(MAGIC) design/tia/layout.tcl \
 		> build/tia/layout.log 2>&1 || { tail -n 20 build/tia/layout.log; exit 1; }
 
+# Pictures of the drawn cells for doc/tia.md, committed as small views.
+pictures: layout
+	$(PYTHON_EXE) tools/layout_picture.py build/tia/tia_fb.gds doc/img/tia_fb.png 500 450
+	$(PYTHON_EXE) tools/layout_picture.py build/tia/tia_amp.gds doc/img/tia_amp.png 700 1000
+
 # Cf of the amplifier by the formula and the root-locus methods at three
 # corners; a study for the doc, outside the default target.
 cf: build/design/tia_amp.spice build/design/tia_fb.spice
@@ -119,16 +126,20 @@ cf: build/design/tia_amp.spice build/design/tia_fb.spice
 
 # Each pair names the protected instance and its ring by their full
 # instance paths from the checked cell. Until tia is drawn the check runs
-# on tia_fb, the one drawn cell with a ring. Another layout is checked
-# with, for example,
-#   make check-guard GUARD_LAYOUT=build/x/x.gds GUARD_PAIRS="a:a_ring"
-GUARD_LAYOUT := build/tia/tia_fb.gds
-GUARD_CELL    = $(basename $(notdir $(GUARD_LAYOUT)))
-GUARD_PAIRS  := feedback:feedback_ring
+# on each drawn cell that holds a ring; every cell is checked even when one
+# fails. Another layout is checked with, for example,
+#   make check-guard GUARD_CELLS=x GUARD_LAYOUT_x=build/x/x.gds GUARD_PAIRS_x="a:a_ring"
+GUARD_CELLS         := tia_fb tia_amp
+GUARD_LAYOUT_tia_fb  = build/tia/tia_fb.gds
+GUARD_PAIRS_tia_fb   = feedback:feedback_ring
+GUARD_LAYOUT_tia_amp = build/tia/tia_amp.gds
+GUARD_PAIRS_tia_amp  = input_pair:input_pair_ring
 
-# The check itself fails every pair while the layout does not exist.
+# The check itself fails every pair while a layout does not exist.
 check-guard:
-	$(TCLSH) tools/guard_check.tcl $(GUARD_LAYOUT) $(GUARD_CELL) $(GUARD_PAIRS)
+	@status=0; $(foreach cell,$(GUARD_CELLS),\
+		$(TCLSH) tools/guard_check.tcl $(GUARD_LAYOUT_$(cell)) $(cell) $(GUARD_PAIRS_$(cell)) || status=1;) \
+		exit $$status
 
 #------------------------------------------------------------------------------
 # tests and sign-off

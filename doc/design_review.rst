@@ -331,9 +331,13 @@ yet names that part, and is brought up to date as the part lands.
      - high
      - A budget per node and side (architecture, section 1.5) and Cf trimmed
        again on the extracted netlist.
-     - Not built yet: the node table of ``tia_amp`` and the peaking row on
-       the extracted ``tia``. The nodes of ``tia_fb`` are measured now
-       (``doc/tia.md``, section 12).
+     - Not met yet. The node table of ``tia_amp`` (``doc/tia.md``,
+       section 13, ``tools/node_caps.tcl``) has b, x2, y2 and out over
+       their 50 fF, up to 204 fF, and the closed loop of the extracted
+       ``tia_amp`` and ``tia_fb`` (bench ``ac_cells``) peaks by 2.08,
+       2.05 and 1.89 dB, as the finding predicted, while the phase
+       margin stays at 72.7 degrees or more. ``tia:spec:peaking`` carries
+       the figures until ``tia`` is drawn and Cf is trimmed again.
    * - 25
      - 100 uA of DC on one input at ss_125c gives 258 MHz; 200 uA collapses
        Tz to 117 Ohm.
@@ -356,23 +360,29 @@ yet names that part, and is brought up to date as the part lands.
        check-guard"`` and ``says`` set to the ring's FAIL line; sign-off runs
        the command on the clean copy too.
      - ``guard_ring_removed`` in ``signoff run signoff/tia.toml``, caught
-       with ``FAIL  feedback:feedback_ring`` while the clean check passes.
-       ``guard_ring_opened`` comes with the ``tia_amp`` layout.
+       with ``FAIL  feedback:feedback_ring``, and ``guard_ring_opened``,
+       caught with ``FAIL  input_pair:input_pair_ring``, while the clean
+       check passes.
    * - 28
      - The guard pairs named top-level instances, so the clean ``tia`` would
        report both rings missing, and one pair covered one branch.
      - high
      - Pairs with full instance paths from the checked cell.
-     - ``make check-guard`` on ``tia_fb`` with ``feedback:feedback_ring``.
-       The three paths from ``tia`` come with the ``tia`` layout.
+     - ``make check-guard`` on ``tia_fb`` with ``feedback:feedback_ring``
+       and on ``tia_amp`` with ``input_pair:input_pair_ring``. The three
+       paths from ``tia`` come with the ``tia`` layout.
    * - 29
      - diff_pair stops at 32 fingers a side, current_mirror at 6 outputs,
        and the CG finger of 3.54625 um is off the 0.005 um grid.
      - high
      - Extend the primitives, give each finger width on the grid and the
        finger count in ``params.tcl``.
-     - Not built yet: comes with the ``tia_amp`` layout. ``tia_fb`` needs
-       neither primitive.
+     - diff_pair takes 64 fingers a side in up to 8 rows and
+       current_mirror 10 outputs, each with an ``xlarge`` case in
+       ``signoff/primitives.toml``; ``make layout`` draws every group of
+       ``params.tcl``, whose finger widths now lie on the 0.01 um grid
+       (``tia_layout-grid-1``, the ``cg_w_halved`` sizes included), and
+       the fault's build draws ``tia_amp``.
    * - 30
      - The op and noise benches read devices by schematic name, which
        extraction renumbers, so they cannot run on the extracted netlist.
@@ -395,9 +405,10 @@ yet names that part, and is brought up to date as the part lands.
        output beside the input it feeds, and ``tia_fb`` puts ``a`` and
        ``b`` on the edge that faces it.
      - ``tests/tia_layout.test`` sums node ``a`` of the extracted
-       ``tia_fb`` with its pieces and checks it by hand within 10 percent.
-       The node table of ``tia_amp`` and the wiring of ``tia`` come with
-       those layouts.
+       ``tia_fb`` with its pieces and checks it by hand within 10 percent;
+       ``tools/node_caps.tcl`` writes the node table of ``tia_amp``. The
+       hand check of a ``tia_amp`` node and the wiring of ``tia`` are not
+       built yet.
 
 Fifth review
 ------------
@@ -481,4 +492,5 @@ cases that the project now runs name their runs below.
      - In the layout: the large 3 x 3 array with the unit in the centre,
        the unit emitter taken to its shift resistor on wide, symmetric
        wiring.
-     - Comes with the ``tia_amp`` layout.
+     - ``tia_amp`` draws the pair as a 3 x 3 pnp_array with the unit in
+       the centre. A bench at 20 uA a side after extraction is not built.

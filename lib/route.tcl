@@ -93,8 +93,12 @@ proc divmag::area_side {metal} {
 # A via stack centred on a point, each tile of its own size, from one
 # metal (m1 to m4) up to another. A metal that only the stack reaches
 # would fall under its minimum area, so each metal of the stack gets a
-# square pad of that area as well.
+# square pad of that area as well. The centre is put on the grid first,
+# so that each tile keeps its full size where the centre of a port box lies
+# half a grid step off.
 proc divmag::via_at {from to x y} {
+    set x [divmag::ongrid $x]
+    set y [divmag::ongrid $y]
     set order {m1 m2 m3 m4}
     set lower [lsearch $order $from]
     set upper [lsearch $order $to]

@@ -319,10 +319,10 @@ tcltest::test check_figures-cli-garbled {a garbled line fails its check} -body {
 
 tcltest::test check_figures-cli-log {a missing run.log fails every check that reads it} -body {
     set dir [figures_copy no_log]
-    file delete [file join $dir run loopgain ff_m40c run.log]
+    file delete [file join $dir levels loopgain ff_m40c run.log]
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{tz ff_m40c tz_1mhz_ohm - - - - FAIL run/loopgain/ff_m40c/run.log is missing} {peaking ff_m40c peaking_db - - - - FAIL run/loopgain/ff_m40c/run.log is missing}} {22 of 24 checks passed, 2 failed}}
+} -result {1 {{tz ff_m40c tz_1mhz_ohm - - - - FAIL levels/loopgain/ff_m40c/run.log is missing} {peaking ff_m40c peaking_db - - - - FAIL levels/loopgain/ff_m40c/run.log is missing}} {22 of 24 checks passed, 2 failed}}
 
 tcltest::test check_figures-cli-sample {a missing offset sample fails} -body {
     set dir [figures_copy no_sample]

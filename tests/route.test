@@ -60,8 +60,8 @@ tcltest::test route-area-1 {the minimum-area square rounds up to the grid} -body
 #------------------------------------------------------------------------------
 
 # A metal2 to metal4 stack on its own leaves metal3 only where the stack
-# reaches it, which met3.6 would flag without the area pad; Magic's DRC
-# counts the errors of the cell.
+# reaches it, which met3.6 would flag without the area pad; one stack is
+# asked for half a grid step off. Magic's DRC counts the errors of the cell.
 tcltest::test route-via-1 {a via stack alone is clean in Magic's rules} -body {
     set out [scratch route_via]
     set script [write_file [file join $out via.tcl] [join {
@@ -69,6 +69,7 @@ tcltest::test route-via-1 {a via stack alone is clean in Magic's rules} -body {
         {load route_via -silent}
         {divmag::via_at m2 m4 0 0}
         {divmag::via_at m1 m3 5 0}
+        {divmag::via_at m1 m2 10.0025 0.0025}
         {select top cell}
         {drc check}
         {drc catchup}

@@ -345,8 +345,12 @@ proc params_mismatches {} {
     set bad {}
     foreach {name role current} [list cg cg $icg ch1_in m1 $i1 ch1_fb m2 $i1 buffer f1 $if1 \
             ch2_in m3 $i2 ch2_fb m4 $i2 output f2 $if2] {
+        # W is rounded to 0.01 um and then drawn on the 0.01 um finger
+        # grid, which moves it by up to half a step a finger
         set w [dict get $prep dev $role $current w]
-        if {abs([dict get $params device $name w] - $w) > 0.006} {lappend bad $name}
+        set device [dict get $params device $name]
+        set slack [expr {0.006 + [dict get $device nf] * 0.005}]
+        if {abs([dict get $device w] - $w) > $slack} {lappend bad $name}
     }
     foreach {name var value} [list sink rs $icg,$vin rd rd $rdv ch1_load r1 $r1v ch1_out r2 $r2v \
             ch1_rf rf1 $rf1v ch2_load r3 $r3v ch2_out r4 $r4v ch2_rf rf2 $rf2v rf rf $rfv] {
@@ -355,8 +359,13 @@ proc params_mismatches {} {
         if {[dict get $drawn width] ne [dict get $res width] || [dict get $drawn units] != [dict get $res units]
                 || abs([dict get $drawn length] - [dict get $res length]) > 1e-9} {lappend bad $name}
     }
+    # a capacitor drawn as equal squares in parallel keeps the square's
+    # area within 0.1 percent
     foreach {name value} [list cdom $cdomv cf $cfv] {
-        if {abs([dict get $params capacitor $name side] - [dict get $prep cap $name $value side]) > 1e-9} {
+        set drawn [dict get $params capacitor $name]
+        set units [expr {[dict exists $drawn units] ? [dict get $drawn units] : 1}]
+        set side [dict get $prep cap $name $value side]
+        if {abs($units * [dict get $drawn side] ** 2 / $side ** 2 - 1) > 1e-3} {
             lappend bad $name
         }
     }

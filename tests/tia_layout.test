@@ -259,3 +259,53 @@ tcltest::test tia_layout-sizes-1 {a size change in params.tcl reaches the layout
     }
     lsort $found
 } -result {{cap 8.000 8.000} {res dummy 5.000} {res dummy 5.000} {res unit 5.000} {res unit 5.000}}
+
+#------------------------------------------------------------------------------
+# sizes the primitives can draw
+#------------------------------------------------------------------------------
+
+# Devices of a params.tcl whose finger W is off the primitives' 0.01 um
+# grid, whose resistor length is off the 0.005 um grid, or whose MIM side
+# is off the 0.01 um grid.
+proc tl_off_grid {path} {
+    set child [interp create]
+    $child eval [list source $path]
+    set params [$child eval {set tia::params}]
+    interp delete $child
+    set off {}
+    dict for {name dev} [dict get $params device] {
+        set steps [expr {[dict get $dev w] / [dict get $dev nf] / 0.01}]
+        if {abs($steps - round($steps)) > 1e-6} {lappend off $name}
+    }
+    dict for {name res} [dict get $params resistor] {
+        set steps [expr {[dict get $res length] / 0.005}]
+        if {abs($steps - round($steps)) > 1e-6} {lappend off $name}
+    }
+    dict for {name cap} [dict get $params capacitor] {
+        set steps [expr {[dict get $cap side] / 0.01}]
+        if {abs($steps - round($steps)) > 1e-6} {lappend off $name}
+    }
+    return $off
+}
+
+# The cg_w_halved patch halves the CG finger count, so its sizes must be
+# drawable too; a CG of 28.37 um in 8 fingers, as params.tcl first had it,
+# is not.
+tcltest::test tia_layout-grid-1 {every size of params.tcl and of the cg_w_halved patch lies on the primitives' grid} -body {
+    set out [scratch tl_grid]
+    file delete -force [file join $out design]
+    file mkdir [file join $out design]
+    file copy [file join $::divmag_root design tia] [file join $out design tia]
+    exec patch -s -p1 -d $out -i [file join $::divmag_root tests faults cg_w_halved.patch]
+    set bad [file join $out bad_params.tcl]
+    set f [open [file join $::divmag_root design tia params.tcl] r]
+    set text [read $f]
+    close $f
+    set lines [lmap line [split $text \n] {
+        expr {[regexp {^\s+cg\s} $line] ? [string map {28.4 28.37} $line] : $line}
+    }]
+    set text [join $lines \n]
+    write_file $bad $text
+    list [tl_off_grid [file join $::divmag_root design tia params.tcl]] \
+         [tl_off_grid [file join $out design tia params.tcl]] [tl_off_grid $bad]
+} -result {{} {} cg}

@@ -68,7 +68,7 @@ tcltest::test tia-sch-1 {the committed schematics and symbols are those params.t
 tcltest::test tia-sch-2 {the committed testbenches are those the bench script generates} -body {
     set dir [scratch tia_bench_regen]
     exec tclsh [file join $::divmag_root benches tia make_benches.tcl] $dir
-    differing $dir [file join $::divmag_root benches tia] {op.sch ac.sch noise.sch loopgain.sch step.sch offset.sch psrr.sch startup.sch levels.sch terms.sch startup_ref.sch}
+    differing $dir [file join $::divmag_root benches tia] {op.sch ac.sch ac_cells.sch noise.sch loopgain.sch step.sch offset.sch psrr.sch startup.sch levels.sch terms.sch startup_ref.sch}
 } -result {}
 
 # A changed W in params.tcl shows as a difference: the check is not
@@ -78,7 +78,7 @@ tcltest::test tia-sch-3 {a changed device size makes the schematics differ} -bod
     file copy -force {*}[glob [file join $::divmag_root design tia *]] $dir
     set params [file join $dir params.tcl]
     set text [read_text $params]
-    set text [string map {"cg          \{type nfet_01v8 w 28.37 " "cg          \{type nfet_01v8 w 14.18 "} $text]
+    set text [string map {"cg          \{type nfet_01v8 w 28.4 " "cg          \{type nfet_01v8 w 14.2 "} $text]
     write_file $params $text
     exec tclsh [file join $dir make_schematics.tcl] $dir
     differing $dir [file join $::divmag_root design tia] {tia_amp.sch tia_fb.sch}

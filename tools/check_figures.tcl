@@ -430,7 +430,7 @@ proc figures::main {arguments} {
         attempt tz $c tz_1mhz_ohm {
             lassign [pick [log $run ac $c] tz_1mhz_ohm] tz
             lassign [pick [log $run op $c] rf_ohm] rf
-            lassign [pick [log $run loopgain $c] t0] t0
+            lassign [pick [log $levels loopgain $c] t0] t0
             transimpedance $tz $rf $t0
         }
         attempt noise $c noise_sink_na {
@@ -453,7 +453,7 @@ proc figures::main {arguments} {
         }
         attempt peaking $c peaking_db {
             lassign [pick [log $run ac $c] peaking_db] peak
-            lassign [pick [log $run loopgain $c] {t0 fc_mhz pm_deg}] t0 fc pm
+            lassign [pick [log $levels loopgain $c] {t0 fc_mhz pm_deg}] t0 fc pm
             peaking $peak $t0 $fc $pm
         }
         attempt supply $c idd_ma {

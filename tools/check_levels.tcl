@@ -15,7 +15,7 @@ namespace eval levels {
     # of squares can stand up to 0.05 percent off the total it matched.
     variable terms_tol    2e-3
 
-    variable benches      {levels terms startup_ref}
+    variable benches      {levels terms startup_ref loopgain}
     variable groups       {sink rd rf cg ch1 ch2 followers bias reference}
     variable defaults {
         -config   signoff/levels.toml
@@ -228,7 +228,7 @@ proc levels::simulate {config out jobs} {
     close $fh
     if {$status} {
         set failed [lmap line [split $output \n] {
-            expr {[regexp {^(levels|terms|startup_ref) \S+: [A-Za-z_][A-Za-z0-9_]*=} $line] ? [continue] : $line}
+            expr {[regexp {^(levels|terms|startup_ref|loopgain) \S+: [A-Za-z_][A-Za-z0-9_]*=} $line] ? [continue] : $line}
         }]
         set failed [lsearch -all -inline -not -exact $failed ""]
         set more [expr {[llength $failed] > 1 ? " (and [expr {[llength $failed] - 1}] more lines in sim.log)" : ""}]

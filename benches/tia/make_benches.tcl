@@ -256,6 +256,32 @@ print bw_3db_mhz peaking_db
 }
 }
 
+# The same closed loop built from tia_amp and two tia_fb rather than from
+# tia, so that sign-off simulates the cells that are laid out while tia is
+# not.
+proc bench::ac_cells {} {
+    cell tia_amp xdut {inp inn outp outn vdd 0} 0 0
+    cell tia_fb xfbp {outn inp 0} 400 0
+    cell tia_fb xfbn {outp inn 0} 400 200
+    set k [sources 0]
+    element isource.sym Iin "dc 0 ac 1" inp inn [incr k]
+    write ac_cells "divmag tia closed-loop AC of the three cells" {.control
+ac dec 50 1e5 1e10
+let tz = abs(v(outp) - v(outn))
+meas ac tz_1mhz_ohm find tz at=1e6
+let rel = tz / tz_1mhz_ohm
+meas ac bw_3db_hz when rel = 0.70710678 fall=1
+let bw_3db_mhz = bw_3db_hz / 1e6
+meas ac rel_max max rel
+let peaking_db = 20 * log10(rel_max)
+if peaking_db < 0
+  let peaking_db = 0
+end
+print bw_3db_mhz peaking_db
+.endc
+}
+}
+
 #------------------------------------------------------------------------------
 # noise
 #------------------------------------------------------------------------------
@@ -423,6 +449,6 @@ print psrr_10mhz_db
 }
 
 set outdir [expr {[llength $argv] ? [lindex $argv 0] : $here}]
-foreach name {op startup ac noise loopgain step offset psrr levels terms startup_ref} {
+foreach name {op startup ac noise loopgain step offset psrr levels terms startup_ref ac_cells} {
     bench::$name
 }

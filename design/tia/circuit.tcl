@@ -58,10 +58,20 @@ proc tia::pnp {name role collector base emitter} {
                 [list C $collector B $base E $emitter]]
 }
 
+# A cap_mim_m3_1 of `units` equal squares in parallel, each its own
+# instance.
 proc tia::cap {name role top bottom} {
     variable params
-    set side [dict get $params capacitor $role side]
-    return [list [list $name cap [list W $side L $side model cap_mim_m3_1] [list c0 $top c1 $bottom]]]
+    set cap [dict get $params capacitor $role]
+    set side [dict get $cap side]
+    set units [expr {[dict exists $cap units] ? [dict get $cap units] : 1}]
+    set records {}
+    for {set k 1} {$k <= $units} {incr k} {
+        set suffix [expr {$units == 1 ? "" : "_$k"}]
+        lappend records [list $name$suffix cap [list W $side L $side model cap_mim_m3_1] \
+                             [list c0 $top c1 $bottom]]
+    }
+    return $records
 }
 
 #------------------------------------------------------------------------------

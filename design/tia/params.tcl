@@ -12,6 +12,9 @@
 # those of another point of the search's grid (design grid point 0.5e-3 0.5
 # 1150.8 0.3e-3 1000 800 1500 0.3e-3 0.3e-3 1774.9 1000 1500 0.3e-3 2300
 # 0.9202e-12 90e-15), and the stage-2 pairs depart from the search's gm/ID.
+# For the layout every finger W lies on the 0.01 um grid of the primitives
+# and every pair has a finger count that a common-centroid pattern takes;
+# Cdom is two equal squares a side so that cap_array can centre the pair.
 # Values are per side unless a comment says otherwise.
 
 namespace eval tia {
@@ -33,19 +36,19 @@ dict set tia::params current {
 # bias, reference and startup devices are one each. Mirrors keep the
 # reference's finger width.
 dict set tia::params device {
-    cg          {type nfet_01v8 w 28.37  l 0.15 nf 8}
-    cg_replica  {type nfet_01v8 w 3.546  l 0.15 nf 1}
-    ch1_in      {type nfet_01v8 w 52.78  l 0.15 nf 10}
-    ch1_fb      {type nfet_01v8 w 52.78  l 0.15 nf 10}
+    cg          {type nfet_01v8 w 28.4   l 0.15 nf 8}
+    cg_replica  {type nfet_01v8 w 3.56   l 0.15 nf 4}
+    ch1_in      {type nfet_01v8 w 52.8   l 0.15 nf 10}
+    ch1_fb      {type nfet_01v8 w 52.8   l 0.15 nf 10}
     ch1_tail    {type nfet_01v8 w 201.6  l 0.5  nf 48}
     ch1_tfb     {type nfet_01v8 w 201.6  l 0.5  nf 48}
-    buffer      {type nfet_01v8 w 21.98  l 0.15 nf 4}
+    buffer      {type nfet_01v8 w 22.0   l 0.15 nf 4}
     buf_sink    {type nfet_01v8 w 100.8  l 0.5  nf 24}
-    ch2_in      {type pfet_01v8 w 148.26 l 0.15 nf 25}
+    ch2_in      {type pfet_01v8 w 148.32 l 0.15 nf 24}
     ch2_tail    {type pfet_01v8 w 904.32 l 0.5  nf 192}
-    ch2_fb      {type nfet_01v8 w 158.34 l 0.15 nf 30}
+    ch2_fb      {type nfet_01v8 w 158.4  l 0.15 nf 30}
     ch2_tfb     {type nfet_01v8 w 201.6  l 0.5  nf 48}
-    output      {type nfet_01v8 w 21.98  l 0.15 nf 4}
+    output      {type nfet_01v8 w 22.0   l 0.15 nf 4}
     out_sink    {type nfet_01v8 w 100.8  l 0.5  nf 24}
     bias_ref    {type nfet_01v8 w 16.8   l 0.5  nf 4}
     bias_nfet   {type nfet_01v8 w 16.8   l 0.5  nf 4}
@@ -55,9 +58,9 @@ dict set tia::params device {
     ref_out     {type pfet_01v8 w 100    l 4    nf 10}
     ref_pair    {type nfet_01v8 w 16     l 4    nf 2}
     ref_load    {type pfet_01v8 w 8      l 4    nf 1}
-    ref_tail    {type nfet_01v8 w 2.1    l 0.5  nf 1}
-    start_sense {type pfet_01v8 w 1      l 0.15 nf 1}
-    start_pull  {type nfet_01v8 w 4.2    l 0.5  nf 1}
+    ref_tail    {type nfet_01v8 w 2.1    l 0.5  nf 2}
+    start_sense {type pfet_01v8 w 1      l 0.15 nf 2}
+    start_pull  {type nfet_01v8 w 4.2    l 0.5  nf 4}
 }
 
 # substrate pnp_05v5 units of the PTAT core, in parallel
@@ -83,9 +86,10 @@ dict set tia::params resistor {
     startup   {width 0p35 units 2 length 24.650}
 }
 
-# cap_mim_m3_1 squares, side in um
+# cap_mim_m3_1 squares, side in um, and units in parallel where more
+# than one
 dict set tia::params capacitor {
-    cdom      {side 21.300}
+    cdom      {side 15.060 units 2}
     cf        {side 6.560}
 }
 

@@ -53,9 +53,9 @@ The folders below hold the sources. Nothing under `build/` is committed.
 | tables | device tables of the kit at the three corners into `build/tables/` |
 | sizing | the report's grid search and the design search, `build/sizing/proposal.tcl` |
 | netlists | xschem netlists of the amplifier and its testbenches |
-| layout | draws the amplifier's laid-out cells (today `tia_fb`) into `build/tia/` |
+| layout | draws the amplifier's laid-out cells, `tia_fb` and `tia_amp`, into `build/tia/` |
 | signoff | `signoff run` on every configuration: the primitives, the amplifier, and the amplifier at the crossing corners |
 | levels | device levels, noise terms and reference startup on the schematic at every corner of `signoff/levels.toml` |
 | check-figures | second checks of the amplifier's bench figures on the last sign-off run |
 
-`make schematics` and `make benches` rewrite the committed schematics and testbenches from their scripts, `make cf` runs the compensation study of `doc/tia.md`, `make bench-sizing` times the grid search, and `make check-guard` runs the guard-ring rule on the drawn layout.
+`make schematics` and `make benches` rewrite the committed schematics and testbenches from their scripts, `make cf` runs the compensation study of `doc/tia.md`, `make bench-sizing` times the grid search, `make check-guard` runs the guard-ring rule on the drawn layout, and `make pictures` redraws the layout pictures of `doc/tia.md`.
