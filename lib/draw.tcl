@@ -166,17 +166,22 @@ proc divmag::place {name x y} {
 # Contacts and vias
 #------------------------------------------------------------------------------
 
+# Indexes of the lower and upper metal of a via stack, m1 to m4.
+proc divmag::via_span {from to} {
+    set lower [lsearch {m1 m2 m3 m4} $from]
+    set upper [lsearch {m1 m2 m3 m4} $to]
+    if {$lower < 0 || $upper < 0 || $upper <= $lower} {
+        error "no via stack from $from to $to"
+    }
+    return [list $lower $upper]
+}
+
 # Each step paints the contact tile over the box and the metal above it grown
 # by the step's enclosure in every direction, which meets the one-direction
 # rule on all sides.
 proc divmag::via_stack {from to llx lly urx ury} {
     set box [list $llx $lly $urx $ury]
-    set order {m1 m2 m3 m4}
-    set lower [lsearch $order $from]
-    set upper [lsearch $order $to]
-    if {$lower < 0 || $upper < 0 || $upper <= $lower} {
-        error "no via stack from $from to $to"
-    }
+    lassign [divmag::via_span $from $to] lower upper
     for {set k $lower} {$k < $upper} {incr k} {
         set tile [divmag::rule v[expr {$k + 1}]_tile]
         set surround [divmag::rule v[expr {$k + 1}]_surround]

@@ -100,11 +100,7 @@ proc divmag::via_at {from to x y} {
     set x [divmag::ongrid $x]
     set y [divmag::ongrid $y]
     set order {m1 m2 m3 m4}
-    set lower [lsearch $order $from]
-    set upper [lsearch $order $to]
-    if {$lower < 0 || $upper < 0 || $upper <= $lower} {
-        error "no via stack from $from to $to"
-    }
+    lassign [divmag::via_span $from $to] lower upper
     for {set k $lower} {$k < $upper} {incr k} {
         set half [expr {[divmag::rule v[expr {$k + 1}]_tile] / 2.0}]
         divmag::via_stack [lindex $order $k] [lindex $order [expr {$k + 1}]] \

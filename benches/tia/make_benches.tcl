@@ -235,11 +235,8 @@ print iref_err_pct iref_err_abs_pct iref_ripple_pct t_band_us
 # closed-loop AC
 #------------------------------------------------------------------------------
 
-proc bench::ac {} {
-    cell tia xdut {inp inn outp outn vdd 0} 0 0
-    set k [sources 0]
-    element isource.sym Iin "dc 0 ac 1" inp inn [incr k]
-    write ac "divmag tia closed-loop AC" {.control
+# Transimpedance at 1 MHz, bandwidth and peaking of the closed loop
+set bench::closed_loop_control {.control
 ac dec 50 1e5 1e10
 let tz = abs(v(outp) - v(outn))
 meas ac tz_1mhz_ohm find tz at=1e6
@@ -254,32 +251,26 @@ end
 print bw_3db_mhz peaking_db
 .endc
 }
+
+proc bench::ac {} {
+    variable closed_loop_control
+    cell tia xdut {inp inn outp outn vdd 0} 0 0
+    set k [sources 0]
+    element isource.sym Iin "dc 0 ac 1" inp inn [incr k]
+    write ac "divmag tia closed-loop AC" $closed_loop_control
 }
 
 # The same closed loop built from tia_amp and two tia_fb rather than from
 # tia, so that sign-off simulates the cells that are laid out while tia is
 # not.
 proc bench::ac_cells {} {
+    variable closed_loop_control
     cell tia_amp xdut {inp inn outp outn vdd 0} 0 0
     cell tia_fb xfbp {outn inp 0} 400 0
     cell tia_fb xfbn {outp inn 0} 400 200
     set k [sources 0]
     element isource.sym Iin "dc 0 ac 1" inp inn [incr k]
-    write ac_cells "divmag tia closed-loop AC of the three cells" {.control
-ac dec 50 1e5 1e10
-let tz = abs(v(outp) - v(outn))
-meas ac tz_1mhz_ohm find tz at=1e6
-let rel = tz / tz_1mhz_ohm
-meas ac bw_3db_hz when rel = 0.70710678 fall=1
-let bw_3db_mhz = bw_3db_hz / 1e6
-meas ac rel_max max rel
-let peaking_db = 20 * log10(rel_max)
-if peaking_db < 0
-  let peaking_db = 0
-end
-print bw_3db_mhz peaking_db
-.endc
-}
+    write ac_cells "divmag tia closed-loop AC of the three cells" $closed_loop_control
 }
 
 #------------------------------------------------------------------------------

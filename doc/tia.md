@@ -15,7 +15,7 @@ The ports are listed below in the order of the cell's subcircuit.
 
 ## 2. Photodiode connection
 
-Each input takes one photodiode, with its anode at the input and its cathode at a reverse-bias node of its own, so each input sees its diode's capacitance to ground and nothing across the pair. The inputs are DC coupled and sit at 0.37 to 0.61 V over the nine corners of section 5.2. The capacitance from each input to ground must be at most 2 pF. With the anodes at the inputs, photocurrent only flows into inp and into inn, and the differential output is vod = outp − outn = Tz (Ip − In) / 2, where Tz is the differential transimpedance of section 4 and Ip and In are the two diodes' currents. A single lit diode therefore sees half of Tz. The bench's current source between the inputs stands for complementary currents, Ip − In = 2 i. At tt, 10 uA drawn out of inp and into inn gives outp − outn = −31.0 mV (`dvout_10ua_mv` of the op bench in `signoff run signoff/tia.toml` of 2026-12-24), which is the sign this formula gives.
+Each input takes one photodiode, with its anode at the input and its cathode at a reverse-bias node of its own, so each input sees its diode's capacitance to ground and nothing across the pair. The inputs are DC coupled and sit at 0.38 to 0.63 V over the nine corners of section 5.2. The capacitance from each input to ground must be at most 2 pF. With the anodes at the inputs, photocurrent only flows into inp and into inn, and the differential output is vod = outp − outn = Tz (Ip − In) / 2, where Tz is the differential transimpedance of section 4 and Ip and In are the two diodes' currents. A single lit diode therefore sees half of Tz. The bench's current source between the inputs stands for complementary currents, Ip − In = 2 i. At tt, 10 uA drawn out of inp and into inn gives outp − outn = −31.0 mV (`dvout_10ua_mv` of the op bench in `signoff run signoff/tia.toml` of 2026-12-24), which is the sign this formula gives.
 
 The limits below come from the third review of the design (`doc/design_review.rst`). The review measured them on the previous release, which had a fixed 50 uA bias, and they have not been measured again on the current design. They are not rows of the specification.
 
@@ -40,17 +40,17 @@ The transistors are given below, from `design/tia/params.tcl`. The signal device
 
 | Device | Instance | Type | W (um) | L (um) | Fingers | Drain current |
 |---|---|---|---|---|---|---|
-| cg, common-gate input | Mcgp, Mcgn | nfet_01v8 | 28.37 | 0.15 | 8 | 0.5 mA |
-| cg_replica | Mrep | nfet_01v8 | 3.546 | 0.15 | 1 | 62.5 uA |
-| ch1_in, ch1_fb, stage 1 pairs | M1p, M2p and M1n, M2n | nfet_01v8 | 52.78 | 0.15 | 10 | 0.3 mA |
+| cg, common-gate input | Mcgp, Mcgn | nfet_01v8 | 28.4 | 0.15 | 8 | 0.5 mA |
+| cg_replica | Mrep | nfet_01v8 | 3.56 | 0.15 | 4 | 62.5 uA |
+| ch1_in, ch1_fb, stage 1 pairs | M1p, M2p and M1n, M2n | nfet_01v8 | 52.8 | 0.15 | 10 | 0.3 mA |
 | ch1_tail, ch1_tfb | Mt1, Mt2 | nfet_01v8 | 201.6 | 0.5 | 48 | 0.6 mA |
-| buffer | Mbp, Mbn | nfet_01v8 | 21.98 | 0.15 | 4 | 0.3 mA |
+| buffer | Mbp, Mbn | nfet_01v8 | 22.0 | 0.15 | 4 | 0.3 mA |
 | buf_sink | Mbsp, Mbsn | nfet_01v8 | 100.8 | 0.5 | 24 | 0.3 mA |
-| ch2_in, stage 2 input pair | M3p, M3n | pfet_01v8 | 148.26 | 0.15 | 25 | 0.3 mA |
+| ch2_in, stage 2 input pair | M3p, M3n | pfet_01v8 | 148.32 | 0.15 | 24 | 0.3 mA |
 | ch2_tail | Mt3 | pfet_01v8 | 904.32 | 0.5 | 192 | 0.6 mA |
-| ch2_fb, stage 2 feedback pair | M4p, M4n | nfet_01v8 | 158.34 | 0.15 | 30 | 0.3 mA |
+| ch2_fb, stage 2 feedback pair | M4p, M4n | nfet_01v8 | 158.4 | 0.15 | 30 | 0.3 mA |
 | ch2_tfb | Mt4 | nfet_01v8 | 201.6 | 0.5 | 48 | 0.6 mA |
-| output | Mop, Mon | nfet_01v8 | 21.98 | 0.15 | 4 | 0.3 mA |
+| output | Mop, Mon | nfet_01v8 | 22.0 | 0.15 | 4 | 0.3 mA |
 | out_sink | Mosp, Mosn | nfet_01v8 | 100.8 | 0.5 | 24 | 0.3 mA |
 | bias_ref, bias_nfet | Mref, Mpref | nfet_01v8 | 16.8 | 0.5 | 4 | 50 uA |
 | bias_pdiode | Mpdio | pfet_01v8 | 75.36 | 0.5 | 16 | 50 uA |
@@ -59,9 +59,9 @@ The transistors are given below, from `design/tia/params.tcl`. The signal device
 | ref_out, reference output | Mrout | pfet_01v8 | 100 | 4 | 10 | 50 uA |
 | ref_pair, error amplifier pair | Mea, Meb | nfet_01v8 | 16 | 4 | 2 | 3.1 uA |
 | ref_load, error amplifier load | Mla, Mlb | pfet_01v8 | 8 | 4 | 1 | 3.1 uA |
-| ref_tail, error amplifier tail | Mtail | nfet_01v8 | 2.1 | 0.5 | 1 | 6.25 uA |
-| start_sense | Msi | pfet_01v8 | 1 | 0.15 | 1 | off while running |
-| start_pull | Msu | nfet_01v8 | 4.2 | 0.5 | 1 | off while running |
+| ref_tail, error amplifier tail | Mtail | nfet_01v8 | 2.1 | 0.5 | 2 | 6.25 uA |
+| start_sense | Msi | pfet_01v8 | 1 | 0.15 | 2 | off while running |
+| start_pull | Msu | nfet_01v8 | 4.2 | 0.5 | 4 | off while running |
 
 The PTAT core holds a pair of substrate pnp_05v5_W3p40L3p40 devices, listed below.
 
@@ -83,45 +83,45 @@ The resistors are listed below with their lengths. Their values at tt follow fro
 | ref_shift | Rsha, Rshb | 1p41 | 3 | 13.500 | 10161 |
 | startup | Rst | 0p35 | 2 | 24.650 | 50977 |
 
-The MIM capacitors are squares. cdom of 21.30 um (0.92 pF at tt) sits at each CG drain, and cf of 6.56 um (90 fF) across each Rf, from `build/tables/cap_mim_m3_1_tt.tbl` of the same run.
+The MIM capacitors are squares. Each CG drain carries cdom as two 15.06 um squares in parallel (Cdp_1 and Cdp_2, Cdn_1 and Cdn_2), 0.925 pF a side at tt, and cf of 6.56 um (90 fF) sits across each Rf. The values follow from `build/tables/cap_mim_m3_1_tt.tbl` of the same run.
 
 ## 4. Specification on the schematic
 
-The binding rows below were measured on the schematic netlists by `signoff run signoff/tia.toml` of 2026-12-24, which judges each row as its `ROW/schematic` item while no layout exists. Every row is met at every corner.
+The binding rows below were measured on the schematic netlists. Every row but phase_margin comes from `signoff run signoff/tia.toml` of 2026-12-24, which judges each of them as its `ROW/schematic` item while tia has no layout. Sign-off judges phase_margin on the extracted tia_amp and tia_fb instead, so its schematic figures below come from the loop-gain bench of `make levels` of the same day (section 5.1). Every row is met at every corner, and phase_margin also holds after extraction, with 72.7 degrees at ss_125c (section 13).
 
 | Row | Limit | tt | ss_125c | ff_m40c | Margin at the worst corner |
 |---|---|---|---|---|---|
-| tz_1mhz (Ohm) | ≥ 2000 | 3107 | 3953 | 2461 | 23 % |
-| bw_3db (MHz) | ≥ 350 | 553 | 512 | 623 | 46 % |
-| peaking (dB) | ≤ 1 | 0.000 | 0.000 | 0.031 | 0.97 dB |
-| phase_margin (deg) | ≥ 45 | 92.1 | 83.9 | 99.7 | 39 deg |
-| noise (nA rms) | ≤ 250 | 176.8 | 193.4 | 171.2 | 23 % |
-| supply_current (mA) | ≤ 10 | 5.09 | 5.46 | 4.91 | 45 % |
+| tz_1mhz (Ohm) | ≥ 2000 | 3103 | 3942 | 2466 | 23 % |
+| bw_3db (MHz) | ≥ 350 | 553 | 504 | 633 | 44 % |
+| peaking (dB) | ≤ 1 | 0.000 | 0.000 | 0.011 | 0.99 dB |
+| phase_margin (deg) | ≥ 45 | 92.3 | 84.5 | 99.6 | 39.5 deg |
+| noise (nA rms) | ≤ 250 | 175.7 | 193.9 | 170.1 | 22 % |
+| supply_current (mA) | ≤ 10 | 5.12 | 5.47 | 4.97 | 45 % |
 
-The project's own rows of `signoff/tia.toml` are given below, from the same run. startup is a project row. Its figure is the supply current 5 us after vdd ramps from 0 V in 1 us, against the operating point, and its worst value is 0.00012 percent at ff_m40c. reference_spread is a stretch row, the sigma over the mean of the reference current into the bias diode over 40 mismatch samples at tt, and it is measured at tt only.
+The project's own rows of `signoff/tia.toml` are given below, from the same run. startup is a project row. Its figure is the supply current 5 us after vdd ramps from 0 V in 1 us, against the operating point, and its worst value is 0.00005 percent at tt. reference_spread is a stretch row, the sigma over the mean of the reference current into the bias diode over 40 mismatch samples at tt, and it is measured at tt only.
 
 | Row | Limit | tt | ss_125c | ff_m40c | Status |
 |---|---|---|---|---|---|
 | startup, idd_err_abs_pct (%) | ≤ 2 | < 0.001 | < 0.001 | < 0.001 | met |
-| reference_spread (stretch) | ≤ 0.05 | 0.0466 | not run | not run | met |
+| reference_spread (stretch) | ≤ 0.05 | 0.0467 | not run | not run | met |
 
-The 40 samples of reference_spread have a mean of 50.05 uA and a sigma of 2.33 uA, and they range from 45.3 to 54.9 uA. Sign-off fails the layout item of every row while tia has no layout, so `signoff/pending` lists the startup row as `tia:spec:startup`. The model rows and the area stretch row are not measured yet, and `signoff/pending` lists them.
+The 40 samples of reference_spread have a mean of 49.98 uA and a sigma of 2.33 uA, and they range from 45.2 to 54.8 uA. Sign-off fails the layout item of every row but phase_margin while tia has no layout, so `signoff/pending` lists the startup row as `tia:spec:startup`. The model rows and the area stretch row are not measured yet, and `signoff/pending` lists them.
 
 ## 5. Operating point and loop
 
 ### 5.1 Loop gain
 
-The loop-gain bench breaks both feedback branches with Tian probes driven in antiphase. The figures below are from the same run. p1 is the −3 dB frequency of |T| and the −135 degree point the frequency where its phase reaches −135 degrees, both with Cf in place.
+The loop-gain bench breaks both feedback branches with Tian probes driven in antiphase. The figures below are those of the schematic, from the loopgain bench of `make levels` of 2026-12-24 (`build/levels/spec/loopgain`), which runs on the schematic netlists of tia_amp and tia_fb. p1 is the −3 dB frequency of |T| and the −135 degree point the frequency where its phase reaches −135 degrees, both with Cf in place.
 
 | Figure | tt | ss_125c | ff_m40c |
 |---|---|---|---|
-| T0 at 1 MHz | 2.10 | 2.61 | 1.78 |
-| crossover (MHz) | 237 | 244 | 243 |
-| phase margin (deg) | 92.1 | 83.9 | 99.7 |
-| p1 (MHz) | 131 | 102 | 169 |
-| −135 degree point (MHz) | 531 | 478 | 611 |
+| T0 at 1 MHz | 2.09 | 2.59 | 1.78 |
+| crossover (MHz) | 235 | 238 | 245 |
+| phase margin (deg) | 92.3 | 84.5 | 99.6 |
+| p1 (MHz) | 130 | 101 | 169 |
+| −135 degree point (MHz) | 529 | 474 | 616 |
 
-Tz agrees with 2 Rf T0 / (1 + T0) from these figures and the Rf of the op bench within 0.4 percent at the three corners (section 11). In this run the loop-gain deck holds the extracted netlist of tia_fb, with its wiring capacitance of section 12, while `signoff/crossing.toml` runs the same deck on the schematic netlist of tia_fb. The phase margins of the two runs therefore differ by 0.3 to 0.4 degrees at the three shared corners (section 10).
+Tz agrees with 2 Rf T0 / (1 + T0) from these figures and the Rf of the levels bench within 0.4 percent at the three corners (section 11). `signoff/crossing.toml` runs the same deck on the same schematic netlists, and its phase margins at the three shared corners equal these (section 10). The phase_margin row itself is judged after extraction. In `signoff run signoff/tia.toml` of 2026-12-24 the loop-gain deck holds the extracted tia_amp and two extracted tia_fb, and it measures 79.0, 72.7 and 87.1 degrees at tt, ss_125c and ff_m40c (`build/signoff/tia/spec/loopgain`). Section 13 compares the two netlists figure by figure.
 
 ### 5.2 Levels
 
@@ -129,23 +129,23 @@ The figures below are given at all nine corners of `signoff/levels.toml`. The in
 
 | Corner | Input node (V) | Output common mode (V) | Reference current (uA) | CG current (mA) | DC current in each Rf (uA) | Least Vds − Vdsat (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.467 | 0.473 | 50.0 | 0.465 | 2.5 | 137 (Mt4, tail of stage 2's nfet pair) |
-| ss_125c | 0.600 | 0.437 | 56.2 | 0.567 | −59.2 | 115 (Mtail, error amplifier tail) |
-| ff_m40c | 0.377 | 0.519 | 45.9 | 0.373 | 73.6 | 79 (Mea, error amplifier pair) |
-| ss_125c_res_low | 0.595 | 0.416 | 75.5 | 0.754 | −87.0 | 83 (Mtail) |
-| ff_m40c_res_high | 0.378 | 0.534 | 34.4 | 0.277 | 60.8 | 103 (Mea) |
-| ff_125c_res_low | 0.605 | 0.510 | 74.3 | 0.714 | −45.6 | 93 (M3p and M3n, stage 2 input pair) |
-| ff_125c_res_low_171 | 0.581 | 0.451 | 74.1 | 0.705 | −62.5 | 62 (M3p and M3n) |
-| tt_125c | 0.602 | 0.472 | 63.6 | 0.628 | −53.6 | 112 (Mtail) |
-| ss_m40c | 0.365 | 0.434 | 35.0 | 0.305 | 27.1 | 64 (Mt4) |
+| tt | 0.488 | 0.475 | 49.9 | 0.493 | −5.4 | 137 (Mt4, tail of stage 2's nfet pair) |
+| ss_125c | 0.611 | 0.439 | 56.1 | 0.581 | −62.9 | 119 (Mt1, tail of stage 1) |
+| ff_m40c | 0.405 | 0.521 | 45.8 | 0.419 | 60.4 | 78 (Mea, error amplifier pair) |
+| ss_125c_res_low | 0.607 | 0.417 | 75.3 | 0.773 | −92.1 | 76 (Mrsrc, replica source) |
+| ff_m40c_res_high | 0.406 | 0.536 | 34.4 | 0.312 | 50.9 | 102 (Mea) |
+| ff_125c_res_low | 0.635 | 0.513 | 74.1 | 0.759 | −58.2 | 94 (M3p and M3n, stage 2 input pair) |
+| ff_125c_res_low_171 | 0.608 | 0.454 | 73.9 | 0.746 | −74.0 | 63 (M3p and M3n) |
+| tt_125c | 0.622 | 0.474 | 63.6 | 0.654 | −60.7 | 124 (Mtail, error amplifier tail) |
+| ss_m40c | 0.381 | 0.435 | 34.9 | 0.324 | 21.7 | 64 (Mt4) |
 
-Rf at the corner is 2300 Ohm at tt, 2740 Ohm at ss_125c and 1930 Ohm at ff_m40c (`rf_ohm` of the same bench). Every transistor keeps at least 62 mV at every corner, which is above the 50 mV that `make levels` demands (section 5.4).
+Rf at the corner is 2300 Ohm at tt, 2740 Ohm at ss_125c and 1930 Ohm at ff_m40c (`rf_ohm` of the same bench). Every transistor keeps at least 63 mV at every corner, which is above the 50 mV that `make levels` demands (section 5.4).
 
-The input node follows the sink resistor and the reference current, while the output common mode stays between 0.41 and 0.54 V. Rf therefore carries DC current, 74 uA into the input at ff_m40c and 87 uA out of it at ss_125c_res_low. The architecture aims at 30 uA, and every row still holds with these currents. At the input node the sink takes the sum of the CG current and the Rf current, so a current into the input lowers the CG current and a current out of it raises the CG current. The replica sets the CG current to 0.465 mA at tt rather than 0.5 mA. The Rf current at tt is only 2.5 uA, so most of the difference comes from the replica itself, a single finger against the CG device's eight.
+The input node follows the sink resistor and the reference current, while the output common mode stays between 0.42 and 0.54 V. Rf therefore carries DC current, 60 uA into the input at ff_m40c and 92 uA out of it at ss_125c_res_low. The architecture aims at 30 uA, and every row still holds with these currents. At the input node the sink takes the sum of the CG current and the Rf current, so a current into the input lowers the CG current and a current out of it raises the CG current. The replica sets the CG current to 0.493 mA at tt rather than 0.5 mA. The Rf current at tt is 5.4 uA out of the input, which raises the CG current, so the shortfall comes from the replica itself. Its four fingers are 0.89 um wide, against 3.55 um for the CG device's eight.
 
 ### 5.3 Reference
 
-The bias tree is fed by a PTAT reference inside tia_amp. An error amplifier (Mea, Meb) holds the drains of two equal pfet sources (Mpa, Mpb) at one voltage, so the Vbe of the unit pnp_05v5 (W3p40L3p40) equals the Vbe of the eight-unit side plus the drop on Rptat, and the current is Vt ln 8 / Rptat. Mrout delivers it to the bias diode Mref. The levels bench of `make levels` of 2026-12-24 measures 50.0 uA at tt, 34.4 uA cold with high resistance and 75.5 uA hot with low resistance (section 5.2). Equal shift resistors lift the amplifier's input pair about 0.25 V above Vbe, because its tail has no headroom at 125 C otherwise. While no bias runs, the CG gate vgcg is low, so Msi holds st high and Msu pulls the pfet gates low. Once the bias tree runs, vgcg is above 1.1 V and Rst holds Msu off.
+The bias tree is fed by a PTAT reference inside tia_amp. An error amplifier (Mea, Meb) holds the drains of two equal pfet sources (Mpa, Mpb) at one voltage, so the Vbe of the unit pnp_05v5 (W3p40L3p40) equals the Vbe of the eight-unit side plus the drop on Rptat, and the current is Vt ln 8 / Rptat. Mrout delivers it to the bias diode Mref. The levels bench of `make levels` of 2026-12-24 measures 49.9 uA at tt, 34.4 uA cold with high resistance and 75.3 uA hot with low resistance (section 5.2). Equal shift resistors lift the amplifier's input pair about 0.25 V above Vbe, because its tail has no headroom at 125 C otherwise. While no bias runs, the CG gate vgcg is low, so Msi holds st high and Msu pulls the pfet gates low. Once the bias tree runs, vgcg is above 1.1 V and Rst holds Msu off.
 
 A constant-gm reference, a beta multiplier with a res_high_po source resistor, was compared with a first cut of the PTAT reference (with smaller pfet sources and error amplifier) on the levels of the previous release, both at 50 uA at tt. The figures below are from `signoff sim CONFIG BENCH --corner CORNER --schematic` with op, ac and loopgain, run for this study before the re-centring, so they differ from the figures of sections 4 and 10. Both meet peaking (at most 0.11 dB), phase margin (at least 85 degrees), noise (at most 197 nA) and supply current (at most 7.9 mA) at every corner.
 
@@ -161,7 +161,7 @@ A constant-gm reference, a beta multiplier with a res_high_po source resistor, w
 | tt_125c | 3294 | 545 | 50 (M3) | 3257 | 531 | 61 (M3) |
 | ss_m40c | 3346 | 431 | 52 (Mt4) | 3450 | 464 | 53 (Mt4) |
 
-Both references mend the hot, low-resistance cases of section 10. The constant-gm current goes as 1/(μ R²), from 32 uA at ff_m40c_res_high to 87 uA at ss_125c_res_low, against 34 to 75 uA for the PTAT current, and every level drop grows with it. The stage-1 tail therefore leaves saturation at ss_125c_res_low, and the bandwidth at ff_m40c_res_high falls to 368 MHz. The PTAT reference was chosen, and the levels were re-centred around it (section 3.1). On those levels every binding row holds at all nine corners (section 10), and every transistor keeps at least 62 mV, the stage-2 input pair at ff_125c_res_low_171 (section 5.2). Over 40 mismatch samples at tt the reference current has a sigma of 4.66 percent of its mean, the reference_spread row of section 4.
+Both references mend the hot, low-resistance cases of section 10. The constant-gm current goes as 1/(μ R²), from 32 uA at ff_m40c_res_high to 87 uA at ss_125c_res_low, against 34 to 75 uA for the PTAT current, and every level drop grows with it. The stage-1 tail therefore leaves saturation at ss_125c_res_low, and the bandwidth at ff_m40c_res_high falls to 368 MHz. The PTAT reference was chosen, and the levels were re-centred around it (section 3.1). On those levels every binding row holds at all nine corners (section 10), and every transistor keeps at least 63 mV, the stage-2 input pair at ff_125c_res_low_171 (section 5.2). Over 40 mismatch samples at tt the reference current has a sigma of 4.67 percent of its mean, the reference_spread row of section 4.
 
 ### 5.4 Benches and levels
 
@@ -170,6 +170,7 @@ The benches are split in two, because extraction renumbers the devices and a ben
 | Bench | Deck | Figures |
 |---|---|---|
 | levels | `build/benches/tia/levels.spice` | the op bench's circuit with cg_ma, iref_ua, rf_ohm, rf_dc_ua, branch_sum_ma and m_DEVICE, the Vds − Vdsat of every transistor in mV |
+| loopgain | `build/benches/tia/loopgain.spice` | the loop gain of the schematic (section 5.1), which the second checks pair with the schematic's closed loop |
 | terms | `build/benches/tia/terms.spice` | the noise bench with every device's integrated noise written to terms.txt, summed by group by `benches/tia/noise_terms.tcl` |
 | startup_ref | `build/benches/tia/startup_ref.spice` | the startup transient with the reference current into the bias diode, iref_err_pct at 5 us against the operating point |
 
@@ -184,15 +185,15 @@ The benches are split in two, because extraction renumbers the devices and a ben
 
 | Corner | Least Vds − Vdsat (mV) | Device | Reference current at 5 us (% from operating point) | Noise terms against the total |
 |---|---|---|---|---|
-| tt | 137.2 | Mt4 | −0.0000 | +0.011 % |
-| ss_125c | 114.7 | Mtail | −0.0000 | −0.016 % |
-| ff_m40c | 78.8 | Mea | −0.0000 | +0.001 % |
-| ss_125c_res_low | 83.1 | Mtail | +0.0000 | +0.013 % |
-| ff_m40c_res_high | 102.6 | Mea | −0.0000 | +0.000 % |
-| ff_125c_res_low | 93.1 | M3p | −0.0000 | −0.009 % |
-| ff_125c_res_low_171 | 61.9 | M3p | −0.0000 | +0.002 % |
-| tt_125c | 112.2 | Mtail | −0.0000 | −0.018 % |
-| ss_m40c | 64.1 | Mt4 | −0.0003 | −0.001 % |
+| tt | 137.1 | Mt4 | +0.0000 | −0.000 % |
+| ss_125c | 119.1 | Mt1 | +0.0000 | +0.007 % |
+| ff_m40c | 78.2 | Mea | +0.0000 | −0.000 % |
+| ss_125c_res_low | 75.8 | Mrsrc | −0.0000 | +0.014 % |
+| ff_m40c_res_high | 101.8 | Mea | +0.0000 | +0.001 % |
+| ff_125c_res_low | 94.3 | M3p | −0.0000 | −0.005 % |
+| ff_125c_res_low_171 | 63.3 | M3p | −0.0000 | +0.005 % |
+| tt_125c | 124.0 | Mtail | −0.0000 | +0.005 % |
+| ss_m40c | 64.0 | Mt4 | −0.0003 | +0.002 % |
 
 There is one exception to the split. The stretch row reference_spread needs the reference current itself, so the bench `reference` of `signoff/tia.toml` is the levels deck, the one bench of that configuration that probes a device. It serves only that row, while tia has no layout. Once tia is laid out, the row will need a port measure of the reference current in its place.
 
@@ -203,17 +204,17 @@ The noise bench integrates ngspice's input-referred noise of the differential in
 | Term (nA rms) | tt | ss_125c | ff_m40c | Budget, ss_125c |
 |---|---|---|---|---|
 | sink resistors | 53.6 | 56.8 | 51.4 | 63.6 |
-| CG drain resistors | 64.5 | 67.5 | 62.9 | 60.1 |
-| Rf | 35.4 | 36.9 | 34.5 | 41.0 |
-| CG devices | 104.6 | 107.2 | 109.0 | 89.1 |
-| Cherry-Hooper stage 1 (pairs, tails, resistors) | 91.2 | 112.1 | 79.0 | 29.0 |
-| Cherry-Hooper stage 2 | 33.1 | 36.1 | 31.4 | not budgeted |
-| followers and their sinks | 51.2 | 53.8 | 49.1 | not budgeted |
+| CG drain resistors | 63.9 | 67.3 | 61.8 | 60.1 |
+| Rf | 35.5 | 36.9 | 34.6 | 41.0 |
+| CG devices | 103.2 | 106.4 | 109.0 | 89.1 |
+| Cherry-Hooper stage 1 (pairs, tails, resistors) | 91.0 | 113.3 | 77.9 | 29.0 |
+| Cherry-Hooper stage 2 | 33.2 | 36.6 | 31.1 | not budgeted |
+| followers and their sinks | 51.3 | 54.6 | 48.5 | not budgeted |
 | bias and replica | 0.0 | 0.0 | 0.0 | not budgeted |
 | reference and startup | 0.0 | 0.0 | 0.0 | not budgeted |
-| total | 176.8 | 193.4 | 171.2 | 135 |
+| total | 175.7 | 193.9 | 170.1 | 135 |
 
-The total is 43 percent over the budget at ss_125c and 23 percent under the row. Stage 1 is the largest miss against the budget. Its input pair's 1/f noise at L 0.15 um, referred through a CG gain of only about 5, gives most of it. The followers, which the budget leaves out, add 54 nA at ss_125c. The bias and reference groups print below 1e-10 nA, because they drive both halves alike and the differential output rejects them.
+The total is 44 percent over the budget at ss_125c and 22 percent under the row. Stage 1 is the largest miss against the budget. Its input pair's 1/f noise at L 0.15 um, referred through a CG gain of only about 5, gives most of it. The followers, which the budget leaves out, add 55 nA at ss_125c. The bias and reference groups print below 1e-10 nA, because they drive both halves alike and the differential output rejects them.
 
 ## 7. Compensation
 
@@ -227,7 +228,7 @@ Cf was chosen by the two methods of the design tools and by a sweep of the close
 
 The formula's 380 to 423 fF does not apply to this loop. It drops the 1 in 1 + T0 and the 1/p1 + 1/p2 term, which matter at a T0 near 2, and 200 fF already takes the bandwidth at ss_125c to 272 MHz. The root-locus method gives no figure, because ngspice's pole-zero analysis reaches its iteration limit at the first step at every corner ("Pole-zero iteration limit reached; giving up after 319 trials" at ff_m40c), also with a voltage input, and `tools/cf.tcl` refuses that run. The miss stands in `signoff/pending` as `miss:cf:locus_tia`.
 
-The closed-loop sweep from 0 to 200 fF in 10 fF steps sets the window. At ff_m40c, the corner with the most peaking, the peaking is 2.33 dB without Cf, 1.19 dB at 30 fF, 0.87 dB at 40 fF, 0.13 dB at 70 fF and 0 from 90 fF. At ss_125c, the corner with the least bandwidth, the bandwidth is 440 MHz at 90 fF, 350 MHz at 150 fF and 333 MHz at 160 fF. Cf therefore lies between 40 and 150 fF. The 90 fF of the sizing proposal lies in that window with margin on both sides and is the value placed in `params.tcl` (a 6.56 um MIM square). On the current schematic with the same MIM capacitor, `signoff run signoff/tia.toml` of 2026-12-24 measures at most 0.031 dB of peaking (ff_m40c) and at least 83.9 degrees of phase margin (ss_125c), as section 4 gives. At T0 near 2 the bandwidth row, not the peaking row, therefore bounds Cf.
+The closed-loop sweep from 0 to 200 fF in 10 fF steps sets the window. At ff_m40c, the corner with the most peaking, the peaking is 2.33 dB without Cf, 1.19 dB at 30 fF, 0.87 dB at 40 fF, 0.13 dB at 70 fF and 0 from 90 fF. At ss_125c, the corner with the least bandwidth, the bandwidth is 440 MHz at 90 fF, 350 MHz at 150 fF and 333 MHz at 160 fF. Cf therefore lies between 40 and 150 fF. The 90 fF of the sizing proposal lies in that window with margin on both sides and is the value placed in `params.tcl` (a 6.56 um MIM square). On the current schematic with the same MIM capacitor, `signoff run signoff/tia.toml` of 2026-12-24 measures at most 0.011 dB of peaking (ff_m40c), and the loop-gain bench of `make levels` of the same day at least 84.5 degrees of phase margin (ss_125c), as section 4 gives. At T0 near 2 the bandwidth row, not the peaking row, therefore bounds Cf.
 
 ## 8. Stretch rows
 
@@ -235,33 +236,33 @@ The step, offset and PSRR benches were run by `signoff run signoff/tia.toml` of 
 
 | Row | Limit | tt | ss_125c | ff_m40c |
 |---|---|---|---|---|
-| overshoot (%) | ≤ 10 | 5.59 | 4.47 | 6.37 |
-| rise_time, 10 to 90 percent (ps) | ≤ 1000 | 640 | 705 | 561 |
+| overshoot (%) | ≤ 10 | 5.17 | 3.99 | 5.83 |
+| rise_time, 10 to 90 percent (ps) | ≤ 1000 | 641 | 714 | 553 |
 
-The step settles to 30.9 mV at tt, which is 3091 Ohm and agrees with the ac bench's Tz within 0.5 percent. The stretch row reference_spread is given in section 4.
+The step settles to 30.9 mV at tt, which is 3089 Ohm and agrees with the ac bench's Tz within 0.5 percent. The stretch row reference_spread is given in section 4.
 
 The offset bench prints the differential output offset of each sample. PSRR is the vdd ripple over the differential output that it causes at 10 MHz, in dB, so a larger figure is better. Without mismatch the output is exactly zero and the bench holds the figure at 240 dB. The figures over the 40 samples are given below.
 
 | Row | Limit | Least | Median | Greatest | Samples within the limit |
 |---|---|---|---|---|---|
-| offset, magnitude (mV) | ≤ 10 | 0.34 | 18.7 | 45.3 | 9 of 40 |
-| psrr at 10 MHz (dB) | ≥ 40 | 28.4 | 36.2 | 57.9 | 12 of 40 |
+| offset, magnitude (mV) | ≤ 10 | 0.31 | 15.7 | 74.1 | 15 of 40 |
+| psrr at 10 MHz (dB) | ≥ 40 | 26.6 | 37.7 | 54.4 | 16 of 40 |
 
-Both stretch rows are missed and stand in `signoff/pending` as `miss:tia:offset` and `miss:tia:psrr`. The offset has a sigma of 22.5 mV over the samples (mean −4.2 mV), which is about 7.2 uA at the input. The sources were not separated term by term. The stage-1 input pair's threshold mismatch, referred through a CG gain of about 5, and the mismatch of the small drain and load resistors (single 1p41 units of 2 to 7 um) are the likely main terms. Larger resistor units and a larger stage-1 pair would reduce both, at the cost of area and bandwidth. PSRR follows from the same mismatch, because a matched pair rejects the supply ripple as common mode.
+Both stretch rows are missed and stand in `signoff/pending` as `miss:tia:offset` and `miss:tia:psrr`. The offset has a sigma of 25.4 mV over the samples (mean −2.3 mV), which is about 8.2 uA at the input. The sources were not separated term by term. The stage-1 input pair's threshold mismatch, referred through a CG gain of about 5, and the mismatch of the small drain and load resistors (single 1p41 units of 2 to 7 um) are the likely main terms. Larger resistor units and a larger stage-1 pair would reduce both, at the cost of area and bandwidth. PSRR follows from the same mismatch, because a matched pair rejects the supply ripple as common mode.
 
 ## 9. Schematic faults
 
-The fault `cg_w_halved` (`tests/faults/cg_w_halved.patch`) halves the W of both common-gate devices in `params.tcl` at the same finger count. Sign-off applies it to a copy, rewrites the schematics and netlists, and runs the ac bench at the three corners. While there is no layout the `bw_3db` item fails on a clean copy too, so the entry names the row's schematic item. The figures of the patched schematic in `signoff run signoff/tia.toml` of 2026-12-24 (build/signoff/tia/faults/cg_w_halved) are given below.
+The fault `cg_w_halved` (`tests/faults/cg_w_halved.patch`) halves the W of both common-gate devices in `params.tcl` by halving their finger count at the same finger width (14.2 um in 4 fingers). Sign-off applies it to a copy, rewrites the schematics and netlists, and runs the ac bench at the three corners. While there is no layout the `bw_3db` item fails on a clean copy too, so the entry names the row's schematic item. The figures of the patched schematic in `signoff run signoff/tia.toml` of 2026-12-24 (build/signoff/tia/faults/cg_w_halved) are given below.
 
 | Corner | Bandwidth, clean (MHz) | Bandwidth, CG W halved (MHz) | Tz, CG W halved (Ohm) | Peaking, CG W halved (dB) |
 |---|---|---|---|---|
-| tt | 553 | 478 | 3022 | 0.10 |
-| ss_125c | 512 | 441 | 3879 | 0.05 |
-| ff_m40c | 623 | 527 | 2361 | 0.12 |
+| tt | 553 | 489 | 3033 | 0.06 |
+| ss_125c | 504 | 449 | 3891 | 0.02 |
+| ff_m40c | 633 | 557 | 2391 | 0.08 |
 
-The bandwidth falls by 13.5 to 15.4 percent and still meets the 350 MHz row at every corner, so sign-off does not catch the fault, as the design review expected (finding 5). The entry stays as written and `tia:faults:cg_w_halved` is listed in `signoff/pending` with these figures. The design is not slowed to catch it.
+The bandwidth falls by 11.0 to 12.0 percent and still meets the 350 MHz row at every corner, so sign-off does not catch the fault, as the design review expected (finding 5). The entry stays as written and `tia:faults:cg_w_halved` is listed in `signoff/pending` with these figures. The design is not slowed to catch it.
 
-The fault `startup_removed` (`tests/faults/startup_removed.patch`) leaves the startup pull-down Msu out of the reference in `circuit.tcl`. The operating point still finds the running state, but from a 0 V supply the reference never starts, and at tt the supply current 5 us after the ramp is 1.23 mA against 5.09 mA, 75.8 percent low (`signoff sim signoff/tia.toml startup --corner tt --schematic` on a patched copy, 2026-12-24). `signoff run signoff/tia.toml` catches the fault through the `startup/schematic` item.
+The fault `startup_removed` (`tests/faults/startup_removed.patch`) leaves the startup pull-down Msu out of the reference in `circuit.tcl`. The operating point still finds the running state, but from a 0 V supply the reference never starts, and at tt the supply current 5 us after the ramp is 1.23 mA against 5.12 mA, 76.0 percent low. `signoff run signoff/tia.toml` of 2026-12-24 catches the fault through the `startup/schematic` item, with the supply current 70.3 to 81.0 percent low at the three corners (build/signoff/tia/faults/startup_removed).
 
 ## 10. Crossing corners
 
@@ -276,48 +277,50 @@ The crossing corners cross the transistor corners with the passive corners, the 
 | tt_125c | tt | 125 | 1.8 | typical | third review, case 1 |
 | ss_m40c | ss | −40 | 1.8 | high | slow and cold with high resistance |
 
-The rows at the six crossing corners are given below, from `signoff run signoff/crossing.toml` of 2026-12-24. The rows at tt, ss_125c and ff_m40c are those of section 4, with the phase margins 91.7, 83.6 and 99.4 degrees, because this run uses the schematic netlist of tia_fb (section 5.1). T0 is the loop gain at 1 MHz from the loop-gain bench of the same run.
+The rows at the six crossing corners are given below, from `signoff run signoff/crossing.toml` of 2026-12-24. The rows at tt, ss_125c and ff_m40c are those of section 4. This configuration judges every row on the schematic, the phase margin included, so its phase margins there are the schematic figures of section 5.1 (92.3, 84.5 and 99.6 degrees). T0 is the loop gain at 1 MHz from the loop-gain bench of the same run.
 
 | Row | Limit | ss_125c_res_low | ff_m40c_res_high | ff_125c_res_low | ff_125c_res_low_171 | tt_125c | ss_m40c |
 |---|---|---|---|---|---|---|---|
-| tz_1mhz (Ohm) | ≥ 2000 | 2800 | 3489 | 2658 | 2568 | 3324 | 3317 |
-| bw_3db (MHz) | ≥ 350 | 700 | 425 | 590 | 550 | 550 | 418 |
-| peaking (dB) | ≤ 1 | 0.37 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| phase_margin (deg) | ≥ 45 | 85.4 | 95.4 | 102.2 | 108.6 | 90.6 | 98.4 |
-| noise (nA rms) | ≤ 250 | 196.7 | 160.0 | 196.7 | 199.5 | 191.8 | 169.3 |
-| supply_current (mA) | ≤ 10 | 7.26 | 3.70 | 7.23 | 7.06 | 6.19 | 3.71 |
-| startup (%) | ≤ 2 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | 0.30 |
-| overshoot (%, stretch) | ≤ 10 | 11.1, missed | 1.2 | 4.3 | 3.3 | 5.0 | 1.8 |
-| rise_time (ps, stretch) | ≤ 1000 | 502 | 837 | 594 | 635 | 645 | 864 |
-| T0 at 1 MHz | | 2.15 | 2.14 | 1.77 | 1.61 | 2.19 | 1.92 |
+| tz_1mhz (Ohm) | ≥ 2000 | 2789 | 3496 | 2647 | 2552 | 3311 | 3315 |
+| bw_3db (MHz) | ≥ 350 | 695 | 427 | 586 | 544 | 544 | 417 |
+| peaking (dB) | ≤ 1 | 0.32 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| phase_margin (deg) | ≥ 45 | 86.5 | 95.9 | 103.4 | 110.2 | 91.7 | 99.0 |
+| noise (nA rms) | ≤ 250 | 196.9 | 158.7 | 195.8 | 198.7 | 191.6 | 168.3 |
+| supply_current (mA) | ≤ 10 | 7.27 | 3.75 | 7.28 | 7.10 | 6.22 | 3.73 |
+| startup (%) | ≤ 2 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | 0.23 |
+| overshoot (%, stretch) | ≤ 10 | 10.6, missed | 0.8 | 3.7 | 2.7 | 4.4 | 1.6 |
+| rise_time (ps, stretch) | ≤ 1000 | 506 | 829 | 598 | 642 | 652 | 864 |
+| T0 at 1 MHz | | 2.12 | 2.15 | 1.75 | 1.59 | 2.17 | 1.92 |
 
-Every binding row and the startup row are met at all nine corners, and `signoff/pending` lists them as `crossing:spec:ROW` only because tia has no layout. The least margins are the noise at ff_125c_res_low_171, 199.5 nA against 250 nA, and the bandwidth at ss_m40c, 418 MHz against 350 MHz. The offset and PSRR rows run at tt only and repeat the figures of section 8.
+Every binding row and the startup row are met at all nine corners, and `signoff/pending` lists them as `crossing:spec:ROW` only because tia has no layout. The least margins are the noise at ff_125c_res_low_171, 198.7 nA against 250 nA, and the bandwidth at ss_m40c, 417 MHz against 350 MHz. The offset and PSRR rows run at tt only and repeat the figures of section 8.
 
-The cases of the earlier reviews are met. With the fixed 50 uA bias of the previous release, slow or fast devices at 125 C with low resistance lost so much gm and resistor-set gain that T0 fell to between 0.69 and 0.85. Tz then fell below 2000 Ohm at ss_125c_res_low and at both ff_125c_res_low corners, and the bandwidth fell below 350 MHz at the two ff_125c_res_low corners. The PTAT reference raises its current with temperature and as the resistance falls, to 74 to 75 uA at these corners (section 5.2). T0 now stays at 1.61 or more at every crossing corner, and the re-centred levels keep every transistor at 62 mV or more.
+The cases of the earlier reviews are met. With the fixed 50 uA bias of the previous release, slow or fast devices at 125 C with low resistance lost so much gm and resistor-set gain that T0 fell to between 0.69 and 0.85. Tz then fell below 2000 Ohm at ss_125c_res_low and at both ff_125c_res_low corners, and the bandwidth fell below 350 MHz at the two ff_125c_res_low corners. The PTAT reference raises its current with temperature and as the resistance falls, to 74 to 75 uA at these corners (section 5.2). T0 now stays at 1.59 or more at every crossing corner, and the re-centred levels keep every transistor at 63 mV or more.
 
-The stretch row overshoot is missed at ss_125c_res_low, with 11.1 percent against 10 percent. This corner has the highest reference current and the capacitors at their low corner, and it shows the most peaking of the nine corners (0.37 dB). The miss stands in `signoff/pending` as `miss:crossing:overshoot`, and the row is met at the other eight corners.
+The stretch row overshoot is missed at ss_125c_res_low, with 10.6 percent against 10 percent. This corner has the highest reference current and the capacitors at their low corner, and it shows the most peaking of the nine corners (0.32 dB). The miss stands in `signoff/pending` as `miss:crossing:overshoot`, and the row is met at the other eight corners.
 
 ## 11. Second checks
 
-Every kind of figure that the benches report is compared once with a closed-form calculation or a second simulation by `tools/check_figures.tcl` (`make check-figures`), and the target fails when any pair disagrees beyond its tolerance or a figure is missing. The port figures come from the last sign-off run in `build/signoff/tia/spec`. The device figures (Rf, the branch sums, the stage-2 node voltages and the noise terms) come from the last levels run in `build/levels/spec`, so CI runs the target after `make signoff` and `make levels`. `tests/check_figures.test` holds a case just inside and one just past each tolerance. The table below is from `tclsh tools/check_figures.tcl` of 2026-12-24, on `signoff run signoff/tia.toml` and `make levels` of the same day, at tt, ss_125c and ff_m40c. All 61 checks pass.
+Every kind of figure that the benches report is compared once with a closed-form calculation or a second simulation by `tools/check_figures.tcl` (`make check-figures`), and the target fails when any pair disagrees beyond its tolerance or a figure is missing. The port figures come from the last sign-off run in `build/signoff/tia/spec`. The device figures (Rf, the branch sums, the stage-2 node voltages and the noise terms) and the loop gain of the schematic come from the last levels run in `build/levels/spec`, so CI runs the target after `make signoff` and `make levels`. The loop gain is taken from there because sign-off measures it on the extracted cells, while the closed loop it is paired with is the schematic's. `tests/check_figures.test` holds a case just inside and one just past each tolerance. The table below is from `tclsh tools/check_figures.tcl` of 2026-12-24, on `signoff run signoff/tia.toml` and `make levels` of the same day, at tt, ss_125c and ff_m40c. All 61 checks pass.
 
 | Figure | Bench value | Second value | Tolerance | tt | ss_125c | ff_m40c |
 |---|---|---|---|---|---|---|
-| bandwidth | step rise_ps | 0.35 / bw_3db | 20 % | 640 / 633 ps | 705 / 684 ps | 561 / 562 ps |
-| transimpedance | tz_1mhz_ohm | 2 Rf T0 / (1 + T0), loopgain and op | 2 % | 3107 / 3116 | 3953 / 3963 | 2461 / 2469 |
+| bandwidth | step rise_ps | 0.35 / bw_3db | 20 % | 641 / 633 ps | 714 / 694 ps | 553 / 553 ps |
+| transimpedance | tz_1mhz_ohm | 2 Rf T0 / (1 + T0), T0 and Rf from the levels run | 2 % | 3103 / 3113 | 3942 / 3952 | 2466 / 2474 |
 | noise, sink term | noise_sink_na of the terms bench | √(4kTB / Rs) / √2, Rs from the tables | 5 % | 53.6 / 53.8 nA | 56.8 / 57.0 nA | 51.4 / 51.6 nA |
-| noise, Rf term | noise_rf_na of the terms bench | √(4kTB / Rf) / √2, Rf from the levels bench | 5 % | 35.4 / 35.5 nA | 36.9 / 37.4 nA | 34.5 / 34.1 nA |
-| phase margin | peaking_db | peaking of the two-pole loop with the bench's T0, crossover and margin | 0.5 dB | 0.00 / 0.24 dB | 0.00 / 0.33 dB | 0.03 / 0.20 dB |
-| supply current | idd_ma of the op bench | MOS branch currents, the stage-2 RF currents and the Rf DC currents, from the levels bench | 1 % | 5.086 / 5.085 mA | 5.464 / 5.464 mA | 4.909 / 4.907 mA |
+| noise, Rf term | noise_rf_na of the terms bench | √(4kTB / Rf) / √2, Rf from the levels bench | 5 % | 35.5 / 35.5 nA | 36.9 / 37.4 nA | 34.6 / 34.1 nA |
+| phase margin | peaking_db | peaking of the two-pole loop with the schematic's T0, crossover and margin | 0.5 dB | 0.00 / 0.23 dB | 0.00 / 0.30 dB | 0.01 / 0.19 dB |
+| supply current | idd_ma of the op bench | MOS branch currents, the stage-2 RF currents and the Rf DC currents, from the levels bench | 1 % | 5.118 / 5.118 mA | 5.475 / 5.475 mA | 4.966 / 4.966 mA |
 | offset | vos_mv of each sample | the input current that nulls the output, times the DC transimpedance | 2 % + 0.05 mV | 40 of 40 samples agree | | |
 
-The noise terms other than the sink and Rf (CG drain resistors, CG devices, both Cherry-Hooper stages, followers, bias and reference) are printed by name and not checked. The total must be at least the root sum of the two checked terms, and it is (176.8 against 64.2 nA at tt). The two-pole model always shows more peaking than the bench, because the bench's loop holds Cf's phantom zero, which the model lacks. At ss_125c the gap is 0.33 dB of the 0.5 dB allowed. In each offset sample the null method gives an offset up to 1.1 percent smaller, because the DC transimpedance is taken as the slope between −10 and +10 uA while the null lies up to 15 uA out. The PSRR arithmetic is checked by `tia-psrr-1` in `tests/tia_schematic.test`. A supply coupling of 0.01 V/V gives 40 dB and 0.1 V/V gives 20 dB, so a larger figure is better.
+The noise terms other than the sink and Rf (CG drain resistors, CG devices, both Cherry-Hooper stages, followers, bias and reference) are printed by name and not checked. The total must be at least the root sum of the two checked terms, and it is (175.7 against 64.3 nA at tt). The two-pole model always shows more peaking than the bench, because the bench's loop holds Cf's phantom zero, which the model lacks. At ss_125c the gap is 0.30 dB of the 0.5 dB allowed. In each offset sample the null method gives an offset up to 1.5 percent smaller, because the DC transimpedance is taken as the slope between −10 and +10 uA while the null lies up to 23 uA out. The PSRR arithmetic is checked by `tia-psrr-1` in `tests/tia_schematic.test`. A supply coupling of 0.01 V/V gives 40 dB and 0.1 V/V gives 20 dB, so a larger figure is better.
 
 ## 12. Layout of tia_fb
 
-The layout is generated by `design/tia/layout.tcl`, which `make layout` runs in batch Magic. It reads the same `params.tcl` and `circuit.tcl` as the schematic generator and writes `build/tia/CELL.gds`; today it draws `tia_fb`, and `tia_amp` and `tia` are not drawn yet. Every device is placed through a primitive of `lib/`, and the shared wiring helpers (port offsets, straight wires, via stacks with their minimum-area pads) are in `lib/route.tcl`. `tia_layout-sizes-1` in `tests/tia_layout.test` draws a copy with Rf in two units of 5 um and Cf of 8 um and finds exactly those devices in Magic's extraction, so a size change in `params.tcl` reaches the layout with no other edit.
+The layout is generated by `design/tia/layout.tcl`, which `make layout` runs in batch Magic. It reads the same `params.tcl` and `circuit.tcl` as the schematic generator and writes `build/tia/CELL.gds`; it draws `tia_fb` and `tia_amp` (section 13), and `tia` is not drawn yet. Every device is placed through a primitive of `lib/`, and the shared wiring helpers (port offsets, straight wires, via stacks with their minimum-area pads) are in `lib/route.tcl`. `tia_layout-sizes-1` in `tests/tia_layout.test` draws a copy with Rf in two units of 5 um and Cf of 8 um and finds exactly those devices in Magic's extraction, so a size change in `params.tcl` reaches the layout with no other edit.
 
-`tia_fb` holds Rf as a res_array of one 1p41 resistor with a dummy on each side, and Cf as a cap_array of one cap_mim_m3_1 square, side by side with their tops level, inside a p+ guard_ring on metal1 at 0.6 um from the network. The network is the instance `feedback` and the ring the instance `feedback_ring`, the pair that `make check-guard` checks. Cf's top plate is node a and its bottom plate node b, so the bottom plate's larger capacitance to the substrate lands on the amplifier's input. Rf's body taps are tied to the ring on metal1. The cell measures 21.28 by 19.16 um (`build/tia/tia_fb.info`), and sign-off's lvs reports 415.21 um² (`signoff run signoff/tia.toml` of 2026-12-24).
+`tia_fb` holds Rf as a res_array of one 1p41 resistor with a dummy on each side, and Cf as a cap_array of one cap_mim_m3_1 square, side by side with their tops level, inside a p+ guard_ring on metal1 at 0.6 um from the network. The network is the instance `feedback` and the ring the instance `feedback_ring`, the pair that `make check-guard` checks. Cf's top plate is node a and its bottom plate node b, so the bottom plate's larger capacitance to the substrate lands on the amplifier's input. Rf's body taps are tied to the ring on metal1. The cell measures 21.28 by 19.16 um (`build/tia/tia_fb.info`), and sign-off's lvs reports 415.21 um² (`signoff run signoff/tia.toml` of 2026-12-24). The picture below is made by `make pictures`.
+
+![tia_fb](img/tia_fb.png)
 
 The ports are given below, in the cell's own coordinates. Both signal ports sit on the bottom edge, below the ring, so that `tia` can abut the cell to `tia_amp` there.
 
@@ -343,3 +346,44 @@ The three faults that `tia_fb` carries are planted by sign-off in a copy, each w
 | rf_shorted | metal2 from Rf's a1 track to its b1 track | lvs: ports a and b shorted |
 | cut_spacing | the ring's bottom row of cuts moved 0.2 um, 0.13 um from the corner cuts | drc: licon.2 |
 | guard_ring_removed | the ring instance left out | `make check-guard`: `FAIL  feedback:feedback_ring`, with the check passing on the clean copy |
+
+## 13. Layout of tia_amp
+
+`tia_amp` is drawn by the same generator (`layout::tia_amp` in `design/tia/layout.tcl`), every device through a primitive of `lib/`, and is signed off with drc on both decks, lvs with pins and sizes, and pex with parasitics "rc" by `signoff run signoff/tia.toml` of 2026-12-24. The cell measures 208.65 by 295.53 um, 61,662 um² (`build/tia/tia_amp.info`). The picture below is made by `make pictures` (`tools/layout_picture.py`, KLayout's renderer, because Magic's batch plot draws only the outlines of subcells) and is committed as a small view.
+
+![tia_amp](img/tia_amp.png)
+
+The floorplan is a signal column on the vertical axis x = 0, with the p half drawn at −x and the n half as its mirror image at +x. From the top, the column holds the Cdom array (cap_array, two 15.06 um units a side in a 1221 centroid), the CG pair (diff_pair, ABBA/BAAB with two dummies and separate sources, the instance `input_pair` inside the guard_ring `input_pair_ring`), then the resistor pairs (res_array, 1p41, a dummy at each end), the stage-1 pairs, the buffer followers, the stage-2 pfet pair in its own well at s3, the stage-2 nfet pair and the output followers (diff_pair each). Signals run on metal3 spines at fixed x beside the column and land on the primitives' metal2 tracks. The nfet bias tree is one current_mirror (4:4:24:48:24:48:24:48:24 on the 4.2 um unit), and the pfet tree one current_mirror (16:96:96:20); both lie under the column across the cell's width. The reference, its startup and the replica sit to the left of the column, with the pnp pair as a 3 by 3 pnp_array with the unit in the centre (fifth review, case 38). vdd and vss run on 1 um metal4 straps kept off the MIM plates.
+
+The ports are metal2 pads on the top edge: inp and inn at x = ∓43.0 um, outn and outp at x = ∓49.44 um, so that each output stands beside the input it feeds back to, 6.44 um apart as tia_fb's a and b are. tia_fb then abuts over each half, mirrored over the n half. vdd and vss are labelled on their straps. `make check-guard` passes `input_pair:input_pair_ring` (648 tap shapes) on tia_amp and `feedback:feedback_ring` on tia_fb, and the fault `guard_ring_opened`, a 2 um gap cut in the bottom side of the input pair's ring, is caught by the line `FAIL  input_pair:input_pair_ring`.
+
+Some sizes of `params.tcl` moved so that the primitives can draw them, each W within 0.4 percent: finger widths onto the 0.01 um grid (cg 28.4 um in 8 fingers, the stage-1 pairs 52.8 um, the followers 22.0 um, ch2_fb 158.4 um), the stage-2 pfet pair to 24 fingers (148.32 um) for a common centroid, the replica and the startup and tail devices of the reference to at least two fingers a side, and Cdom to two 15.06 um squares a side (within 0.02 percent of the area). The `cg_w_halved` patch now halves the CG finger count (14.2 um in 4 fingers), and `tia_layout-grid-1` holds every size, the patched ones included, on the primitives' grid.
+
+The wiring capacitance of each signal node, the node and its `NODE__*` pieces summed by `tools/node_caps.tcl` on the netlist of `signoff extract signoff/tia.toml tia_amp` of 2026-12-24, is given below against its budget (architecture, section 1.5).
+
+| Node | p half (fF) | n half (fF) | Budget (fF) | Verdict |
+|---|---|---|---|---|
+| d1, CG drain | 94.3 | 94.2 | 150 | within |
+| x1, stage 1 | 41.8 | 42.0 | 50 | within |
+| y1, stage 1 | 37.5 | 37.1 | 50 | within |
+| b, buffer output | 201.9 | 204.3 | 50 | over |
+| x2, stage 2 | 112.2 | 112.5 | 50 | over |
+| y2, stage 2 | 87.3 | 87.6 | 50 | over |
+| out, output | 188.3 | 194.3 | 50 | over |
+| in, input | 35.7 | 35.5 | 100 | within |
+
+About 130 fF of each b and out node is the two 170 um output tracks of the one-array nfet mirror, which run under its metal3 source plane; about 57 fF of x2 is to s3, most likely the stage-2 pfet pair's own n-well, and 56 fF of y2 is to s4. The nodes were not moved in this release. Their effect on the rows was measured on the extracted cells, given below. The loop-gain row is judged by sign-off on the extracted tia_amp and two tia_fb (`signoff run signoff/tia.toml`), and the closed loop of the same extracted cells by the bench `ac_cells` (`signoff sim signoff/tia.toml ac_cells --corner C`); the schematic columns are the same benches with `--schematic`, all of 2026-12-24.
+
+| Figure | tt, schematic | tt, extracted | ss_125c, schematic | ss_125c, extracted | ff_m40c, schematic | ff_m40c, extracted |
+|---|---|---|---|---|---|---|
+| T0 | 2.09 | 2.17 | 2.59 | 2.54 | 1.78 | 1.88 |
+| crossover (MHz) | 235 | 181 | 238 | 175 | 245 | 187 |
+| phase margin (deg) | 92.3 | 79.0 | 84.5 | 72.7 | 99.6 | 87.1 |
+| p1 (MHz) | 130 | 90 | 101 | 70 | 169 | 115 |
+| Tz at 1 MHz (Ohm) | 3103 | 3126 | 3942 | 3911 | 2466 | 2492 |
+| bandwidth (MHz) | 553 | 457 | 504 | 415 | 633 | 514 |
+| peaking (dB) | 0.00 | 2.08 | 0.00 | 2.05 | 0.01 | 1.89 |
+
+The phase-margin row holds after extraction with 27.7 degrees of margin at ss_125c, and its pending row is gone. The closed loop of the extracted cells, however, peaks by about 2 dB at every corner against the 1 dB row, while the bandwidth keeps 65 MHz of margin at ss_125c. The peaking row is judged on the extracted `tia` once it is drawn; until then `tia:spec:peaking` carries these figures. Bringing b and out within budget (followers' sinks in a mirror of their own beside the followers, or wider mirror units) and trimming Cf again on the extracted netlist are the two means at hand.
+
+The hand check of one node of tia_amp from its wire lengths is not built yet. A first sum for inp reached about 29 fF against 35.7 fF extracted (0.82), short of the 10 percent bound, because the coupling of the CG source strips to the drain strips beside them was not yet split into pieces.
