@@ -406,9 +406,9 @@ yet names that part, and is brought up to date as the part lands.
        ``b`` on the edge that faces it.
      - ``tests/tia_layout.test`` sums node ``a`` of the extracted
        ``tia_fb`` with its pieces and checks it by hand within 10 percent;
-       ``tools/node_caps.tcl`` writes the node table of ``tia_amp``. The
-       hand check of a ``tia_amp`` node and the wiring of ``tia`` are not
-       built yet.
+       ``tools/node_caps.tcl`` writes the node table of ``tia_amp``, and
+       ``tia_layout-amp-1`` checks its node inp by hand (33.6 against 35.7
+       fF). The wiring of ``tia`` comes with that layout.
 
 Fifth review
 ------------

@@ -309,3 +309,266 @@ tcltest::test tia_layout-grid-1 {every size of params.tcl and of the cg_w_halved
     list [tl_off_grid [file join $::divmag_root design tia params.tcl]] \
          [tl_off_grid [file join $out design tia params.tcl]] [tl_off_grid $bad]
 } -result {{} {} cg}
+
+#------------------------------------------------------------------------------
+# tia_amp node inp
+#------------------------------------------------------------------------------
+
+# Sign-off configuration for one cell drawn into a scratch folder: tia.toml's
+# head and [library] with paths made absolute, and a [[cell]] block of its
+# own for the cell, its ports and its parasitics.
+proc tl_cell_config {out cell ports parasitics} {
+    set root $::divmag_root
+    set fh [open [file join $root signoff tia.toml] r]
+    set text [read $fh]
+    close $fh
+    set kept {}
+    set keep 1
+    foreach line [split $text \n] {
+        if {[string match {\[*} $line]} {
+            set keep [expr {$line eq {[library]}}]
+        }
+        if {!$keep} {continue}
+        if {[regexp {^(\s*layout\s*=\s*)"[^"]+"} $line - lead]} {
+            set line "$lead\"$out/{cell}.gds\""
+        } elseif {[regexp {^(\s*(include|schematic)\s*=\s*")([^/"][^"]*")} $line - lead - rest]} {
+            set line "$lead$root/$rest"
+        }
+        lappend kept $line
+    }
+    lappend kept {[[cell]]} \
+        [format {name       = "%s"} $cell] \
+        [format {ports      = "%s"} $ports] \
+        [format {parasitics = "%s"} $parasitics] ""
+    return [write_file [file join $out $cell.toml] [join $kept \n]]
+}
+
+# Draws tia_amp into a scratch folder and extracts it there, once per run.
+# Returns the extracted netlist.
+proc tl_amp_extract {} {
+    if {[info exists ::tl_amp_netlist]} {return $::tl_amp_netlist}
+    set out [scratch tl_amp]
+    run_magic [file join $::divmag_root design tia layout.tcl] \
+        [list DIVMAG_OUT $out DIVMAG_CELLS tia_amp]
+    set config [tl_cell_config $out tia_amp "inp inn outp outn vdd vss" rc]
+    set here [pwd]
+    cd $out
+    set failed [catch {exec signoff extract $config tia_amp 2>@1} output]
+    cd $here
+    if {$failed} {error "signoff extract failed: $output"}
+    set ::tl_amp_netlist [file join $out build extracted tia_amp.spice]
+    return $::tl_amp_netlist
+}
+
+# The spines and wire sizes of layout.tcl, read from its namespace block in
+# a child interpreter, since the rest of the file needs Magic.
+proc tl_amp_layout {} {
+    set fh [open [file join $::divmag_root design tia layout.tcl] r]
+    set text [read $fh]
+    close $fh
+    set start [string first "namespace eval layout \{" $text]
+    set end [string first \n $text $start]
+    while {![info complete [string range $text $start $end]]} {
+        set end [string first \n $text [expr {$end + 1}]]
+        if {$end < 0} {error "tl_amp_layout: layout.tcl has no complete namespace block"}
+    }
+    set child [interp create]
+    $child eval [string map {{[info script]} {layout.tcl}} [string range $text $start $end]]
+    set layout [dict create]
+    foreach name {amp_spines amp_wire amp_pitch} {
+        dict set layout $name [$child eval [list set layout::$name]]
+    }
+    interp delete $child
+    return $layout
+}
+
+# The pieces hold only for the CG pair, Rs and the inp route as drawn, so
+# a change to the sizes or spines they rest on fails here.
+proc tl_amp_check {params layout} {
+    set expected {
+        {device cg w}             28.4
+        {device cg l}             0.15
+        {device cg nf}            8
+        {resistor sink width}     1p41
+        {resistor sink units}     1
+        {resistor sink length}    3.135
+    }
+    set changed {}
+    foreach {path value} $expected {
+        set now [dict get $params {*}$path]
+        if {$now != $value} {lappend changed "$path $now, not $value"}
+    }
+    set spines [dict get $layout amp_spines]
+    foreach {key value} {inp 3.0 d1 1.5 port_in 43.0 d1cap 38.5} {
+        if {[dict get $spines $key] != $value} {
+            lappend changed "spine $key [dict get $spines $key], not $value"
+        }
+    }
+    foreach {key value} {amp_wire 0.5 amp_pitch 0.9} {
+        if {[dict get $layout $key] != $value} {
+            lappend changed "$key [dict get $layout $key], not $value"
+        }
+    }
+    if {[llength $changed] > 0} {
+        error "tl_amp_check: the inp pieces no longer fit the layout: [join $changed {; }]"
+    }
+}
+
+# A fringe share between d0 and d1 um out from an edge, for a plate that
+# starts past a gap; other kinds as tl_piece.
+proc tl_amp_piece {kind length span coefficient extra} {
+    if {$kind eq "band"} {
+        lassign $span d0 d1
+        return [expr {$length * $coefficient * ([tl_reach $extra $d1] - [tl_reach $extra $d0])}]
+    }
+    return [tl_piece $kind $length $span $coefficient $extra]
+}
+
+# Node inp of tia_amp on side A: eight CG source strips of 3.59 um in two
+# rows, their source tracks, the metal3 spine at x -3 and the metal2 run
+# out to the port spine at x -43, and Rs's b1 head and track.
+# Coefficients of the kit's Magic tech file, style ngspice, in aF.
+set tl_amp_pieces {
+    # kind layer length span         lies over or faces           coeff   extra
+    # source li to the drain li across the gate
+    side  li   28.72  0.27           "drain li (d1p, d1n)"        25.5    0.14
+    # source li to the next finger's li across the diffusion break
+    side  li   28.72  0.40           "next finger's li"           25.5    0.14
+    # fringe of the gate-side li edges, up to the drain li
+    near  li   28.72  0.27           "substrate"                  40.70   36.99
+    # fringe of the outer li edges, up to the next finger
+    near  li   28.72  0.40           "substrate"                  40.70   36.99
+    # gate-side li edges onto the gate poly 0.06 to 0.21 um out
+    band  li   28.72  {0.06 0.21}    "gate poly (vgcg)"           51.85   94.16
+    # gate poly edges up onto the source li
+    band  po   28.72  {0.06 0.23}    "gate poly (vgcg)"           25.14   94.16
+    # gate-side li edges up onto the drain metal1
+    band  li   28.72  {0.24 0.47}    "drain m1"                   34.70   114.20
+    # outer li edges up onto the next finger's metal1
+    band  li   28.72  {0.37 0.60}    "next finger's m1"           34.70   114.20
+    # li strip ends and Rs head ends, 2 to 3 um clear
+    side  li   3.9    2.5            "gate pads, Rs dummies"      25.5    0.14
+    # fringe of the li ends and the free head edge
+    edge  li   5.46   -              "substrate"                  40.70   -
+    # Rs head li sides to the dummy heads
+    side  li   4.3    0.48           "dummy heads (vss)"          25.5    0.14
+    # fringe of the head sides, up to the dummy heads
+    near  li   4.3    0.48           "substrate"                  40.70   36.99
+    # source metal1 to the drain metal1, 4.46 um a strip
+    side  m1   35.7   0.21           "drain m1"                   44.0    0.25
+    # source metal1 to the next finger's metal1
+    side  m1   35.7   0.34           "next finger's m1"           44.0    0.25
+    # fringe of the gate-side metal1 edges, up to the drain metal1
+    near  m1   35.7   0.21           "substrate"                  40.57   25.78
+    # fringe of the outer metal1 edges, up to the next finger
+    near  m1   35.7   0.34           "substrate"                  40.57   25.78
+    # gate-side metal1 edges down onto the drain li
+    band  m1   35.7   {0.24 0.41}    "drain li"                   59.50   114.20
+    # outer metal1 edges down onto the next finger's li
+    band  m1   35.7   {0.37 0.54}    "next finger's li"           59.50   114.20
+    # metal1 edges onto the gate poly, 3.68 um a strip
+    band  m1   29.4   {0.03 0.18}    "gate poly (vgcg)"           46.72   44.81
+    # gate poly edges up onto the source metal1
+    band  po   29.4   {0.03 0.26}    "gate poly (vgcg)"           16.69   44.81
+    # via pads of the strips to the strips beside them, 0.16 um
+    side  m1   1.6    0.16           "drain m1"                   44.0    0.25
+    # via pads, 0.17 um
+    side  m1   1.28   0.17           "drain m1"                   44.0    0.25
+    # via pads, 0.29 um
+    side  m1   1.28   0.29           "next finger's m1"           44.0    0.25
+    # via pads, 0.30 um
+    side  m1   1.28   0.30           "next finger's m1"           44.0    0.25
+    # via pads, 0.46 um
+    side  m1   1.28   0.46           "next finger's m1"           44.0    0.25
+    # fringe of the via pads, up to the strips beside them
+    near  m1   6.72   0.27           "substrate"                  40.57   25.78
+    # strip ends to the gate risers
+    side  m1   2.68   2.02           "gate risers (vgcg)"         44.0    0.25
+    # links between the two source tracks to the strips beside them
+    side  m1   8.76   0.28           "drain m1"                   44.0    0.25
+    # fringe of those link sides
+    near  m1   8.76   0.28           "substrate"                  40.57   25.78
+    # left link's inner side
+    side  m1   3.44   0.40           "drain m1"                   44.0    0.25
+    # fringe of that side
+    near  m1   3.44   0.40           "substrate"                  40.57   25.78
+    # link ends
+    side  m1   1.56   0.94           "tracks' m1"                 44.0    0.25
+    # Rs head metal1 sides to the dummies' metal1
+    side  m1   4.2    0.58           "dummy heads' m1 (vss)"      44.0    0.25
+    # fringe of the head sides
+    near  m1   4.2    0.58           "substrate"                  40.57   25.78
+    # Rs head ends and stub, 1.6 to 3 um clear
+    side  m1   3.48   2.4            "dummy heads' m1 (vss)"      44.0    0.25
+    # fringe of the strip ends, link ends and head ends
+    near  m1   7.72   2.0            "substrate"                  40.57   25.78
+    # free metal1 edges
+    edge  m1   2.86   -              "substrate"                  40.57   -
+    # links, 2 x 2.86 um at 0.32 um
+    area  m1   5.72   0.32           "substrate"                  25.78   -
+    # strip tops and via pads clear of the li
+    area  m1   3.07   1.0            "substrate"                  25.78   -
+    # source tracks over the 38 strips and pads they cross, 13.16 um wide in all
+    area  m2   13.16  0.5            "m1 crossings"               133.86  -
+    # track edges down onto the strips they cross
+    near  m2   26.32  0.28           "m1 crossings"               67.05   133.86
+    # edges of the crossed strips up onto the tracks
+    near  m1   38.0   0.28           "m1 crossings"               48.19   133.86
+    # source tracks clear of the strips
+    area  m2   20.48  0.5            "substrate"                  17.5    -
+    # run to the port spine, 40.5 x 0.5 um
+    area  m2   40.5   0.5            "substrate"                  17.5    -
+    # Rs b1 track, 9.42 x 0.32 um
+    area  m2   9.42   0.32           "substrate"                  17.5    -
+    # three track sides to the drain and source tracks 0.28 um away
+    side  m2   50.46  0.28           "CG tracks"                  50.0    0.3
+    # Rs b1 track to the Rs track beside it
+    side  m2   8.74   0.28           "Rs track"                   50.0    0.3
+    # fringe of those sides
+    near  m2   59.2   0.28           "substrate"                  37.76   17.5
+    # run to the port spine beside the d1p run
+    side  m2   36.0   0.40           "d1p run"                    50.0    0.3
+    # fringe of that side
+    near  m2   36.0   0.40           "substrate"                  37.76   17.5
+    # free sides and ends: the run's top side, the lower track's bottom, Rs b1
+    edge  m2   76.46  -              "substrate"                  37.76   -
+    # spine over the ten metal2 tracks it crosses, 4.1 um wide in all
+    area  m3   4.1    0.5            "m2 crossings"               86.19   -
+    # spine edges onto those tracks
+    near  m3   8.2    1.0            "m2 crossings"               69.85   86.19
+    # edges of those tracks up onto the spine
+    near  m2   10.0   0.28           "m2 crossings"               44.43   86.19
+    # spine over the metal1 below it
+    area  m3   1.527  1.0            "m1"                         34.54   -
+    # spine and port riser clear of the layers below
+    area  m3   37.08  0.5            "substrate"                  12.37   -
+    # spine to the d1p spine 1 um away
+    side  m3   23.8   1.0            "d1p spine"                  74.0    0.4
+    # fringe of that side
+    near  m3   23.8   1.0            "substrate"                  40.99   12.37
+    # free sides: spine left side, riser both sides, ends
+    edge  m3   76.83  -              "substrate"                  40.99   -
+}
+
+proc tl_amp_hand {} {
+    tl_amp_check $tia::params [tl_amp_layout]
+    set total 0.0
+    foreach line [split $::tl_amp_pieces \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {continue}
+        lassign $line kind layer length span over coefficient extra
+        set total [expr {$total + [tl_amp_piece $kind $length $span $coefficient $extra]}]
+    }
+    return [expr {$total * 1e-18}]
+}
+
+# The node holds no MIM device, so its wiring is the whole of it.
+tcltest::test tia_layout-amp-1 {node inp of the extracted tia_amp against its hand sum} -body {
+    tl_within [tl_amp_hand] [dict get [tl_node_cap [tl_amp_extract] inp 0.0 0.0] wiring]
+} -result {within 10%}
+
+tcltest::test tia_layout-amp-2 {a moved inp spine fails the geometry check of the pieces} -body {
+    set layout [tl_amp_layout]
+    dict set layout amp_spines inp 3.5
+    tl_amp_check $tia::params $layout
+} -returnCodes error -result {tl_amp_check: the inp pieces no longer fit the layout: spine inp 3.5, not 3.0}
