@@ -14,7 +14,6 @@ PRIM_GDS   := $(PRIM_CELLS:%=build/primitives/%.gds)
 LIB_TCL    := $(wildcard lib/*.tcl)
 CONFIGS    := signoff/primitives.toml signoff/tia.toml signoff/crossing.toml
 
-
 .PHONY: all primitives tables sizing bench-sizing schematics benches netlists layout cf test signoff levels check-figures check-guard pictures clean
 
 all: primitives tables sizing netlists layout

@@ -271,7 +271,7 @@ name their runs below.
        33.8 uA against 35.0 uA at 1.8 V. The case is not a corner of
        ``signoff/levels.toml``; 1.71 V is run hot with low resistance only.
      - ``make levels`` covers the nine corners, where the least figure is
-       61.9 mV; this case is run by hand only.
+       61.9 mV; this case is run only by the command above, outside CI.
    * - 20
      - The offset stretch row needs a sigma 4.8 times lower than the 20 mV
        measured, about 23 times the area of the dominant devices.
@@ -405,10 +405,11 @@ yet names that part, and is brought up to date as the part lands.
        output beside the input it feeds, and ``tia_fb`` puts ``a`` and
        ``b`` on the edge that faces it.
      - ``tests/tia_layout.test`` sums node ``a`` of the extracted
-       ``tia_fb`` with its pieces and checks it by hand within 10 percent;
-       ``tools/node_caps.tcl`` writes the node table of ``tia_amp``, and
-       ``tia_layout-amp-1`` checks its node inp by hand (33.6 against 35.7
-       fF). The wiring of ``tia`` comes with that layout.
+       ``tia_fb`` with its pieces and checks it against a sum written out
+       piece by piece, within 10 percent. ``tools/node_caps.tcl`` writes
+       the node table of ``tia_amp``, and ``tia_layout-amp-1`` checks its
+       node inp the same way (33.6 against 35.7 fF). The wiring of ``tia``
+       comes with that layout.
 
 Fifth review
 ------------
@@ -441,7 +442,7 @@ cases that the project now runs name their runs below.
        pnp ratio, more gate area on Mpa, Mpb, Mea and Meb) is the fix.
        The specification's rows take mismatch at tt only.
      - ``signoff sim signoff/crossing.toml ac --corner ss_m40c --schematic
-       --samples 40``, run by hand; listed as
+       --samples 40``, run outside CI; listed as
        ``miss:tia:bw_reference_mismatch``. The stretch row
        ``reference_spread`` holds the current's spread at tt (0.047).
    * - 33

@@ -438,8 +438,9 @@ proc proposal_loop {} {
     return [dict get [lindex [design_proposal] 1] tt loop]
 }
 
-# The stage-2 pairs were re-centred by hand for the PTAT reference, at W
-# the search's gm/ID does not give; params.tcl says so in its header.
+# The stage-2 pairs were re-centred outside the search for the PTAT
+# reference, at a W that the search's gm/ID does not give; params.tcl says
+# so in its header.
 tcltest::test design-node-1 {params.tcl holds the devices and resistors of its grid point} -body {
     params_mismatches
 } -result {ch2_in ch2_fb}
@@ -448,7 +449,7 @@ tcltest::test design-node-2 {the device values are the tt table's at each role's
     device_mismatches
 } -result {}
 
-tcltest::test design-node-3 {each node capacitance at tt equals its sum by hand} -body {
+tcltest::test design-node-3 {each node capacitance at tt equals its sum written out term by term} -body {
     set names {cx1 cy1 cx2 cy2 cb1 cout cd1 cin}
     differ $names [lmap name $names {dict get [hand_nodes] $name}] \
         [concat [lmap name [lrange $names 0 5] {dict get [proposal_loop] nodes $name}] \

@@ -133,8 +133,8 @@ proc tl_mim_tt {} {
 #------------------------------------------------------------------------------
 
 # Sign-off configuration for a scratch layout folder: tia.toml's head, its
-# [library] and its tia_fb cell, with paths made absolute.
-proc tl_config {out} {
+# [library] and the cell's own block, with paths made absolute.
+proc tl_config {out cell} {
     set root $::divmag_root
     set fh [open [file join $root signoff tia.toml] r]
     set text [read $fh]
@@ -153,8 +153,8 @@ proc tl_config {out} {
     set kept {}
     foreach block $blocks {
         set head [lindex $block 0]
-        set cell [expr {$head eq {[[cell]]} && [lsearch -regexp $block {^name\s*=\s*"tia_fb"}] >= 0}]
-        if {[string match {\[*} $head] && $head ne {[library]} && !$cell} {continue}
+        set own [expr {$head eq {[[cell]]} && [lsearch -regexp $block "^name\\s*=\\s*\"$cell\""] >= 0}]
+        if {[string match {\[*} $head] && $head ne {[library]} && !$own} {continue}
         foreach line $block {
             if {[regexp {^(\s*layout\s*=\s*)"[^"]+"} $line - lead]} {
                 set line "$lead\"$out/{cell}.gds\""
@@ -164,24 +164,24 @@ proc tl_config {out} {
             lappend kept $line
         }
     }
-    return [write_file [file join $out tia_fb.toml] [join $kept \n]\n]
+    return [write_file [file join $out $cell.toml] [join $kept \n]\n]
 }
 
-# Draws tia_fb into a scratch folder and extracts it there, once per run.
-# Returns the extracted netlist.
-proc tl_extract {} {
-    if {[info exists ::tl_netlist]} {return $::tl_netlist}
-    set out [scratch tl_build]
+# Draws one cell into a scratch folder and extracts it there, once per run
+# and cell. Returns the extracted netlist.
+proc tl_extract {{cell tia_fb}} {
+    if {[info exists ::tl_netlist($cell)]} {return $::tl_netlist($cell)}
+    set out [scratch tl_build_$cell]
     run_magic [file join $::divmag_root design tia layout.tcl] \
-        [list DIVMAG_OUT $out DIVMAG_CELLS tia_fb]
-    set config [tl_config $out]
+        [list DIVMAG_OUT $out DIVMAG_CELLS $cell]
+    set config [tl_config $out $cell]
     set here [pwd]
     cd $out
-    set failed [catch {exec signoff extract $config tia_fb 2>@1} output]
+    set failed [catch {exec signoff extract $config $cell 2>@1} output]
     cd $here
     if {$failed} {error "signoff extract failed: $output"}
-    set ::tl_netlist [file join $out build extracted tia_fb.spice]
-    return $::tl_netlist
+    set ::tl_netlist($cell) [file join $out build extracted $cell.spice]
+    return $::tl_netlist($cell)
 }
 
 #------------------------------------------------------------------------------
@@ -313,52 +313,6 @@ tcltest::test tia_layout-grid-1 {every size of params.tcl and of the cg_w_halved
 #------------------------------------------------------------------------------
 # tia_amp node inp
 #------------------------------------------------------------------------------
-
-# Sign-off configuration for one cell drawn into a scratch folder: tia.toml's
-# head and [library] with paths made absolute, and a [[cell]] block of its
-# own for the cell, its ports and its parasitics.
-proc tl_cell_config {out cell ports parasitics} {
-    set root $::divmag_root
-    set fh [open [file join $root signoff tia.toml] r]
-    set text [read $fh]
-    close $fh
-    set kept {}
-    set keep 1
-    foreach line [split $text \n] {
-        if {[string match {\[*} $line]} {
-            set keep [expr {$line eq {[library]}}]
-        }
-        if {!$keep} {continue}
-        if {[regexp {^(\s*layout\s*=\s*)"[^"]+"} $line - lead]} {
-            set line "$lead\"$out/{cell}.gds\""
-        } elseif {[regexp {^(\s*(include|schematic)\s*=\s*")([^/"][^"]*")} $line - lead - rest]} {
-            set line "$lead$root/$rest"
-        }
-        lappend kept $line
-    }
-    lappend kept {[[cell]]} \
-        [format {name       = "%s"} $cell] \
-        [format {ports      = "%s"} $ports] \
-        [format {parasitics = "%s"} $parasitics] ""
-    return [write_file [file join $out $cell.toml] [join $kept \n]]
-}
-
-# Draws tia_amp into a scratch folder and extracts it there, once per run.
-# Returns the extracted netlist.
-proc tl_amp_extract {} {
-    if {[info exists ::tl_amp_netlist]} {return $::tl_amp_netlist}
-    set out [scratch tl_amp]
-    run_magic [file join $::divmag_root design tia layout.tcl] \
-        [list DIVMAG_OUT $out DIVMAG_CELLS tia_amp]
-    set config [tl_cell_config $out tia_amp "inp inn outp outn vdd vss" rc]
-    set here [pwd]
-    cd $out
-    set failed [catch {exec signoff extract $config tia_amp 2>@1} output]
-    cd $here
-    if {$failed} {error "signoff extract failed: $output"}
-    set ::tl_amp_netlist [file join $out build extracted tia_amp.spice]
-    return $::tl_amp_netlist
-}
 
 # The spines and wire sizes of layout.tcl, read from its namespace block in
 # a child interpreter, since the rest of the file needs Magic.
@@ -564,7 +518,7 @@ proc tl_amp_hand {} {
 
 # The node holds no MIM device, so its wiring is the whole of it.
 tcltest::test tia_layout-amp-1 {node inp of the extracted tia_amp against its hand sum} -body {
-    tl_within [tl_amp_hand] [dict get [tl_node_cap [tl_amp_extract] inp 0.0 0.0] wiring]
+    tl_within [tl_amp_hand] [dict get [tl_node_cap [tl_extract tia_amp] inp 0.0 0.0] wiring]
 } -result {within 10%}
 
 tcltest::test tia_layout-amp-2 {a moved inp spine fails the geometry check of the pieces} -body {

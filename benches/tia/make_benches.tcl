@@ -252,11 +252,16 @@ print bw_3db_mhz peaking_db
 .endc
 }
 
-proc bench::ac {} {
-    variable closed_loop_control
+# tia with an AC current source between its inputs, for ac and noise
+proc bench::input_circuit {} {
     cell tia xdut {inp inn outp outn vdd 0} 0 0
     set k [sources 0]
     element isource.sym Iin "dc 0 ac 1" inp inn [incr k]
+}
+
+proc bench::ac {} {
+    variable closed_loop_control
+    input_circuit
     write ac "divmag tia closed-loop AC" $closed_loop_control
 }
 
@@ -277,35 +282,25 @@ proc bench::ac_cells {} {
 # noise
 #------------------------------------------------------------------------------
 
-proc bench::noise_circuit {} {
-    cell tia xdut {inp inn outp outn vdd 0} 0 0
-    set k [sources 0]
-    element isource.sym Iin "dc 0 ac 1" inp inn [incr k]
-}
-
-proc bench::noise {} {
-    noise_circuit
-    write noise "divmag tia input-referred noise" {.control
-noise v(outp, outn) iin dec 50 1e6 350e6 1
+# Input-referred noise from 1 to 350 MHz
+set bench::noise_lines {noise v(outp, outn) iin dec 50 1e6 350e6 1
 setplot noise2
 let irn_na = inoise_total * 1e9
-print irn_na
-.endc
-}
+print irn_na}
+
+proc bench::noise {} {
+    variable noise_lines
+    input_circuit
+    write noise "divmag tia input-referred noise" ".control\n$noise_lines\n.endc\n"
 }
 
 # The noise deck with every device's integrated noise written to terms.txt,
 # which benches/tia/noise_terms.tcl sums by group.
 proc bench::terms {} {
-    noise_circuit
-    write terms "divmag tia noise terms on the schematic" {.control
-noise v(outp, outn) iin dec 50 1e6 350e6 1
-setplot noise2
-let irn_na = inoise_total * 1e9
-print irn_na
-print all > terms.txt
-.endc
-}
+    variable noise_lines
+    input_circuit
+    write terms "divmag tia noise terms on the schematic" \
+        ".control\n$noise_lines\nprint all > terms.txt\n.endc\n"
 }
 
 #------------------------------------------------------------------------------

@@ -355,7 +355,7 @@ The design review estimated 148 s per corner for nine lookups per survivor. `gmi
 
 ### 4.4 Model check at the proposal
 
-The model is checked at tt at the grid point that the header of `design/tia/params.tcl` names as drawn. It is the point of `build/sizing/proposal.tcl` (section 4.2) with RD, the stage-2 load and Cdom moved to the values that give the drawn lengths (1150.8 Ohm, 1774.9 Ohm and 920.2 fF), because the levels were re-centred for the PTAT reference (`doc/tia.md`, section 5.3). The values in `params.tcl` are not exactly on the grid. Each W is the proposal's three-decimal value rounded to 0.01 um, the tails and sinks are drawn at their reference's finger width, and the stage-2 pairs were re-sized by hand at a W that the search's gm/ID does not give; `design-node-1` holds those two as the only departures. The resistors and capacitors are those of the point. The check therefore searches the grid point itself as a one-point grid and takes `size::design::figures` of its survivor.
+The model is checked at tt at the grid point that the header of `design/tia/params.tcl` names as drawn. It is the point of `build/sizing/proposal.tcl` (section 4.2) with RD, the stage-2 load and Cdom moved to the values that give the drawn lengths (1150.8 Ohm, 1774.9 Ohm and 920.2 fF), because the levels were re-centred for the PTAT reference (`doc/tia.md`, section 5.3). The values in `params.tcl` are not exactly on the grid. Each W is the proposal's three-decimal value rounded to 0.01 um, the tails and sinks are drawn at their reference's finger width, and the stage-2 pairs were re-sized outside the search, at a W that the search's gm/ID does not give; `design-node-1` holds those two as the only departures. The resistors and capacitors are those of the point. The check therefore searches the grid point itself as a one-point grid and takes `size::design::figures` of its survivor.
 
 Each node capacitance of one side is written out term by term from the device values of the tt table and compared with the `nodes`, `cd1_dev` and `cin_dev` that `loop_gain` returns. Cj is the junction estimate of 1 fF per um of W. The Miller factor of a device is 1 + gm R, with R = R1 ∥ RF1 ∥ 1/gds for m1, R2 ∥ RF1 for m2, R3 ∥ RF2 ∥ 1/gds for m3 and R4 ∥ RF2 for m4, as the model takes them. The follower gains are Af1 = 0.812 and Af2 = 0.739. The terms and sums are given below.
 

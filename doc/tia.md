@@ -386,4 +386,4 @@ About 130 fF of each b and out node is the two 170 um output tracks of the one-a
 
 The phase-margin row holds after extraction with 27.7 degrees of margin at ss_125c, and its pending row is gone. The closed loop of the extracted cells, however, peaks by about 2 dB at every corner against the 1 dB row, while the bandwidth keeps 65 MHz of margin at ss_125c. The peaking row is judged on the extracted `tia` once it is drawn; until then `tia:spec:peaking` carries these figures. Bringing b and out within budget (followers' sinks in a mirror of their own beside the followers, or wider mirror units) and trimming Cf again on the extracted netlist are the two means at hand.
 
-Node inp of tia_amp is checked by hand against its extraction in `tests/tia_layout.test` (`tia_layout-amp-1`, of 2026-12-24). The sum of 59 pieces taken from the drawn wire lengths and the kit's extraction coefficients gives 33.6 fF against 35.7 fF extracted, a ratio of 0.94 within the 10 percent bound. The largest share is the sidewall coupling of the eight CG source strips to the drain strips beside them, 9.2 fF. About 0.95 fF of the sum assumes that a neighbour on the same layer does not shield the fringe from li to metal1, which was not checked against Magic; without it the ratio is 0.91. The check fails when the CG device, the sink resistor or the spines it assumes are changed (`tia_layout-amp-2`).
+Node inp of tia_amp is checked against a piece-by-piece sum of its extraction in `tests/tia_layout.test` (`tia_layout-amp-1`, of 2026-12-24). The sum of 59 pieces taken from the drawn wire lengths and the kit's extraction coefficients gives 33.6 fF against 35.7 fF extracted, a ratio of 0.94 within the 10 percent bound. The largest share is the sidewall coupling of the eight CG source strips to the drain strips beside them, 9.2 fF. About 0.95 fF of the sum assumes that a neighbour on the same layer does not shield the fringe from li to metal1, which was not checked against Magic; without it the ratio is 0.91. The check fails when the CG device, the sink resistor or the spines it assumes are changed (`tia_layout-amp-2`).
