@@ -14,7 +14,7 @@ PRIM_GDS   := $(PRIM_CELLS:%=build/primitives/%.gds)
 LIB_TCL    := $(wildcard lib/*.tcl)
 CONFIGS    := signoff/primitives.toml signoff/tia.toml signoff/crossing.toml
 
-.PHONY: all primitives tables sizing bench-sizing schematics benches netlists layout cf test signoff levels check-figures check-guard pictures clean
+.PHONY: all primitives tables sizing bench-sizing schematics benches netlists layout cf cf-extracted test signoff levels check-figures check-guard pictures clean
 
 all: primitives tables sizing netlists layout
 	$(MAKE) signoff
@@ -72,7 +72,7 @@ XSCHEM     := xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc -q -
 # xschem keeps only the last --tcl option, so each call passes one
 XSCHEM_LIB := append XSCHEM_LIBRARY_PATH :$(CURDIR)/design/tia
 TIA_CELLS  := tia tia_amp tia_fb
-TIA_BENCH  := op ac ac_cells noise loopgain step offset psrr startup levels terms startup_ref
+TIA_BENCH  := op ac ac_cells noise loopgain step offset psrr startup levels terms startup_ref reference
 TIA_GEN    := design/tia/make_schematics.tcl design/tia/circuit.tcl design/tia/params.tcl
 
 # The schematics and testbenches are committed; these targets rewrite them.
@@ -100,8 +100,10 @@ build/benches/tia/%.spice: benches/tia/%.sch $(TIA_CELLS:%=design/tia/%.sch) $(T
 # amplifier layout
 #------------------------------------------------------------------------------
 
-# Every drawn cell, or those named, for example LAYOUT_CELLS=tia_fb in a
-# fault's build so that only the patched cell is remade.
+# Every drawn cell, or those named with the cells they hold or take sizes
+# from (tia_fb before tia_amp, both before tia), for example
+# LAYOUT_CELLS=tia_fb while working on it. Each cell's GDS and info are
+# written by a Magic session of its own, and tia's LEF with it.
 LAYOUT_CELLS :=
 
 layout:
@@ -113,26 +115,34 @@ layout:
 pictures: layout
 	$(PYTHON_EXE) tools/layout_picture.py build/tia/tia_fb.gds doc/img/tia_fb.png 500 450
 	$(PYTHON_EXE) tools/layout_picture.py build/tia/tia_amp.gds doc/img/tia_amp.png 700 1000
+	$(PYTHON_EXE) tools/layout_picture.py build/tia/tia.gds doc/img/tia.png 700 1000
 
 # Cf of the amplifier by the formula and the root-locus methods at three
 # corners; a study for the doc, outside the default target.
 cf: build/design/tia_amp.spice build/design/tia_fb.spice
 	$(TCLSH) tools/cf_tia.tcl -method "formula locus peaking"
 
+# Cf again, by the closed-loop sweep on the extracted tia_amp with the
+# schematic's Rf and an ideal Cf per branch, 80 to 300 fF in 20 fF steps
+# at three corners; a study outside the default target (doc/tia.md, 14).
+cf-extracted: layout netlists
+	$(SIGNOFF) extract signoff/tia.toml tia_amp
+	$(TCLSH) tools/cf_tia.tcl -method peaking -amp build/extracted/tia_amp.spice \
+		-out build/cf/extracted -from 80f -to 300f -count 12
+
 #------------------------------------------------------------------------------
 # guard-ring rule
 #------------------------------------------------------------------------------
 
 # Each pair names the protected instance and its ring by their full
-# instance paths from the checked cell. Until tia is drawn the check runs
-# on each drawn cell that holds a ring; every cell is checked even when one
-# fails. Another layout is checked with, for example,
+# instance paths from the checked cell: the input pair inside tia_amp and
+# the feedback network inside each tia_fb, all from tia. Every pair is
+# checked even when one fails. Another layout is checked with, for example,
 #   make check-guard GUARD_CELLS=x GUARD_LAYOUT_x=build/x/x.gds GUARD_PAIRS_x="a:a_ring"
-GUARD_CELLS         := tia_fb tia_amp
-GUARD_LAYOUT_tia_fb  = build/tia/tia_fb.gds
-GUARD_PAIRS_tia_fb   = feedback:feedback_ring
-GUARD_LAYOUT_tia_amp = build/tia/tia_amp.gds
-GUARD_PAIRS_tia_amp  = input_pair:input_pair_ring
+GUARD_CELLS       := tia
+GUARD_LAYOUT_tia   = build/tia/tia.gds
+GUARD_PAIRS_tia    = amp/input_pair:amp/input_pair_ring \
+                     fbp/feedback:fbp/feedback_ring fbn/feedback:fbn/feedback_ring
 
 # The check itself fails every pair while a layout does not exist.
 check-guard:

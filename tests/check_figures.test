@@ -289,6 +289,21 @@ tcltest::test check_figures-log-missing {a missing log fails} -body {
     figures::pick [file join [scratch figures_log_missing] run.log] {t0}
 } -returnCodes error -match glob -result {*/figures_log_missing/run.log is missing}
 
+# the split of the loop into cells against the whole tia (finding 10)
+tcltest::test check_figures-split-band {cells within 5 percent and 0.5 dB of tia pass, just past fail, either way} -body {
+    list [figures_verdict [figures::split_bw 419.9 400]] [figures_verdict [figures::split_bw 420.1 400]] \
+         [figures_verdict [figures::split_bw 380.1 400]] [figures_verdict [figures::split_bw 379.9 400]] \
+         [figures_verdict [figures::split_peaking 0.49 0]] [figures_verdict [figures::split_peaking 0.51 0]] \
+         [figures_verdict [figures::split_peaking 0.2 0.69]] [figures_verdict [figures::split_peaking 0.2 0.71]]
+} -result {1 0 1 0 1 0 1 0}
+
+tcltest::test check_figures-split-garbled {a garbled or zero bandwidth fails} -body {
+    lmap args {{abc 400} {400 0} {0.1x 0.2}} proc {split_bw split_bw split_peaking} {
+        catch {figures::$proc {*}$args} message
+        set message
+    }
+} -result {{bw_3db_mhz = "abc" is not a number} {bw_3db_mhz must be above zero, got 0.0} {peaking_db = "0.1x" is not a number}}
+
 #------------------------------------------------------------------------------
 # command line
 #------------------------------------------------------------------------------
@@ -297,46 +312,53 @@ tcltest::test check_figures-cli-pass {the case folder passes every check} -body 
     lassign [figures_case_run [figures_copy clean]] status output
     set lines [split $output \n]
     list $status [lindex $lines end] \
-        [llength [lsearch -all -regexp $lines {^(bandwidth|tz|noise|peaking|supply) +(tt|ss_125c|ff_m40c) .* pass$}]] \
+        [llength [lsearch -all -regexp $lines {^(bandwidth|tz|noise|peaking|split|supply) +(tt|ss_125c|ff_m40c) .* pass$}]] \
         [llength [lsearch -all -regexp $lines {^offset +tt_sample_[123] .* pass$}]] \
         [llength [lsearch -all -regexp $lines {^  (tt|ss_125c|ff_m40c) +noise_rd_na [0-9.]+, noise_cg_na }]] \
         [llength [lsearch -all -regexp $lines {^  (tt|ss_125c|ff_m40c) +p1 [0-9.]+ MHz, p2 [0-9.]+ MHz$}]]
-} -result {0 {24 of 24 checks passed, 0 failed} 21 3 3 3}
+} -result {0 {30 of 30 checks passed, 0 failed} 27 3 3 3}
 
 tcltest::test check_figures-cli-figure {a missing figure fails its check} -body {
     set dir [figures_copy no_figure]
     figures_edit [file join $dir run step ss_125c run.log] {^rise_ps = .*\n} {}
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{bandwidth ss_125c rise_ps - - - - FAIL run/step/ss_125c/run.log has no figure rise_ps}} {23 of 24 checks passed, 1 failed}}
+} -result {1 {{bandwidth ss_125c rise_ps - - - - FAIL run/step/ss_125c/run.log has no figure rise_ps}} {29 of 30 checks passed, 1 failed}}
 
 tcltest::test check_figures-cli-garbled {a garbled line fails its check} -body {
     set dir [figures_copy garbled]
     figures_edit [file join $dir run ac tt run.log] {^tz_1mhz_ohm .*$} {tz_1mhz_ohm         =  3.12395O+03}
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{tz tt tz_1mhz_ohm - - - - FAIL run/ac/tt/run.log:4: tz_1mhz_ohm = "3.12395O+03" is not a number}} {23 of 24 checks passed, 1 failed}}
+} -result {1 {{tz tt tz_1mhz_ohm - - - - FAIL run/ac/tt/run.log:4: tz_1mhz_ohm = "3.12395O+03" is not a number}} {29 of 30 checks passed, 1 failed}}
 
 tcltest::test check_figures-cli-log {a missing run.log fails every check that reads it} -body {
     set dir [figures_copy no_log]
-    file delete [file join $dir levels loopgain ff_m40c run.log]
+    file delete [file join $dir run loopgain ff_m40c run.log]
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{tz ff_m40c tz_1mhz_ohm - - - - FAIL levels/loopgain/ff_m40c/run.log is missing} {peaking ff_m40c peaking_db - - - - FAIL levels/loopgain/ff_m40c/run.log is missing}} {22 of 24 checks passed, 2 failed}}
+} -result {1 {{tz ff_m40c tz_1mhz_ohm - - - - FAIL run/loopgain/ff_m40c/run.log is missing} {peaking ff_m40c peaking_db - - - - FAIL run/loopgain/ff_m40c/run.log is missing}} {28 of 30 checks passed, 2 failed}}
+
+tcltest::test check_figures-cli-split {a missing ac_cells log fails both split checks of its corner} -body {
+    set dir [figures_copy no_cells]
+    file delete [file join $dir run ac_cells tt run.log]
+    lassign [figures_case_run $dir] status output
+    list $status [figures_failures $output $dir] [lindex [split $output \n] end]
+} -result {1 {{split tt bw_3db_mhz - - - - FAIL run/ac_cells/tt/run.log is missing} {split tt peaking_db - - - - FAIL run/ac_cells/tt/run.log is missing}} {28 of 30 checks passed, 2 failed}}
 
 tcltest::test check_figures-cli-sample {a missing offset sample fails} -body {
     set dir [figures_copy no_sample]
     file delete -force [file join $dir run offset tt_sample_2]
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{offset tt_sample_2 vos_mv - - - - FAIL run/offset/tt_sample_2/run.log is missing}} {23 of 24 checks passed, 1 failed}}
+} -result {1 {{offset tt_sample_2 vos_mv - - - - FAIL run/offset/tt_sample_2/run.log is missing}} {29 of 30 checks passed, 1 failed}}
 
 tcltest::test check_figures-cli-term {a missing noise term fails though it is not checked} -body {
     set dir [figures_copy no_term]
     figures_edit [file join $dir levels terms tt post.log] {^noise_cg_na = .*\n} {}
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{terms tt noise_terms - - - - FAIL levels/terms/tt/post.log has no figure noise_cg_na}} {24 of 25 checks passed, 1 failed}}
+} -result {1 {{terms tt noise_terms - - - - FAIL levels/terms/tt/post.log has no figure noise_cg_na}} {30 of 31 checks passed, 1 failed}}
 
 # Rf for its noise term and the branch sum come from the levels run, Tz's
 # Rf from the sign-off run's op bench.
@@ -345,14 +367,14 @@ tcltest::test check_figures-cli-levels {a missing levels run fails the checks th
     file delete [file join $dir levels levels ss_125c run.log]
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{noise ss_125c noise_rf_na - - - - FAIL levels/levels/ss_125c/run.log is missing} {supply ss_125c idd_ma - - - - FAIL levels/levels/ss_125c/run.log is missing}} {22 of 24 checks passed, 2 failed}}
+} -result {1 {{noise ss_125c noise_rf_na - - - - FAIL levels/levels/ss_125c/run.log is missing} {supply ss_125c idd_ma - - - - FAIL levels/levels/ss_125c/run.log is missing}} {28 of 30 checks passed, 2 failed}}
 
 tcltest::test check_figures-cli-table {a missing resistor table fails the checks that need it} -body {
     set dir [figures_copy no_table]
     file delete [file join $dir tables res_high_po_ss_125c.tbl]
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{noise ss_125c noise_sink_na - - - - FAIL table tables/res_high_po_ss_125c.tbl cannot be read} {supply ss_125c idd_ma - - - - FAIL table tables/res_high_po_ss_125c.tbl cannot be read}} {22 of 24 checks passed, 2 failed}}
+} -result {1 {{noise ss_125c noise_sink_na - - - - FAIL table tables/res_high_po_ss_125c.tbl cannot be read} {supply ss_125c idd_ma - - - - FAIL table tables/res_high_po_ss_125c.tbl cannot be read}} {28 of 30 checks passed, 2 failed}}
 
 tcltest::test check_figures-cli-option {an unknown option fails with the usage} -body {
     figures_tool -corner tt

@@ -127,3 +127,71 @@ tcltest::test node_caps-table-4 {the command with no readable netlist exits 2} -
                          [file join [scratch nc_table] absent.spice]} out opts]
     list [lindex [dict get $opts -errorcode] 2] [string match "*cannot be read*" $out]
 } -result {2 1}
+
+#------------------------------------------------------------------------------
+# tia: prefixed nodes and the joined nodes' own wiring
+#------------------------------------------------------------------------------
+
+tcltest::test node_caps-prefix-1 {in a netlist of tia the inner nodes carry the prefix and the ports do not} -body {
+    set lines [list ".subckt tia inp inn outp outn vdd vss"]
+    set k 0
+    foreach net {d1p d1n x1p x1n y1p y1n bp bn x2p x2n y2p y2n} {
+        lappend lines "C[incr k] xamp_${net}__1 vss 1f"
+    }
+    foreach net {outp outn inp inn} {lappend lines "C[incr k] ${net} vss 2f"}
+    lappend lines "C[incr k] xamp_bn vss 60f" ".ends tia"
+    set path [write_file [file join [scratch nc_tia] prefix.spice] "[join $lines \n]\n"]
+    set rows [nodecaps::table [nodecaps::read_netlist $path] xamp_]
+    list [llength $rows] [lmap row $rows {
+        lassign $row - node ff - verdict
+        if {$verdict eq "within" && $ff < 1.5} {continue}
+        list $node [format %.1f $ff] $verdict
+    }]
+} -result {16 {{bn 61.0 OVER} {outp 2.0 within} {outn 2.0 within} {inp 2.0 within} {inn 2.0 within}}}
+
+# tia, tia_amp and tia_fb netlists where tia's own wiring on each joined
+# node is given in `own` (fF): amp 30 fF on each node, fb 12 fF on a and
+# 8 fF on b, and tia the sum plus its own.
+proc nc_joined {name own} {
+    set dir [scratch nc_tia]
+    set amp [list ".subckt tia_amp inp inn outp outn vdd vss"]
+    foreach net {inp inn outp outn} {lappend amp "C$net $net vss 30f"}
+    lappend amp ".ends tia_amp"
+    set fb [list ".subckt tia_fb a b vss" "C1 a vss 12f" "C2 b__3 vss 8f" ".ends tia_fb"]
+    set tia [list ".subckt tia inp inn outp outn vdd vss"]
+    foreach {net pin} {inp 8 inn 8 outn 12 outp 12} {
+        set extra [expr {[dict exists $own $net] ? [dict get $own $net] : 1.0}]
+        lappend tia "C$net ${net}__2 vss [expr {30 + $pin + $extra}]f"
+    }
+    lappend tia ".ends tia"
+    lmap text [list $tia $amp $fb] part {tia amp fb} {
+        write_file [file join $dir ${name}_$part.spice] "[join $text \n]\n"
+    }
+}
+
+proc nc_joined_verdicts {paths} {
+    return [lmap row [nodecaps::joined {*}[lmap path $paths {nodecaps::read_netlist $path}]] {
+        lassign $row node ff limit verdict
+        if {$verdict eq "within"} {continue}
+        list $node [format %.2f $ff] $verdict
+    }]
+}
+
+tcltest::test node_caps-joined-1 {own wiring just under 10 fF is within, at and past it over, on either half} -body {
+    list [nc_joined_verdicts [nc_joined under {inp 9.99 outp 9.99}]] \
+         [nc_joined_verdicts [nc_joined at_in {inn 10.0}]] \
+         [nc_joined_verdicts [nc_joined past_out {outn 10.01 inp 2}]] \
+         [nc_joined_verdicts [nc_joined past_both {outp 10.01 inn 12}]]
+} -result {{} {{inn 10.00 OVER}} {{outn 10.01 OVER}} {{inn 12.00 OVER} {outp 10.01 OVER}}}
+
+tcltest::test node_caps-joined-2 {the command exits 1 over, 0 within and 2 for a netlist missing a joined node} -body {
+    set tool [file join $::divmag_root tools node_caps.tcl]
+    set code_over [catch {exec tclsh $tool -joined {*}[nc_joined cli_over {outp 11}]} out_over]
+    set code_fine [catch {exec tclsh $tool -joined {*}[nc_joined cli_fine {}]} out_fine]
+    lassign [nc_joined cli_short {}] tia amp fb
+    write_file $fb ".subckt tia_fb a c vss\nC1 a vss 12f\n.ends tia_fb\n"
+    set code_short [catch {exec tclsh $tool -joined $tia $amp $fb} out_short opts]
+    list $code_over [regexp -line {^outp\s+11.00\s+10\s+OVER$} $out_over] \
+         $code_fine [regexp -line {^4 of 4 joined nodes within 10.0 fF$} $out_fine] \
+         [lindex [dict get $opts -errorcode] 2] [string match {*has no node "b"*} $out_short]
+} -result {1 1 0 1 2 1}

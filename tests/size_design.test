@@ -441,9 +441,11 @@ proc proposal_loop {} {
 # The stage-2 pairs were re-centred outside the search for the PTAT
 # reference, at a W that the search's gm/ID does not give; params.tcl says
 # so in its header.
+# The stage-2 pairs depart from the search's gm/ID, and Cf was trimmed
+# again on the extracted netlist (params.tcl's header).
 tcltest::test design-node-1 {params.tcl holds the devices and resistors of its grid point} -body {
     params_mismatches
-} -result {ch2_in ch2_fb}
+} -result {ch2_in ch2_fb cf}
 
 tcltest::test design-node-2 {the device values are the tt table's at each role's W} -body {
     device_mismatches

@@ -107,8 +107,7 @@ set tl_pieces {
     side  m1  4.21   0.58   "dummy heads' m1 (vss)"       44.0   0.25
 }
 
-proc tl_hand_wiring {} {
-    set side [dict get $tia::params capacitor cf side]
+proc tl_hand_wiring {side} {
     set length [dict get $tia::params resistor rf length]
     if {$side != 6.56 || $length != 8.78} {
         error "tl_hand_wiring: the pieces are for Cf side 6.56 um and Rf length 8.78 um,\
@@ -134,7 +133,7 @@ proc tl_mim_tt {} {
 
 # Sign-off configuration for a scratch layout folder: tia.toml's head, its
 # [library] and the cell's own block, with paths made absolute.
-proc tl_config {out cell} {
+proc tl_config {out cell {schematic ""}} {
     set root $::divmag_root
     set fh [open [file join $root signoff tia.toml] r]
     set text [read $fh]
@@ -158,6 +157,8 @@ proc tl_config {out cell} {
         foreach line $block {
             if {[regexp {^(\s*layout\s*=\s*)"[^"]+"} $line - lead]} {
                 set line "$lead\"$out/{cell}.gds\""
+            } elseif {$schematic ne "" && [regexp {^(\s*schematic\s*=\s*")[^"]+"} $line - lead]} {
+                set line "$lead$schematic\""
             } elseif {[regexp {^(\s*(include|schematic)\s*=\s*")([^/"][^"]*")} $line - lead - rest]} {
                 set line "$lead$root/$rest"
             }
@@ -167,21 +168,66 @@ proc tl_config {out cell} {
     return [write_file [file join $out $cell.toml] [join $kept \n]\n]
 }
 
+# A copy of design/tia in a scratch folder with params.tcl edited by a
+# string map, each key of which must be found; returns the folder.
+proc tl_design_copy {name map {patch ""}} {
+    set out [scratch $name]
+    file delete -force [file join $out design] [file join $out lib]
+    file mkdir [file join $out design]
+    file copy [file join $::divmag_root design tia] [file join $out design tia]
+    file link -symbolic [file join $out lib] [file join $::divmag_root lib]
+    set params [file join $out design tia params.tcl]
+    set f [open $params r]
+    set text [read $f]
+    close $f
+    foreach {from to} $map {
+        if {[string first $from $text] < 0} {error "tl_design_copy: params.tcl has no \"$from\""}
+    }
+    write_file $params [string map $map $text]
+    if {$patch ne ""} {
+        exec patch -s -p1 -d $out -i [file join $::divmag_root tests faults $patch]
+    }
+    return $out
+}
+
 # Draws one cell into a scratch folder and extracts it there, once per run
-# and cell. Returns the extracted netlist.
-proc tl_extract {{cell tia_fb}} {
-    if {[info exists ::tl_netlist($cell)]} {return $::tl_netlist($cell)}
-    set out [scratch tl_build_$cell]
-    run_magic [file join $::divmag_root design tia layout.tcl] \
-        [list DIVMAG_OUT $out DIVMAG_CELLS $cell]
-    set config [tl_config $out $cell]
+# and cell. With a map, the cell is drawn from a copy of design/tia whose
+# params.tcl the map edits. Returns the extracted netlist.
+proc tl_extract {{cell tia_fb} {map {}} {patch ""}} {
+    set key [list $cell $map $patch]
+    if {[info exists ::tl_netlist($key)]} {return $::tl_netlist($key)}
+    set name tl_build_$cell[expr {[llength $map] || $patch ne "" ? "_copy[file rootname $patch]" : ""}]
+    set layout [file join $::divmag_root design tia layout.tcl]
+    if {[llength $map] || $patch ne ""} {
+        set layout [file join [tl_design_copy ${name}_src $map $patch] design tia layout.tcl]
+    }
+    set out [scratch $name]
+    run_magic $layout [list DIVMAG_OUT $out DIVMAG_CELLS $cell]
+    # a copy is matched against its own device list
+    set schematic ""
+    if {[llength $map] || $patch ne ""} {
+        set child [interp create]
+        set text [$child eval [list source [file join [file dirname $layout] circuit.tcl]]\;tia::spice_top]
+        interp delete $child
+        foreach c {tia tia_amp tia_fb} {write_file [file join $out schematic $c.spice] $text}
+        set schematic "[file join $out schematic]/{cell}.spice"
+    }
+    set config [tl_config $out $cell $schematic]
     set here [pwd]
     cd $out
     set failed [catch {exec signoff extract $config $cell 2>@1} output]
     cd $here
     if {$failed} {error "signoff extract failed: $output"}
-    set ::tl_netlist($cell) [file join $out build extracted $cell.spice]
-    return $::tl_netlist($cell)
+    set ::tl_netlist($key) [file join $out build extracted $cell.spice]
+    return $::tl_netlist($key)
+}
+
+# The piece-by-piece sum of node a was taken from a tia_fb with a Cf of
+# 6.56 um, so it is checked on a copy drawn at that size by the same
+# generator; params.tcl now gives Cf its trimmed size.
+proc tl_cf_656 {} {
+    set side [format %.3f [dict get $tia::params capacitor cf side]]
+    return [list "cf        {side $side}" "cf        {side 6.560}"]
 }
 
 #------------------------------------------------------------------------------
@@ -202,37 +248,27 @@ tcltest::test tia_layout-compare-2 {an extracted value of zero fails} -body {
 
 tcltest::test tia_layout-build-1 {node a of the extracted tia_fb against the hand sum} -body {
     lassign [tl_mim_tt] ca cp
-    set cap [tl_node_cap [tl_extract] a $ca $cp]
-    set side [dict get $tia::params capacitor cf side]
-    set hand [expr {$ca * $side * $side + $cp * 4 * $side + [tl_hand_wiring]}]
+    set cap [tl_node_cap [tl_extract tia_fb [tl_cf_656]] a $ca $cp]
+    set side 6.56
+    set hand [expr {$ca * $side * $side + $cp * 4 * $side + [tl_hand_wiring 6.56]}]
     tl_within $hand [expr {[dict get $cap mim] + [dict get $cap wiring]}]
 } -result {within 10%}
 
 # The MIM is nine tenths of node a, so the wiring is held on its own too.
 tcltest::test tia_layout-build-2 {the wiring of node a alone against its hand sum} -body {
     lassign [tl_mim_tt] ca cp
-    set cap [tl_node_cap [tl_extract] a $ca $cp]
-    tl_within [tl_hand_wiring] [dict get $cap wiring]
+    set cap [tl_node_cap [tl_extract tia_fb [tl_cf_656]] a $ca $cp]
+    tl_within [tl_hand_wiring 6.56] [dict get $cap wiring]
 } -result {within 10%}
 
 # A copy of design/tia with Rf in two units of 5 um and Cf of 8 um drawn
 # with the same generator: the devices that Magic extracts follow the
 # copy's params.tcl with no other edit.
 tcltest::test tia_layout-sizes-1 {a size change in params.tcl reaches the layout} -body {
-    set out [scratch tl_sizes]
-    file delete -force [file join $out design] [file join $out lib]
-    file mkdir [file join $out design]
-    file copy [file join $::divmag_root design tia] [file join $out design tia]
-    file link -symbolic [file join $out lib] [file join $::divmag_root lib]
-    set params [file join $out design tia params.tcl]
-    set f [open $params r]
-    set text [read $f]
-    close $f
-    set text [string map {
-        "rf        {width 1p41 units 1 length 8.780}" "rf        {width 1p41 units 2 length 5.000}"
-        "cf        {side 6.560}" "cf        {side 8.000}"
-    } $text]
-    write_file $params $text
+    set side [format %.3f [dict get $tia::params capacitor cf side]]
+    set out [tl_design_copy tl_sizes [list \
+        "rf        {width 1p41 units 1 length 8.780}" "rf        {width 1p41 units 2 length 5.000}" \
+        "cf        {side $side}" "cf        {side 8.000}"]]
     run_magic [file join $out design tia layout.tcl] [list DIVMAG_OUT $out DIVMAG_CELLS tia_fb]
     set script [write_file [file join $out extract.tcl] [join {
         {cd $env(TL_OUT)}
@@ -291,6 +327,26 @@ proc tl_off_grid {path} {
 # The cg_w_halved patch halves the CG finger count, so its sizes must be
 # drawable too; a CG of 28.37 um in 8 fingers, as params.tcl first had it,
 # is not.
+# The fault's patch must make a drawn amplifier that still matches its
+# schematic, or the bandwidth row would judge a broken layout: with four
+# CG fingers the gate tracks once ended short of the vgcg spine, the gates
+# floated and the bandwidth fell to 70 MHz. signoff extract runs the match
+# and fails on a mismatch; the CG devices of the copy are counted.
+tcltest::test tia_layout-fault-1 {the cg_w_halved copy draws a tia_amp that matches its schematic} -body {
+    set netlist [tl_extract tia_amp {} cg_w_halved.patch]
+    set f [open $netlist r]
+    set text [read $f]
+    close $f
+    set widths {}
+    foreach line [split $text \n] {
+        if {[regexp {^X\S+ (\S+) (\S+) (\S+) \S+ sky130_fd_pr__nfet_01v8 .* w=([0-9.]+) l=0\.15} $line -> a g b w]
+                && [string match vgcg* $g] && ([string match inp* $a] || [string match inp* $b])} {
+            lappend widths $w
+        }
+    }
+    list [llength $widths] [lsort -unique $widths]
+} -result {4 3.55}
+
 tcltest::test tia_layout-grid-1 {every size of params.tcl and of the cg_w_halved patch lies on the primitives' grid} -body {
     set out [scratch tl_grid]
     file delete -force [file join $out design]

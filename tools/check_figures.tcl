@@ -18,6 +18,11 @@ namespace eval figures {
     # two-pole model, so the model's peaking is held only to 0.5 dB of the
     # ac bench's, in absolute terms.
     variable peaking_tol  0.5
+    # The closed loop of the extracted tia_amp and two tia_fb (ac_cells)
+    # against the extracted tia (ac): tia's own wiring is a few fF, so the
+    # bandwidth agrees within 5 percent and the peaking within 0.5 dB.
+    variable split_bw_tol   0.05
+    variable split_peak_tol 0.5
     variable supply_tol   0.01
     variable offset_rel   0.02
     variable offset_abs   0.05
@@ -30,7 +35,8 @@ namespace eval figures {
     variable noise_terms  {noise_rd_na noise_cg_na noise_ch1_na noise_ch2_na
                            noise_followers_na noise_bias_na noise_reference_na}
     # Device figures and noise terms come from the schematic runs of
-    # make levels, the rest from the sign-off run.
+    # make levels, the rest from the sign-off run, whose loop gain is that
+    # of the extracted cells and whose closed loop is the extracted tia.
     variable defaults {
         -run    build/signoff/tia/spec
         -levels build/levels/spec
@@ -184,6 +190,23 @@ proc figures::peaking {peaking_db t0 fc_mhz pm_deg} {
     set result [absolute peaking_db dB $peaking_db $model $peaking_tol]
     dict set result poles $poles
     return $result
+}
+
+# The split of the loop into cells (architecture, section 1.3; design
+# review, finding 10): the bandwidth and peaking of the closed loop of the
+# extracted cells against those of the extracted tia.
+proc figures::split_bw {cells_bw_mhz bw_mhz} {
+    variable split_bw_tol
+    set cells_bw_mhz [positive bw_3db_mhz $cells_bw_mhz]
+    set bw_mhz       [positive bw_3db_mhz $bw_mhz]
+    return [relative bw_3db_mhz MHz $cells_bw_mhz $bw_mhz $split_bw_tol]
+}
+
+proc figures::split_peaking {cells_peak_db peak_db} {
+    variable split_peak_tol
+    set cells_peak_db [number peaking_db $cells_peak_db]
+    set peak_db       [number peaking_db $peak_db]
+    return [absolute peaking_db dB $cells_peak_db $peak_db $split_peak_tol]
 }
 
 # Every vdd current passes one of the levels bench's summed branches once,
@@ -430,7 +453,7 @@ proc figures::main {arguments} {
         attempt tz $c tz_1mhz_ohm {
             lassign [pick [log $run ac $c] tz_1mhz_ohm] tz
             lassign [pick [log $run op $c] rf_ohm] rf
-            lassign [pick [log $levels loopgain $c] t0] t0
+            lassign [pick [log $run loopgain $c] t0] t0
             transimpedance $tz $rf $t0
         }
         attempt noise $c noise_sink_na {
@@ -451,10 +474,17 @@ proc figures::main {arguments} {
         attempt terms $c noise_terms {
             dict create figure noise_terms pass 1 terms [pick $post $noise_terms]
         }
+        # finding 10: the loop gain of the extracted cells against the
+        # closed-loop peaking of the extracted tia
         attempt peaking $c peaking_db {
             lassign [pick [log $run ac $c] peaking_db] peak
-            lassign [pick [log $levels loopgain $c] {t0 fc_mhz pm_deg}] t0 fc pm
+            lassign [pick [log $run loopgain $c] {t0 fc_mhz pm_deg}] t0 fc pm
             peaking $peak $t0 $fc $pm
+        }
+        foreach figure {bw_3db_mhz peaking_db} check {split_bw split_peaking} {
+            attempt split $c $figure {
+                $check {*}[pick [log $run ac_cells $c] $figure] {*}[pick [log $run ac $c] $figure]
+            }
         }
         attempt supply $c idd_ma {
             set rf2 [resistor [gmid::load $table] [dict get [resistors $params] ch2_rf]]

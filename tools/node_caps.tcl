@@ -3,12 +3,16 @@
 # node_caps.tcl    Extracted node capacitance against its budget
 #------------------------------------------------------------------------------
 
-# tclsh tools/node_caps.tcl NETLIST
+# tclsh tools/node_caps.tcl NETLIST [-prefix P]
+# tclsh tools/node_caps.tcl -joined TIA_NETLIST AMP_NETLIST FB_NETLIST
 #
 # Reads a flat extracted netlist (signoff extract) and prints, for every
 # budgeted node of each side, the wiring capacitance on the node and its RC
-# pieces NODE__*, with its budget. Exits 1 when a node is over its budget
-# and 2 when the netlist cannot be read or lacks a budgeted node.
+# pieces NODE__*, with its budget; in a netlist of tia, P is the prefix of
+# the nodes inside tia_amp (xamp_). With -joined it prints tia's own wiring
+# on each of the four joined nodes, the node in tia less the same node in
+# tia_amp and the tia_fb pin it joins, against 10 fF. Exits 1 when a node is
+# over, and 2 when a netlist cannot be read or lacks a node.
 
 namespace eval nodecaps {
     # node of each side (p, n) and its budget in fF, architecture section 1.5
@@ -22,6 +26,11 @@ namespace eval nodecaps {
         out {outp outn} 50
         in  {inp inn}   100
     }
+    # the ports of tia, and its joined nodes with the tia_fb pin each joins
+    variable ports {inp inn outp outn}
+    variable joins {inp b inn b outn a outp a}
+    # tia's own wiring on a joined node stays under this, in fF
+    variable joined_limit 10.0
     variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
 }
 
@@ -135,13 +144,17 @@ proc nodecaps::node_cap {parsed node {ca 0.0} {cp 0.0}} {
 # table
 #------------------------------------------------------------------------------
 
-# Rows {group node fF budget verdict} of every budgeted node.
-proc nodecaps::table {parsed} {
+# Rows {group node fF budget verdict} of every budgeted node. In a netlist
+# of tia the nodes inside tia_amp carry the instance's prefix, the ports
+# do not.
+proc nodecaps::table {parsed {prefix ""}} {
     variable budgets
+    variable ports
     set rows {}
     foreach {group nodes budget} $budgets {
         foreach node $nodes {
-            set ff [expr {[dict get [node_cap $parsed $node] wiring] * 1e15}]
+            set net [expr {$node in $ports ? $node : "$prefix$node"}]
+            set ff [expr {[dict get [node_cap $parsed $net] wiring] * 1e15}]
             # a node exactly at its budget is within, whatever the rounding of fF
             set within [expr {$ff <= $budget * (1 + 1e-9)}]
             lappend rows [list $group $node $ff $budget [expr {$within ? "within" : "OVER"}]]
@@ -150,12 +163,56 @@ proc nodecaps::table {parsed} {
     return $rows
 }
 
-proc nodecaps::main {argv} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh tools/node_caps.tcl NETLIST"
-        return 2
+# Rows {node fF limit verdict} of tia's own wiring on each joined node: the
+# node in the extracted tia less the same node in the extracted tia_amp and
+# the pin of tia_fb that it joins (architecture, section 1.3).
+proc nodecaps::joined {tia amp fb} {
+    variable joins
+    variable joined_limit
+    set rows {}
+    foreach {node pin} $joins {
+        set own [expr {([dict get [node_cap $tia $node] wiring]
+                        - [dict get [node_cap $amp $node] wiring]
+                        - [dict get [node_cap $fb $pin] wiring]) * 1e15}]
+        # under the limit: a node at it, whatever the rounding of fF, is over
+        set within [expr {$own < $joined_limit * (1 - 1e-9)}]
+        lappend rows [list $node $own $joined_limit [expr {$within ? "within" : "OVER"}]]
     }
-    if {[catch {table [read_netlist [lindex $argv 0]]} rows]} {
+    return $rows
+}
+
+proc nodecaps::usage {} {
+    puts stderr "usage: tclsh tools/node_caps.tcl NETLIST \[-prefix P\]\n\
+       tclsh tools/node_caps.tcl -joined TIA_NETLIST AMP_NETLIST FB_NETLIST"
+    return 2
+}
+
+proc nodecaps::main {argv} {
+    if {[lindex $argv 0] eq "-joined"} {
+        if {[llength $argv] != 4} {return [usage]}
+        if {[catch {
+            joined {*}[lmap path [lrange $argv 1 end] {read_netlist $path}]
+        } rows]} {
+            puts stderr $rows
+            return 2
+        }
+        puts [format "%-5s  %9s  %9s  %s" node "own fF" "limit fF" verdict]
+        set over 0
+        foreach row $rows {
+            lassign $row node ff limit verdict
+            puts [format "%-5s  %9.2f  %9g  %s" $node $ff $limit $verdict]
+            if {$verdict ne "within"} {incr over}
+        }
+        puts "[expr {[llength $rows] - $over}] of [llength $rows] joined nodes within [lindex $rows 0 2] fF"
+        return [expr {$over > 0}]
+    }
+    set prefix ""
+    if {[llength $argv] == 3 && [lindex $argv 1] eq "-prefix"} {
+        set prefix [lindex $argv 2]
+    } elseif {[llength $argv] != 1} {
+        return [usage]
+    }
+    if {[catch {table [read_netlist [lindex $argv 0]] $prefix} rows]} {
         puts stderr $rows
         return 2
     }

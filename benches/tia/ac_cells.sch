@@ -38,7 +38,8 @@ C {lab_pin.sym} 600 430 0 0 {name=l242 sig_type=std_logic lab=0}
 C {isource.sym} 720 400 0 0 {name=Iin value="dc 0 ac 1"}
 C {lab_pin.sym} 720 370 0 0 {name=l243 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 720 430 0 0 {name=l244 sig_type=std_logic lab=inn}
-C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".control
+C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".options klu
+.control
 ac dec 50 1e5 1e10
 let tz = abs(v(outp) - v(outn))
 meas ac tz_1mhz_ohm find tz at=1e6

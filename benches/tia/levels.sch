@@ -37,7 +37,8 @@ C {lab_pin.sym} 720 430 0 0 {name=l182 sig_type=std_logic lab=0}
 C {isource.sym} 840 400 0 0 {name=Iin value="0"}
 C {lab_pin.sym} 840 370 0 0 {name=l183 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 840 430 0 0 {name=l184 sig_type=std_logic lab=inn}
-C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".control
+C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".options klu
+.control
 op
 let idd_ma = -i(vvdd) * 1e3
 let cg_ma = @m.xdut.xamp.xmcgp.msky130_fd_pr__nfet_01v8[id] * 1e3

@@ -47,7 +47,8 @@ C {lab_pin.sym} 960 430 0 0 {name=l105 sig_type=std_logic lab=inp}
 C {isource.sym} 1080 400 0 0 {name=Itn value="dc 0 ac 0"}
 C {lab_pin.sym} 1080 370 0 0 {name=l106 sig_type=std_logic lab=0}
 C {lab_pin.sym} 1080 430 0 0 {name=l107 sig_type=std_logic lab=inn}
-C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".control
+C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".options klu
+.control
 ac dec 50 1e5 1e10
 let vx1 = v(inp)
 let ip1 = i(vtp)

@@ -65,9 +65,17 @@ proc bench::sources {first} {
     return $k
 }
 
+# KLU, ngspice's sparse solver, for every bench but the noise benches,
+# whose analysis ngspice refuses under KLU: the extracted tia holds some
+# 32,000 wiring resistors, and an operating point of one mismatch sample
+# took 157 s with the default solver and 40 s with KLU, to the same figures
+# within 1e-6 (a run of the offset bench, 2026-12-24).
 proc bench::write {name title control} {
     variable version
     variable lines
+    if {$name ni {noise terms}} {
+        set control ".options klu\n$control"
+    }
     set code [string map {\" \\\"} $control]
     set text [list $version "G {}" "K {}" "V {}" "S {}" "E {}" \
         "T {$title} 0 -120 0 0 0.4 0.4 {}" {*}$lines \
@@ -162,6 +170,37 @@ print idd_ma cg_ma iref_ua rf_ohm rf_dc_ua
 } [margin_lines] {
 .endc
 }]
+}
+
+# The PTAT core current of the reference, from ports and nets alone so
+# that it runs on the extracted tia: the drop across the string Rsh of
+# branch a (da to ea) over the resistance of a bench copy of that string,
+# which carries 1 V. The copy has its own mismatch draw, a small share of
+# the spread that the stretch row reads.
+proc bench::reference {} {
+    variable lines
+    op_circuit
+    set res [dict get $tia::params resistor ref_shift]
+    set x 1200
+    set nodes [list rsa]
+    for {set k 1} {$k < [dict get $res units]} {incr k} {lappend nodes rsa_$k}
+    lappend nodes 0
+    for {set k 0} {$k < [dict get $res units]} {incr k} {
+        lappend lines "C {sky130_fd_pr/res_high_po_[dict get $res width].sym} $x 700 0 0\
+            {name=Rcopy_[expr {$k + 1}]\nL=[dict get $res length]\nmodel=res_high_po_[dict get $res width]\nspiceprefix=X\nmult=1}"
+        label $x 670 [lindex $nodes $k]
+        label $x 730 [lindex $nodes [expr {$k + 1}]]
+        label [expr {$x - 20}] 700 0
+        incr x 240
+    }
+    element vsource.sym Vrs 1 rsa 0 12 " savecurrent=false"
+    write reference "divmag tia PTAT core current from net voltages" {.control
+op
+let rsh_ohm = 1 / abs(i(vrs))
+let iptat_ua = (v(xdut.xamp.da) - v(xdut.xamp.ea)) / rsh_ohm * 1e6
+print rsh_ohm iptat_ua
+.endc
+}
 }
 
 #------------------------------------------------------------------------------
@@ -398,7 +437,7 @@ op
 let vos_mv = (v(outp) - v(outn)) * 1e3
 let vos_abs_mv = abs(vos_mv)
 print vos_abs_mv vos_mv
-dc iin -40u 40u 0.5u
+dc iin -40u 40u 4u
 let vd = v(outp) - v(outn)
 meas dc i_null when vd = 0 cross=1
 meas dc vd_low find vd at=-10u
@@ -435,6 +474,6 @@ print psrr_10mhz_db
 }
 
 set outdir [expr {[llength $argv] ? [lindex $argv 0] : $here}]
-foreach name {op startup ac noise loopgain step offset psrr levels terms startup_ref ac_cells} {
+foreach name {op startup ac noise loopgain step offset psrr levels terms startup_ref ac_cells reference} {
     bench::$name
 }

@@ -30,12 +30,13 @@ C {lab_pin.sym} 600 430 0 0 {name=l141 sig_type=std_logic lab=0}
 C {isource.sym} 720 400 0 0 {name=Iin value="0"}
 C {lab_pin.sym} 720 370 0 0 {name=l142 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 720 430 0 0 {name=l143 sig_type=std_logic lab=inn}
-C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".control
+C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".options klu
+.control
 op
 let vos_mv = (v(outp) - v(outn)) * 1e3
 let vos_abs_mv = abs(vos_mv)
 print vos_abs_mv vos_mv
-dc iin -40u 40u 0.5u
+dc iin -40u 40u 4u
 let vd = v(outp) - v(outn)
 meas dc i_null when vd = 0 cross=1
 meas dc vd_low find vd at=-10u

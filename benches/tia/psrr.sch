@@ -30,7 +30,8 @@ C {lab_pin.sym} 600 430 0 0 {name=l159 sig_type=std_logic lab=0}
 C {isource.sym} 720 400 0 0 {name=Iin value="0"}
 C {lab_pin.sym} 720 370 0 0 {name=l160 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 720 430 0 0 {name=l161 sig_type=std_logic lab=inn}
-C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".control
+C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".options klu
+.control
 ac dec 20 1e6 1e8
 let gain = abs(v(outp) - v(outn)) / abs(v(vdd))
 meas ac gain_10mhz find gain at=10e6

@@ -30,7 +30,8 @@ C {lab_pin.sym} 600 430 0 0 {name=l39 sig_type=std_logic lab=0}
 C {isource.sym} 720 400 0 0 {name=Iin value="0"}
 C {lab_pin.sym} 720 370 0 0 {name=l40 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 720 430 0 0 {name=l41 sig_type=std_logic lab=inn}
-C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".control
+C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".options klu
+.control
 op
 let idd_op_ma = -i(vvdd) * 1e3
 let vocm_op_v = (v(outp) + v(outn)) / 2

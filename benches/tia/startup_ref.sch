@@ -30,7 +30,8 @@ C {lab_pin.sym} 600 430 0 0 {name=l218 sig_type=std_logic lab=0}
 C {isource.sym} 720 400 0 0 {name=Iin value="0"}
 C {lab_pin.sym} 720 370 0 0 {name=l219 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 720 430 0 0 {name=l220 sig_type=std_logic lab=inn}
-C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".control
+C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".options klu
+.control
 op
 let iref_op_ua = abs(@m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[id]) * 1e6
 print iref_op_ua

@@ -30,7 +30,8 @@ C {lab_pin.sym} 600 430 0 0 {name=l123 sig_type=std_logic lab=0}
 C {isource.sym} 720 400 0 0 {name=Iin value="pulse(0 10u 100p 1p 1p 10n 20n)"}
 C {lab_pin.sym} 720 370 0 0 {name=l124 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 720 430 0 0 {name=l125 sig_type=std_logic lab=inn}
-C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".control
+C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".options klu
+.control
 tran 1p 3n
 let vd = v(outn) - v(outp)
 meas tran v0 avg vd from=0 to=90p

@@ -10,7 +10,11 @@
 namespace eval layout {
     variable here [file dirname [file normalize [info script]]]
     variable root [file normalize [file join $here .. ..]]
-    variable cells {tia_fb tia_amp}
+    variable cells {tia_fb tia_amp tia}
+    # cells drawn in this session, and what tia reads from them
+    variable drawn {}
+    variable fb_pads  {}
+    variable amp_pads {}
 
     # tia_fb spacing, um
     variable fb_gap       1.5   ;# Rf array to Cf array
@@ -19,6 +23,9 @@ namespace eval layout {
     variable fb_clearance 0.6   ;# guard ring from the feedback network
     variable fb_ring      0.44  ;# ring band width
     variable fb_port      1.0   ;# port pads outside the ring
+    # The vss pad of tia_fb lies this far outside a, on the side away from
+    # b; tia_amp's vss feed meets it there in tia.
+    variable fb_vss_offset 7.06
 
     # tia_amp wiring, um
     variable amp_wire     0.5   ;# signal wires on metal2 and metal3, a via pad wide
@@ -37,14 +44,14 @@ namespace eval layout {
 
     # Spine x of each net, um. A p-half net runs at -x and its n-half
     # twin at +x; the shared nets take the x given, with its sign. The
-    # output ports stand 6.44 um outside the input ports, the spacing of
-    # tia_fb's a and b.
+    # output ports stand outside the input ports by the spacing of tia_fb's
+    # a and b pads, which layout::tia_amp sets from the drawn tia_fb.
     variable amp_spines {
         inp   3.0   d1    1.5   x1    3.0   y1    1.5
         b     3.0   x2    1.5   y2    3.0   out   1.5
         s1    6.0   s2   -6.0   vgcg  7.0   s3   -8.0   s4   9.0
         bout 12.0   vss  14.0   vdd  16.0   d1cap 38.5
-        port_in 43.0   port_out 49.44  nbias_in -52.5   vgcg_in -53.4
+        port_in 43.0   port_out {}     nbias_in -52.5   vgcg_in -53.4
         vss_link -47.0
     }
 }
@@ -178,8 +185,18 @@ proc layout::tia_fb {} {
     }
     lassign [divmag::port_of $ring vss] layer vss_box
     dict set ports vss [list $layer {*}$vss_box]
+
+    # the ring's bottom side down to a metal1 pad at the bottom edge, which
+    # tia_amp's vss feed meets in tia
+    variable fb_vss_offset
+    variable fb_pads
+    set xv [divmag::ongrid [expr {[lindex [dict get $net a] 0] - $fb_vss_offset}]]
+    set pad [list metal1 [expr {$xv - 0.25}] [expr {$ypad - 0.25}] [expr {$xv + 0.25}] [expr {$ypad + 0.25}]]
+    divmag::rect metal1 [expr {$xv - 0.25}] [expr {$ypad - 0.25}] [expr {$xv + 0.25}] [expr {$gy0 + $fb_ring / 2.0}]
     divmag::add_ports $ports [dict get $tia::ports tia_fb]
-    return [cell_bbox]
+    set bbox [cell_bbox]
+    set fb_pads [dict merge $ports [dict create vss_pad $pad bbox $bbox]]
+    return $bbox
 }
 
 #------------------------------------------------------------------------------
@@ -364,8 +381,16 @@ proc layout::put {part dx dy} {
 }
 
 # A via from a track of a part up to metal3 at x; returns the track's y.
+# A track that ends short of x, as those of a narrower pair may, is run
+# out to it on metal2 first.
 proc layout::land {part name x} {
     set y [track_y $part $name]
+    lassign [track $part $name] x0 y0 x1 y1
+    if {$x > $x1} {
+        divmag::rect metal2 [expr {$x1 - 0.3}] $y0 [expr {$x + 0.3}] $y1
+    } elseif {$x < $x0} {
+        divmag::rect metal2 [expr {$x - 0.3}] $y0 [expr {$x0 + 0.3}] $y1
+    }
     divmag::via_at m2 m3 $x $y
     return $y
 }
@@ -997,6 +1022,26 @@ proc layout::amp_ports {ytop ybottom} {
         set x [expr {-[spine $net]}]
         dict set ports $net [list metal4 [expr {$x - 0.5}] $ybottom [expr {$x + 0.5}] [expr {$ybottom + 1.0}]]
     }
+
+    # vss feeds of the two tia_fb rings: the top vss strap run out past the
+    # output ports and up to a via stack just under the top edge, whose
+    # metal1 pad meets tia_fb's ring pad in tia
+    variable amp_strap
+    variable amp_yvss
+    variable amp_pads
+    variable fb_vss_offset
+    set yfeed [expr {$ytop - 0.4}]
+    set feeds {}
+    foreach sign {-1 1} {
+        set x [divmag::ongrid [expr {$sign * ([spine port_out] + $fb_vss_offset)}]]
+        divmag::path metal4 [list [expr {$sign * [spine vss]}] $amp_yvss $x $amp_yvss $x \
+            [expr {$yfeed - $amp_strap / 2.0}]] $amp_strap
+        divmag::via_at m1 m4 $x $yfeed
+        set half [expr {[divmag::area_side m1] / 2.0}]
+        dict set feeds [expr {$sign < 0 ? "vss_feed_p" : "vss_feed_n"}] [list metal1 \
+            [expr {$x - $half}] [expr {$yfeed - $half}] [expr {$x + $half}] [expr {$yfeed + $half}]]
+    }
+    set amp_pads [dict merge $ports $feeds]
     divmag::add_ports $ports [dict get $tia::ports tia_amp]
 }
 
@@ -1010,6 +1055,17 @@ proc layout::tia_amp {} {
     set amp_at [dict create]
     set amp_marks [dict create]
     set amp_links [dict create]
+    # tia_fb first: the output ports take its pad spacing
+    variable drawn
+    variable fb_pads
+    variable amp_spines
+    if {"tia_fb" ni $drawn} {
+        layout::tia_fb
+        lappend drawn tia_fb
+    }
+    set xa [divmag::box_centre [lrange [dict get $fb_pads a] 1 end]]
+    set xb [divmag::box_centre [lrange [dict get $fb_pads b] 1 end]]
+    dict set amp_spines port_out [divmag::ongrid [expr {[spine port_in] + [lindex $xb 0] - [lindex $xa 0]}]]
     set amp_pairs [dict create cg nfet ch1in nfet ch1fb nfet buf nfet ch2in pfet \
                        ch2fb nfet out nfet mpab pfet mrout pfet meab nfet mtail nfet \
                        msi pfet msu nfet mrep nfet]
@@ -1033,6 +1089,134 @@ proc layout::tia_amp {} {
 }
 
 #------------------------------------------------------------------------------
+# tia: one tia_amp and two tia_fb, abutted
+#------------------------------------------------------------------------------
+
+# Each tia_fb stands on tia_amp's top edge with its a and b pads on the
+# output and input pads of its half, so that the two cells' pads coincide
+# and tia draws no wire of its own: fbp unmirrored over the p half (a on
+# outn, b on inp), fbn mirrored over the n half (a on outp, b on inn). Its
+# ring's vss pad lands on tia_amp's vss feed the same way. The ports are
+# labelled on the joined pads and on tia_amp's supply pads.
+proc layout::tia {} {
+    variable drawn
+    variable fb_pads
+    variable amp_pads
+    foreach cell {tia_fb tia_amp} {
+        if {$cell ni $drawn} {
+            layout::$cell
+            lappend drawn $cell
+        }
+    }
+    open_cell tia
+
+    # tia_amp where it was drawn
+    divmag::place_named tia_amp 0 0 amp
+
+    # each tia_fb by its a pad onto the output pad of its half; x of a pad
+    # of tia_fb is its box centre, mirrored about x = 0 for fbn
+    lassign [lrange [dict get $fb_pads a] 1 end] ax0 ay0 ax1 ay1
+    set xa [expr {($ax0 + $ax1) / 2.0}]
+    set ya [expr {($ay0 + $ay1) / 2.0}]
+    set joins {}
+    set edges {}
+    foreach id {fbp fbn} out {outn outp} in {inp inn} mirror {0 1} {
+        lassign [lrange [dict get $amp_pads $out] 1 end] ox0 oy0 ox1 oy1
+        set xo [expr {($ox0 + $ox1) / 2.0}]
+        set yo [expr {($oy0 + $oy1) / 2.0}]
+        set dx [divmag::ongrid [expr {$mirror ? $xo + $xa : $xo - $xa}]]
+        set dy [divmag::ongrid [expr {$yo - $ya}]]
+        place_fb $id $dx $dy $mirror
+        lassign [fb_box [dict get $fb_pads bbox] $dx $dy $mirror] bx0 - bx1 -
+        dict set edges $in [expr {$mirror ? $bx0 : $bx1}]
+        dict set joins $out [dict get $amp_pads $out]
+        dict set joins $in  [dict get $amp_pads $in]
+        # the fb pads must land on tia_amp's pads of the same nets
+        set feed [expr {$mirror ? "vss_feed_n" : "vss_feed_p"}]
+        foreach {pad net} [list a $out b $in vss_pad $feed] {
+            set box [lrange [dict get $fb_pads $pad] 1 end]
+            set moved [fb_box $box $dx $dy $mirror]
+            set target [lrange [dict get $amp_pads $net] 1 end]
+            if {![boxes_meet $moved $target]} {
+                error "tia: tia_fb pad $pad of $id at [divmag::fmt $moved] misses                       tia_amp's $net pad at [divmag::fmt $target]"
+            }
+        }
+    }
+    foreach net {vdd vss} {dict set joins $net [dict get $amp_pads $net]}
+    set ports [tia_pins $joins $edges]
+    divmag::add_ports $ports [dict get $tia::ports tia]
+    return [cell_bbox]
+}
+
+# The joined pads lie under the tia_fb cells, so each signal is brought to
+# the top edge in the gap between them: the input on metal2 from its pad,
+# the output on metal4 from a via on its pad, each a short run beside the
+# inner edge of its tia_fb, which edges gives by input net. Returns the
+# port boxes, the signal ports at the top edge.
+proc layout::tia_pins {joins edges} {
+    variable fb_wire
+    lassign [cell_bbox] - - - ytop
+    set ports [dict create vdd [dict get $joins vdd] vss [dict get $joins vss]]
+    set half [expr {$fb_wire / 2.0}]
+    foreach in {inp inn} out {outn outp} sign {-1 1} {
+        lassign [lrange [dict get $joins $in] 1 end] x0 y0 x1 y1
+        set yin [expr {($y0 + $y1) / 2.0}]
+        set xin [expr {($x0 + $x1) / 2.0}]
+        lassign [lrange [dict get $joins $out] 1 end] x0 y0 x1 y1
+        set yout [expr {($y0 + $y1) / 2.0}]
+        set xout [expr {($x0 + $x1) / 2.0}]
+        # the output rises through the via into tia_fb's bottom margin, where
+        # no metal4 of either cell lies, and runs in to the gap; the input
+        # runs in on its pad's row
+        set inner [dict get $edges $in]
+        set xo [divmag::ongrid [expr {$inner - $sign * 0.5}]]
+        set xi [divmag::ongrid [expr {$inner - $sign * 1.35}]]
+        set yh [expr {$yout + 0.5}]
+        divmag::via_at m2 m4 $xout $yout
+        divmag::path metal4 [list $xout $yout $xout $yh $xo $yh $xo [expr {$ytop - $half}]] $fb_wire
+        divmag::path metal2 [list $xin $yin $xi $yin $xi [expr {$ytop - $half}]] $fb_wire
+        dict set ports $in  [list metal2 [expr {$xi - $half}] [expr {$ytop - 2 * $half}] \
+                                 [expr {$xi + $half}] $ytop]
+        dict set ports $out [list metal4 [expr {$xo - $half}] [expr {$ytop - 2 * $half}] \
+                                 [expr {$xo + $half}] $ytop]
+    }
+    return $ports
+}
+
+# A box of tia_fb placed at dx dy, mirrored about x = 0 first when asked.
+proc layout::fb_box {box dx dy mirror} {
+    lassign $box x0 y0 x1 y1
+    if {$mirror} {
+        lassign [list [expr {-$x1}] [expr {-$x0}]] x0 x1
+    }
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+proc layout::boxes_meet {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    return [expr {$ax0 < $bx1 - 1e-6 && $bx0 < $ax1 - 1e-6
+                  && $ay0 < $by1 - 1e-6 && $by0 < $ay1 - 1e-6}]
+}
+
+# tia_fb as instance id, its origin at dx dy, mirrored about its own
+# x = 0 when asked (getcell's h orientation).
+proc layout::place_fb {id dx dy mirror} {
+    select clear
+    box values [divmag::um $dx] [divmag::um $dy] [divmag::um $dx] [divmag::um $dy]
+    if {$mirror} {
+        getcell tia_fb child 0 0 parent [divmag::um $dx] [divmag::um $dy] h
+    } else {
+        getcell tia_fb child 0 0 parent [divmag::um $dx] [divmag::um $dy]
+    }
+    identify $id
+    if {[list $id tia_fb] ni [lindex [what -list] 2]} {
+        error "tia: instance id $id of tia_fb is taken"
+    }
+    select clear
+}
+
+#------------------------------------------------------------------------------
 # main
 #------------------------------------------------------------------------------
 
@@ -1048,11 +1232,44 @@ proc layout::write_cell {cell out} {
     close $fh
 }
 
+# The LEF abstract of the top cell, every layer but the pins hidden under
+# obstructions, with a first line that names its generator; the copy in
+# lef/ is committed and sign-off compares the two.
+proc layout::write_lef {cell out} {
+    set path [file join $out $cell.lef]
+    lef write $path -hide
+    set fh [open $path r]
+    set text [read $fh]
+    close $fh
+    set fh [open $path w]
+    puts $fh "# Generated by make layout (design/tia/layout.tcl, Magic's lef write -hide); do not edit."
+    puts -nonewline $fh $text
+    close $fh
+}
+
+# Magic writes a cell's GDS right only once a session: a later gds write
+# of a cell that holds it leaves the resistor marker of its res_high_po
+# split (rpm.1a in drc, res_generic_po in lvs). So the drawing session
+# saves every cell as .mag in OUT/mag, and each cell is written from there
+# by a session of its own (DIVMAG_WRITE=CELL), tia's with its LEF.
+proc layout::write_session {cell out} {
+    set magdir [file join $out mag]
+    addpath $magdir
+    load $cell
+    write_cell $cell $out
+    if {$cell eq "tia"} {write_lef $cell $out}
+}
+
 proc layout::main {} {
     variable cells
     variable root
+    variable here
     set out [file join $root build tia]
     if {[info exists ::env(DIVMAG_OUT)]} {set out $::env(DIVMAG_OUT)}
+    set out [file normalize $out]
+    if {[info exists ::env(DIVMAG_WRITE)]} {
+        return [write_session $::env(DIVMAG_WRITE) $out]
+    }
     set wanted $cells
     if {[info exists ::env(DIVMAG_CELLS)] && $::env(DIVMAG_CELLS) ne ""} {
         set wanted $::env(DIVMAG_CELLS)
@@ -1060,10 +1277,31 @@ proc layout::main {} {
     foreach cell $wanted {
         if {$cell ni $cells} {error "layout: no layout procedure for cell \"$cell\""}
     }
-    file mkdir $out
+    set magdir [file join $out mag]
+    file delete -force $magdir
+    file mkdir $magdir
+    cd $magdir
+    variable drawn
     foreach cell $wanted {
-        layout::$cell
-        write_cell $cell $out
+        if {$cell ni $drawn} {
+            layout::$cell
+            lappend drawn $cell
+        }
+    }
+    writeall force
+    foreach cell $cells {
+        if {$cell ni $drawn} continue
+        set log [file join $out write_$cell.log]
+        # the command line of tools/magic.sh, which a copy of design/tia
+        # drawn elsewhere may not have beside it
+        if {[catch {exec env DIVMAG_WRITE=$cell DIVMAG_OUT=$out magic -dnull -noconsole \
+                        -rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
+                        [file join $here layout.tcl] < /dev/null > $log 2>@1} message]} {
+            error "writing $cell failed ($message); see $log"
+        }
+        if {![file exists [file join $out $cell.gds]]} {
+            error "writing $cell left no GDS; see $log"
+        }
     }
 }
 

@@ -15,6 +15,9 @@
 # For the layout every finger W lies on the 0.01 um grid of the primitives
 # and every pair has a finger count that a common-centroid pattern takes;
 # Cdom is two equal squares a side so that cap_array can centre the pair.
+# Cf was trimmed again by the closed-loop sweep on the extracted tia_amp
+# (make cf-extracted, 2026-12-24; doc/tia.md, section 14): 240 fF at tt, a
+# 10.80 um square, in place of the grid point's 90 fF.
 # Values are per side unless a comment says otherwise.
 
 namespace eval tia {
@@ -90,7 +93,7 @@ dict set tia::params resistor {
 # than one
 dict set tia::params capacitor {
     cdom      {side 15.060 units 2}
-    cf        {side 6.560}
+    cf        {side 10.800}
 }
 
 # replica of the CG device and its sink (ratio units of the sink in
