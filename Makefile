@@ -14,9 +14,9 @@ PRIM_GDS   := $(PRIM_CELLS:%=build/primitives/%.gds)
 LIB_TCL    := $(wildcard lib/*.tcl)
 CONFIGS    := signoff/primitives.toml signoff/tia.toml signoff/crossing.toml
 
-.PHONY: all primitives tables sizing bench-sizing schematics benches netlists layout cf cf-extracted test signoff levels check-figures check-guard pictures clean
+.PHONY: all primitives tables sizing bench-sizing schematics benches netlists layout models fit-model cf cf-extracted test signoff levels check-figures check-guard pictures clean
 
-all: primitives tables sizing netlists layout
+all: primitives tables sizing netlists layout models
 	$(MAKE) signoff
 	$(MAKE) levels
 	$(MAKE) check-figures
@@ -131,6 +131,27 @@ cf-extracted: layout netlists
 		-out build/cf/extracted -from 80f -to 300f -count 12
 
 #------------------------------------------------------------------------------
+# two-pole model
+#------------------------------------------------------------------------------
+
+OPENVAF    := openvaf
+MODEL_RUNS := build/signoff/tia/spec/model
+
+models: build/models/tia_2pole.osdi
+
+# generic code, so that the library loads on any x86-64 machine
+build/models/tia_2pole.osdi: models/tia_2pole.va
+	@mkdir -p build/models
+	$(OPENVAF) --target_cpu generic -o $@ $< > build/models/tia_2pole.log 2>&1 \
+		|| { cat build/models/tia_2pole.log; exit 1; }
+
+# Refits the committed view to the extracted curves that the model bench
+# of the last sign-off run of tia kept.
+fit-model:
+	$(TCLSH) tools/fit_model.tcl -out models/tia_2pole_params.txt \
+		$(foreach corner,tt ss_125c ff_m40c,$(corner)=$(MODEL_RUNS)/$(corner)/tz_extracted.txt)
+
+#------------------------------------------------------------------------------
 # guard-ring rule
 #------------------------------------------------------------------------------
 
@@ -160,7 +181,7 @@ test: netlists
 	$(TCLSH) tests/run.tcl
 
 # Every configuration is run whole; the target fails when any run fails.
-signoff: primitives netlists layout
+signoff: primitives netlists layout models
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \

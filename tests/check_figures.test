@@ -149,70 +149,6 @@ tcltest::test check_figures-resistor-width {a width the table lacks fails} -body
 } -returnCodes error -match glob -result {table */res.tbl has no rows with w = 2.85 (tabled w: 1.41)}
 
 #------------------------------------------------------------------------------
-# phase margin against peaking
-#------------------------------------------------------------------------------
-
-# Crossover and margin of T0 / ((1 + s/p1)(1 + s/p2)): with u = f^2,
-# u^2 / (p1 p2)^2 + u (1/p1^2 + 1/p2^2) + 1 - T0^2 = 0.
-proc figures_loop {t0 p1 p2} {
-    set a [expr {1.0 / ($p1 * $p1 * $p2 * $p2)}]
-    set b [expr {1.0 / ($p1 * $p1) + 1.0 / ($p2 * $p2)}]
-    set c [expr {1.0 - $t0 * $t0}]
-    set fc [expr {sqrt((-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a))}]
-    set pm [expr {180.0 - (atan($fc / $p1) + atan($fc / $p2)) * 180.0 / acos(-1)}]
-    return [list $fc $pm]
-}
-
-proc figures_near {values wants tolerance} {
-    lmap value $values want $wants {
-        expr {abs($value / $want - 1) <= $tolerance ? "ok" : "$value against $want"}
-    }
-}
-
-# T0 3 and two poles of 100 MHz: 1 + (f/100 MHz)^2 = 3 at crossover, so
-# f = 141.4 MHz and the margin is 180 - 2 atan(1.414) = 70.53 degrees.
-# T0 9 and the same poles: 1 + (f/100 MHz)^2 = 9, so f = 282.8 MHz and
-# the margin is 180 - 2 atan(2.828) = 38.94 degrees.
-tcltest::test check_figures-loop-hand {hand figures of two equal poles} -body {
-    list [figures_near [figures_loop 3 100e6 100e6] {141.42e6 70.53} 0.001] \
-        [figures_near [figures_loop 9 100e6 100e6] {282.84e6 38.94} 0.001]
-} -result {{ok ok} {ok ok}}
-
-tcltest::test check_figures-poles-equal {equal poles recovered within 1 percent} -body {
-    list [figures_near [figures::two_pole 3 141.421e6 70.529] {100e6 100e6} 0.01] \
-        [figures_near [figures::two_pole 9 {*}[figures_loop 9 100e6 100e6]] {100e6 100e6} 0.01]
-} -result {{ok ok} {ok ok}}
-
-tcltest::test check_figures-poles-unequal {unequal poles in either order come back sorted} -body {
-    list [figures_near [figures::two_pole 5 {*}[figures_loop 5 50e6 400e6]] {50e6 400e6} 0.01] \
-        [figures_near [figures::two_pole 5 {*}[figures_loop 5 400e6 50e6]] {50e6 400e6} 0.01] \
-        [figures_near [figures::two_pole 2.2 {*}[figures_loop 2.2 170e6 450e6]] {170e6 450e6} 0.01]
-} -result {{ok ok} {ok ok} {ok ok}}
-
-# A margin of 20 degrees at T0 3 needs complex poles, and 100 degrees at
-# T0 30 a second pole past infinity; T0 below 1 never crosses.
-tcltest::test check_figures-poles-none {loops that two real poles cannot give} -body {
-    lmap case {{3 100e6 20} {30 100e6 100} {0.8 100e6 90} {3 100e6 180}} {
-        catch {figures::two_pole {*}$case} message
-        lindex [split $message ,] 0
-    }
-} -result {{no two-pole loop with real poles has T0 3.0} {no two-pole loop with finite poles has T0 30.0} {no two-pole loop with real poles has T0 0.8} {no two-pole loop has a phase margin of 180.0 deg}}
-
-# The closed loop of T0 9 on two 100 MHz poles has Q = sqrt(10)/2, so it
-# peaks by Q / sqrt(1 - 1/(4 Q^2)) = 5/3, or 4.437 dB.
-tcltest::test check_figures-peaking-band {0.49 dB passes, 0.51 dB fails, either way} -body {
-    lassign [figures_loop 9 100e6 100e6] fc pm
-    set fc_mhz [expr {$fc / 1e6}]
-    set model [dict get [figures::peaking 4.45 9 $fc_mhz $pm] model]
-    list [format %.3f $model] {*}[lmap d {0.49 -0.49 0.51 -0.51} {
-        figures_verdict [figures::peaking [expr {$model + $d}] 9 $fc_mhz $pm]
-    }]
-} -result {4.437 1 1 0 0}
-
-tcltest::test check_figures-peaking-none {no two-pole loop fails the check} -body {
-    figures::peaking 0 3 100 20
-} -returnCodes error -match glob -result {no two-pole loop with real poles*}
-
 #------------------------------------------------------------------------------
 # supply current
 #------------------------------------------------------------------------------
@@ -289,16 +225,16 @@ tcltest::test check_figures-log-missing {a missing log fails} -body {
     figures::pick [file join [scratch figures_log_missing] run.log] {t0}
 } -returnCodes error -match glob -result {*/figures_log_missing/run.log is missing}
 
-# the split of the loop into cells against the whole tia (finding 10)
-tcltest::test check_figures-split-band {cells within 5 percent and 0.5 dB of tia pass, just past fail, either way} -body {
-    list [figures_verdict [figures::split_bw 419.9 400]] [figures_verdict [figures::split_bw 420.1 400]] \
-         [figures_verdict [figures::split_bw 380.1 400]] [figures_verdict [figures::split_bw 379.9 400]] \
-         [figures_verdict [figures::split_peaking 0.49 0]] [figures_verdict [figures::split_peaking 0.51 0]] \
-         [figures_verdict [figures::split_peaking 0.2 0.69]] [figures_verdict [figures::split_peaking 0.2 0.71]]
+# a closed loop against the whole tia's (finding 10)
+tcltest::test check_figures-split-band {a closed loop within 5 percent and 0.5 dB of the tia's passes, just past fails, either way} -body {
+    list [figures_verdict [figures::closed_bw 419.9 400]] [figures_verdict [figures::closed_bw 420.1 400]] \
+         [figures_verdict [figures::closed_bw 380.1 400]] [figures_verdict [figures::closed_bw 379.9 400]] \
+         [figures_verdict [figures::closed_peaking 0.49 0]] [figures_verdict [figures::closed_peaking 0.51 0]] \
+         [figures_verdict [figures::closed_peaking 0.2 0.69]] [figures_verdict [figures::closed_peaking 0.2 0.71]]
 } -result {1 0 1 0 1 0 1 0}
 
 tcltest::test check_figures-split-garbled {a garbled or zero bandwidth fails} -body {
-    lmap args {{abc 400} {400 0} {0.1x 0.2}} proc {split_bw split_bw split_peaking} {
+    lmap args {{abc 400} {400 0} {0.1x 0.2}} proc {closed_bw closed_bw closed_peaking} {
         catch {figures::$proc {*}$args} message
         set message
     }
@@ -312,53 +248,52 @@ tcltest::test check_figures-cli-pass {the case folder passes every check} -body 
     lassign [figures_case_run [figures_copy clean]] status output
     set lines [split $output \n]
     list $status [lindex $lines end] \
-        [llength [lsearch -all -regexp $lines {^(bandwidth|tz|noise|peaking|split|supply) +(tt|ss_125c|ff_m40c) .* pass$}]] \
+        [llength [lsearch -all -regexp $lines {^(bandwidth|tz|noise|loop|split|supply) +(tt|ss_125c|ff_m40c) .* pass$}]] \
         [llength [lsearch -all -regexp $lines {^offset +tt_sample_[123] .* pass$}]] \
-        [llength [lsearch -all -regexp $lines {^  (tt|ss_125c|ff_m40c) +noise_rd_na [0-9.]+, noise_cg_na }]] \
-        [llength [lsearch -all -regexp $lines {^  (tt|ss_125c|ff_m40c) +p1 [0-9.]+ MHz, p2 [0-9.]+ MHz$}]]
-} -result {0 {30 of 30 checks passed, 0 failed} 27 3 3 3}
+        [llength [lsearch -all -regexp $lines {^  (tt|ss_125c|ff_m40c) +noise_rd_na [0-9.]+, noise_cg_na }]]
+} -result {0 {33 of 33 checks passed, 0 failed} 30 3 3}
 
 tcltest::test check_figures-cli-figure {a missing figure fails its check} -body {
     set dir [figures_copy no_figure]
     figures_edit [file join $dir run step ss_125c run.log] {^rise_ps = .*\n} {}
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{bandwidth ss_125c rise_ps - - - - FAIL run/step/ss_125c/run.log has no figure rise_ps}} {29 of 30 checks passed, 1 failed}}
+} -result {1 {{bandwidth ss_125c rise_ps - - - - FAIL run/step/ss_125c/run.log has no figure rise_ps}} {32 of 33 checks passed, 1 failed}}
 
 tcltest::test check_figures-cli-garbled {a garbled line fails its check} -body {
     set dir [figures_copy garbled]
     figures_edit [file join $dir run ac tt run.log] {^tz_1mhz_ohm .*$} {tz_1mhz_ohm         =  3.12395O+03}
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{tz tt tz_1mhz_ohm - - - - FAIL run/ac/tt/run.log:4: tz_1mhz_ohm = "3.12395O+03" is not a number}} {29 of 30 checks passed, 1 failed}}
+} -result {1 {{tz tt tz_1mhz_ohm - - - - FAIL run/ac/tt/run.log:4: tz_1mhz_ohm = "3.12395O+03" is not a number}} {32 of 33 checks passed, 1 failed}}
 
 tcltest::test check_figures-cli-log {a missing run.log fails every check that reads it} -body {
     set dir [figures_copy no_log]
     file delete [file join $dir run loopgain ff_m40c run.log]
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{tz ff_m40c tz_1mhz_ohm - - - - FAIL run/loopgain/ff_m40c/run.log is missing} {peaking ff_m40c peaking_db - - - - FAIL run/loopgain/ff_m40c/run.log is missing}} {28 of 30 checks passed, 2 failed}}
+} -result {1 {{tz ff_m40c tz_1mhz_ohm - - - - FAIL run/loopgain/ff_m40c/run.log is missing} {loop ff_m40c bw_3db_mhz - - - - FAIL run/loopgain/ff_m40c/run.log is missing} {loop ff_m40c peaking_db - - - - FAIL run/loopgain/ff_m40c/run.log is missing}} {30 of 33 checks passed, 3 failed}}
 
 tcltest::test check_figures-cli-split {a missing ac_cells log fails both split checks of its corner} -body {
     set dir [figures_copy no_cells]
     file delete [file join $dir run ac_cells tt run.log]
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{split tt bw_3db_mhz - - - - FAIL run/ac_cells/tt/run.log is missing} {split tt peaking_db - - - - FAIL run/ac_cells/tt/run.log is missing}} {28 of 30 checks passed, 2 failed}}
+} -result {1 {{split tt bw_3db_mhz - - - - FAIL run/ac_cells/tt/run.log is missing} {split tt peaking_db - - - - FAIL run/ac_cells/tt/run.log is missing}} {31 of 33 checks passed, 2 failed}}
 
 tcltest::test check_figures-cli-sample {a missing offset sample fails} -body {
     set dir [figures_copy no_sample]
     file delete -force [file join $dir run offset tt_sample_2]
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{offset tt_sample_2 vos_mv - - - - FAIL run/offset/tt_sample_2/run.log is missing}} {29 of 30 checks passed, 1 failed}}
+} -result {1 {{offset tt_sample_2 vos_mv - - - - FAIL run/offset/tt_sample_2/run.log is missing}} {32 of 33 checks passed, 1 failed}}
 
 tcltest::test check_figures-cli-term {a missing noise term fails though it is not checked} -body {
     set dir [figures_copy no_term]
     figures_edit [file join $dir levels terms tt post.log] {^noise_cg_na = .*\n} {}
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{terms tt noise_terms - - - - FAIL levels/terms/tt/post.log has no figure noise_cg_na}} {30 of 31 checks passed, 1 failed}}
+} -result {1 {{terms tt noise_terms - - - - FAIL levels/terms/tt/post.log has no figure noise_cg_na}} {33 of 34 checks passed, 1 failed}}
 
 # Rf for its noise term and the branch sum come from the levels run, Tz's
 # Rf from the sign-off run's op bench.
@@ -367,14 +302,14 @@ tcltest::test check_figures-cli-levels {a missing levels run fails the checks th
     file delete [file join $dir levels levels ss_125c run.log]
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{noise ss_125c noise_rf_na - - - - FAIL levels/levels/ss_125c/run.log is missing} {supply ss_125c idd_ma - - - - FAIL levels/levels/ss_125c/run.log is missing}} {28 of 30 checks passed, 2 failed}}
+} -result {1 {{noise ss_125c noise_rf_na - - - - FAIL levels/levels/ss_125c/run.log is missing} {supply ss_125c idd_ma - - - - FAIL levels/levels/ss_125c/run.log is missing}} {31 of 33 checks passed, 2 failed}}
 
 tcltest::test check_figures-cli-table {a missing resistor table fails the checks that need it} -body {
     set dir [figures_copy no_table]
     file delete [file join $dir tables res_high_po_ss_125c.tbl]
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{noise ss_125c noise_sink_na - - - - FAIL table tables/res_high_po_ss_125c.tbl cannot be read} {supply ss_125c idd_ma - - - - FAIL table tables/res_high_po_ss_125c.tbl cannot be read}} {28 of 30 checks passed, 2 failed}}
+} -result {1 {{noise ss_125c noise_sink_na - - - - FAIL table tables/res_high_po_ss_125c.tbl cannot be read} {supply ss_125c idd_ma - - - - FAIL table tables/res_high_po_ss_125c.tbl cannot be read}} {31 of 33 checks passed, 2 failed}}
 
 tcltest::test check_figures-cli-option {an unknown option fails with the usage} -body {
     figures_tool -corner tt

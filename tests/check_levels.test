@@ -235,7 +235,9 @@ proc levels_probing {config} {
             name {set name [lindex $parsed 1]}
             deck {
                 set sch [file join $::divmag_root benches tia [file rootname [file tail [lindex $parsed 1]]].sch]
-                regexp {value="(\.control.*?\.endc)} [levels_text $sch] -> control
+                set control ""
+                regexp {value="[^"]*?(\.control.*?\.endc)} [levels_text $sch] -> control
+                if {$control eq ""} {error "bench $name: no control block in $sch"}
                 if {[string first @ $control] >= 0 || [string match "*print all*" $control]} {
                     lappend out $name
                 }
@@ -246,10 +248,9 @@ proc levels_probing {config} {
     return $out
 }
 
-# One bench of signoff/tia.toml probes a device: reference, the levels deck,
-# which feeds only the stretch row reference_spread while tia has no
-# layout. Any other bench that probes fails here.
+# No bench of signoff/tia.toml probes a device, since every one runs on the
+# extracted tia; a bench that probes fails here.
 tcltest::test check_levels-split {sign-off benches print port quantities, the levels benches probe} -body {
     list [levels_probing [file join $::divmag_root signoff tia.toml]] \
         [levels_probing [file join $::divmag_root signoff levels.toml]]
-} -result {reference {levels terms terms:post startup_ref}}
+} -result {{} {levels terms terms:post startup_ref}}

@@ -264,7 +264,19 @@ tcltest::test design-nocross-5 {a garbled pole is an error} -body {
 
 # The grid point that params.tcl names in its header, searched as a
 # one-point grid; returns the search result, its figures and the point.
-proc design_proposal {} {
+# With cf given (F), the grid point's figures at that Cf in place of the
+# grid point's, such as the Cf that params.tcl draws.
+proc design_proposal {{cf ""}} {
+    if {$cf ne ""} {
+        lassign [design_proposal] - - point
+        set point [lreplace $point end end $cf]
+        set grid {}
+        foreach name {icg vin rd i1 r1 r2 rf1 if1 i2 r3 r4 rf2 if2 rf cdom cf} value $point {
+            lappend grid $name [list $value]
+        }
+        set result [size::design::search [design_tables] [design_grid {*}$grid] 0]
+        return [list $result [size::design::figures $result $point] $point]
+    }
     if {![info exists ::design_proposal]} {
         set text [read [set f [open [file join $::divmag_root design tia params.tcl] r]]][close $f]
         if {![regexp {design grid point ([^)]*)\)} $text -> point]} {
@@ -506,17 +518,71 @@ proc loopgain_bench {} {
     return $::loopgain_bench
 }
 
-# The model's T0 is 21 percent under the bench's at tt (1.666 against
-# 2.099); both stay within 25 percent.
+# The bench runs the drawn Cf of params.tcl, which was trimmed again on the
+# extracted netlist away from the grid point's, so the model is taken at
+# that Cf (its capacitance at tt from the MIM table).
+proc params_cf {} {
+    set side [dict get [params_dict] capacitor cf side]
+    lassign [lindex [dict get [gmid::load [file join [design_tables_dir] cap_mim_m3_1_tt.tbl]] rows] 0] ca cp
+    return [expr {$ca * $side * $side + $cp * 4 * $side}]
+}
+
+proc params_dict {} {
+    set child [interp create]
+    $child eval [list source [file join $::divmag_root design tia params.tcl]]
+    set params [$child eval {set tia::params}]
+    interp delete $child
+    return $params
+}
+
+proc proposal_at_params_cf {} {
+    if {![info exists ::proposal_at_params_cf]} {
+        set ::proposal_at_params_cf [design_proposal [params_cf]]
+    }
+    return $::proposal_at_params_cf
+}
+
+# The bench's p1 is where |T| falls 3 dB, which the feedback zero of Rf
+# and Cf moves once Cf is large, so the model's is found the same way: the
+# first frequency where |1 + jf/z| / prod |1 + jf/p| falls to 1/sqrt(2).
+proc t_fall_3db {poles zero} {
+    set rel {{f poles zero} {
+        set m [expr {$zero > 0 ? hypot(1.0, $f / $zero) : 1.0}]
+        foreach p $poles {set m [expr {$m / hypot(1.0, $f / $p)}]}
+        return $m
+    }}
+    set lo 1e6
+    set hi 1e6
+    while {[apply $rel $hi $poles $zero] > sqrt(0.5)} {
+        set lo $hi
+        set hi [expr {$hi * 1.1}]
+        if {$hi > 1e11} {error "t_fall_3db: |T| does not fall 3 dB below 100 GHz"}
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set mid [expr {sqrt($lo * $hi)}]
+        if {[apply $rel $mid $poles $zero] > sqrt(0.5)} {set lo $mid} else {set hi $mid}
+    }
+    return [expr {sqrt($lo * $hi)}]
+}
+
+tcltest::test design-bench-4 {the 3 dB fall of T: one pole alone, and a zero that moves it out} -body {
+    list [format %.4g [t_fall_3db {100e6} 0]] [expr {[t_fall_3db {100e6 1e9} 300e6] > 100e6}]
+} -result {1e+08 1}
+
+# The model's T0 is under the bench's at tt; both stay within 25 percent.
 tcltest::test design-bench-1 {the model's T0 at tt is within 25 percent of the bench's} -body {
-    expr {abs([dict get [lindex [design_proposal] 1] tt t0] / [dict get [loopgain_bench] t0] - 1) < 0.25}
+    expr {abs([dict get [lindex [proposal_at_params_cf] 1] tt t0] / [dict get [loopgain_bench] t0] - 1) < 0.25}
 } -result 1
 
-# The dominant pole is 3.9 percent over the bench's p1 (135.6 against
-# 130.6 MHz). Cgs of the stage-1 pair taken with the wrong sign in the CG
-# drain moves it to 150 MHz, 15 percent over, so 10 percent tells the two.
-tcltest::test design-bench-2 {the model's dominant pole at tt is within 10 percent of the bench's p1} -body {
-    expr {abs([lindex [dict get [lindex [design_proposal] 1] tt poles] 0] / [dict get [loopgain_bench] p1_hz] - 1) < 0.10}
+# The model's 3 dB fall of T against the bench's p1, both with the drawn
+# Cf. At the grid point's Cf the dominant pole was 3.9 percent over the
+# bench's p1 (135.6 against 130.6 MHz), and Cgs of the stage-1 pair taken
+# with the wrong sign in the CG drain moved it 15 percent over, so 10
+# percent tells the two.
+tcltest::test design-bench-2 {the model's 3 dB fall of T at tt is within 10 percent of the bench's p1} -body {
+    set figs [dict get [lindex [proposal_at_params_cf] 1] tt]
+    set model [t_fall_3db [dict get $figs poles] [dict get $figs zero]]
+    expr {abs($model / [dict get [loopgain_bench] p1_hz] - 1) < 0.10}
 } -result 1
 
 tcltest::test design-bench-3 {bench output without p1 fails} -body {

@@ -5,7 +5,6 @@
 
 source [file join [file dirname [file normalize [info script]]] lookup.tcl]
 source [file join [file dirname [file normalize [info script]]] corners.tcl]
-source [file join [file dirname [file normalize [info script]]] polelist.tcl]
 
 namespace eval figures {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -14,15 +13,14 @@ namespace eval figures {
     variable rise_tol     0.20
     variable tz_tol       0.02
     variable noise_tol    0.05
-    # The bench's loop has a phantom zero from Cf and more poles than the
-    # two-pole model, so the model's peaking is held only to 0.5 dB of the
-    # ac bench's, in absolute terms.
-    variable peaking_tol  0.5
-    # The closed loop of the extracted tia_amp and two tia_fb (ac_cells)
-    # against the extracted tia (ac): tia's own wiring is a few fF, so the
-    # bandwidth agrees within 5 percent and the peaking within 0.5 dB.
-    variable split_bw_tol   0.05
-    variable split_peak_tol 0.5
+    # Two closed loops against the ac bench's on the extracted tia: the one
+    # that the loop-gain bench predicts from the extracted cells' loop gain
+    # (asymptotic-gain model, design review, finding 10), and the closed
+    # loop of the extracted cells (ac_cells). tia's own wiring is a few fF,
+    # so each bandwidth agrees within 5 percent and each peaking within
+    # 0.5 dB.
+    variable closed_bw_tol   0.05
+    variable closed_peak_tol 0.5
     variable supply_tol   0.01
     variable offset_rel   0.02
     variable offset_abs   0.05
@@ -134,79 +132,21 @@ proc figures::noise_floor {irn_na sink_na rf_na} {
                 diff [expr {$irn_na - $floor}] tol 0 pass [expr {$irn_na >= $floor}]]
 }
 
-# Poles {p1 p2} in Hz, p1 <= p2, of T0 / ((1 + s/p1)(1 + s/p2)) with
-# |T| = 1 and phase -180 + pm at fc. With a = fc/p1 at angle alpha and
-# b = fc/p2, alpha + atan(b) = 180 - pm, and |T(fc)|^2 rises steadily with
-# alpha from equal poles (alpha half the angle) until p2 runs off to
-# infinity, so alpha is found by bisection.
-proc figures::two_pole {t0 fc_hz pm_deg} {
-    set t0     [positive t0 $t0]
-    set fc_hz  [positive fc $fc_hz]
-    set pm_deg [number pm_deg $pm_deg]
-    set pi [expr {acos(-1)}]
-    set theta [expr {(180.0 - $pm_deg) * $pi / 180.0}]
-    if {$theta <= 0 || $theta >= $pi} {
-        error "no two-pole loop has a phase margin of $pm_deg deg"
-    }
-    set want [expr {$t0 * $t0}]
-    set gain {{alpha theta} {expr {1.0 / pow(cos($alpha) * cos($theta - $alpha), 2)}}}
-
-    set low  [expr {$theta / 2.0}]
-    set high [expr {min($theta, $pi / 2.0)}]
-    set g_low [apply $gain $low $theta]
-    if {$want < $g_low * (1.0 - 1e-9)} {
-        error "no two-pole loop with real poles has T0 $t0, crossover $fc_hz Hz and margin $pm_deg deg"
-    }
-    if {$theta < $pi / 2.0 && $want >= [apply $gain $high $theta]} {
-        error "no two-pole loop with finite poles has T0 $t0, crossover $fc_hz Hz and margin $pm_deg deg"
-    }
-    if {$want <= $g_low} {
-        set alpha $low
-    } else {
-        for {set i 0} {$i < 200} {incr i} {
-            set alpha [expr {($low + $high) / 2.0}]
-            if {[apply $gain $alpha $theta] < $want} {
-                set low $alpha
-            } else {
-                set high $alpha
-            }
-        }
-        set alpha [expr {($low + $high) / 2.0}]
-    }
-    set a [expr {tan($alpha)}]
-    set b [expr {tan($theta - $alpha)}]
-    if {$a <= 0 || $b <= 0} {
-        error "two-pole solution for T0 $t0 and margin $pm_deg deg has a pole at infinity"
-    }
-    return [list [expr {$fc_hz / $a}] [expr {$fc_hz / $b}]]
+# A closed loop against the extracted tia's: the loop-gain bench's
+# prediction or the closed loop of the extracted cells (architecture,
+# section 1.3; design review, finding 10).
+proc figures::closed_bw {other_mhz bw_mhz} {
+    variable closed_bw_tol
+    set other_mhz [positive bw_3db_mhz $other_mhz]
+    set bw_mhz    [positive bw_3db_mhz $bw_mhz]
+    return [relative bw_3db_mhz MHz $other_mhz $bw_mhz $closed_bw_tol]
 }
 
-proc figures::peaking {peaking_db t0 fc_mhz pm_deg} {
-    variable peaking_tol
-    set peaking_db [number peaking_db $peaking_db]
-    set fc_mhz [positive fc_mhz $fc_mhz]
-    set poles [two_pole $t0 [expr {$fc_mhz * 1e6}] $pm_deg]
-    set model [dict get [polelist::figures $t0 $poles 0] peaking_db]
-    set result [absolute peaking_db dB $peaking_db $model $peaking_tol]
-    dict set result poles $poles
-    return $result
-}
-
-# The split of the loop into cells (architecture, section 1.3; design
-# review, finding 10): the bandwidth and peaking of the closed loop of the
-# extracted cells against those of the extracted tia.
-proc figures::split_bw {cells_bw_mhz bw_mhz} {
-    variable split_bw_tol
-    set cells_bw_mhz [positive bw_3db_mhz $cells_bw_mhz]
-    set bw_mhz       [positive bw_3db_mhz $bw_mhz]
-    return [relative bw_3db_mhz MHz $cells_bw_mhz $bw_mhz $split_bw_tol]
-}
-
-proc figures::split_peaking {cells_peak_db peak_db} {
-    variable split_peak_tol
-    set cells_peak_db [number peaking_db $cells_peak_db]
-    set peak_db       [number peaking_db $peak_db]
-    return [absolute peaking_db dB $cells_peak_db $peak_db $split_peak_tol]
+proc figures::closed_peaking {other_db peak_db} {
+    variable closed_peak_tol
+    set other_db [number peaking_db $other_db]
+    set peak_db  [number peaking_db $peak_db]
+    return [absolute peaking_db dB $other_db $peak_db $closed_peak_tol]
 }
 
 # Every vdd current passes one of the levels bench's summed branches once,
@@ -474,21 +414,22 @@ proc figures::main {arguments} {
         attempt terms $c noise_terms {
             dict create figure noise_terms pass 1 terms [pick $post $noise_terms]
         }
-        # finding 10: the loop gain of the extracted cells against the
-        # closed-loop peaking of the extracted tia
-        attempt peaking $c peaking_db {
-            lassign [pick [log $run ac $c] peaking_db] peak
-            lassign [pick [log $run loopgain $c] {t0 fc_mhz pm_deg}] t0 fc pm
-            peaking $peak $t0 $fc $pm
-        }
-        foreach figure {bw_3db_mhz peaking_db} check {split_bw split_peaking} {
-            attempt split $c $figure {
-                $check {*}[pick [log $run ac_cells $c] $figure] {*}[pick [log $run ac $c] $figure]
+        # finding 10: the closed loop that the extracted cells' loop gain
+        # predicts, and the closed loop of the extracted cells, each against
+        # the extracted tia
+        foreach {check bench names} {loop loopgain {lg_bw_mhz lg_peaking_db}
+                                     split ac_cells {bw_3db_mhz peaking_db}} {
+            foreach figure {bw_3db_mhz peaking_db} name $names proc {closed_bw closed_peaking} {
+                attempt $check $c $figure {
+                    $proc {*}[pick [log $run $bench $c] $name] {*}[pick [log $run ac $c] $figure]
+                }
             }
         }
+        # on the schematic, whose device currents the levels bench prints;
+        # the op bench on the extracted tia reads about 3 percent less
         attempt supply $c idd_ma {
             set rf2 [resistor [gmid::load $table] [dict get [resistors $params] ch2_rf]]
-            lassign [pick [log $run op $c] idd_ma] idd
+            lassign [pick [log $levels levels $c] idd_ma] idd
             supply $idd {*}[pick [log $levels levels $c] {branch_sum_ma rf_dc_ua x2_v y2_v}] $rf2
         }
     }
@@ -526,9 +467,9 @@ proc figures::main {arguments} {
         puts [format_row $row]
     }
 
-    # noise terms and model poles
+    # noise terms
     puts ""
-    puts "Noise terms that are not checked (nA rms) and the two-pole loops:"
+    puts "Noise terms that are not checked (nA rms):"
     foreach corner $corners {
         set c [dict get $corner name]
         foreach row $rows {
@@ -536,10 +477,6 @@ proc figures::main {arguments} {
             if {[dict exists $row terms]} {
                 puts [format "  %-8s %s" $c [join [lmap name $noise_terms value [dict get $row terms] {
                     format "%s %.4g" $name $value}] ", "]]
-            }
-            if {[dict exists $row poles]} {
-                lassign [dict get $row poles] p1 p2
-                puts [format "  %-8s p1 %.1f MHz, p2 %.1f MHz" $c [expr {$p1 / 1e6}] [expr {$p2 / 1e6}]]
             }
         }
     }

@@ -6,37 +6,37 @@ S {}
 E {}
 T {divmag tia device levels on the schematic} 0 -120 0 0 0.4 0.4 {}
 C {tia.sym} 0 0 0 0 {name=xdut}
-C {lab_pin.sym} -100 10 0 0 {name=l162 sig_type=std_logic lab=inp}
-C {lab_pin.sym} -100 30 0 0 {name=l163 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 100 10 0 0 {name=l164 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 100 30 0 0 {name=l165 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 100 50 0 0 {name=l166 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 70 0 0 {name=l167 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 10 0 0 {name=l167 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -100 30 0 0 {name=l168 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 100 10 0 0 {name=l169 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 100 30 0 0 {name=l170 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 100 50 0 0 {name=l171 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 70 0 0 {name=l172 sig_type=std_logic lab=0}
 C {tia_fb.sym} 400 0 0 0 {name=xrf}
-C {lab_pin.sym} 500 10 0 0 {name=l168 sig_type=std_logic lab=rfa}
-C {lab_pin.sym} 500 30 0 0 {name=l169 sig_type=std_logic lab=0}
-C {lab_pin.sym} 500 50 0 0 {name=l170 sig_type=std_logic lab=0}
+C {lab_pin.sym} 500 10 0 0 {name=l173 sig_type=std_logic lab=rfa}
+C {lab_pin.sym} 500 30 0 0 {name=l174 sig_type=std_logic lab=0}
+C {lab_pin.sym} 500 50 0 0 {name=l175 sig_type=std_logic lab=0}
 C {vsource.sym} 120 400 0 0 {name=Vvdd value="\{vdd\}" savecurrent=false}
-C {lab_pin.sym} 120 370 0 0 {name=l171 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 120 430 0 0 {name=l172 sig_type=std_logic lab=0}
+C {lab_pin.sym} 120 370 0 0 {name=l176 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 430 0 0 {name=l177 sig_type=std_logic lab=0}
 C {capa.sym} 240 400 0 0 {name=Cpdp value="\{cpd\}" m=1}
-C {lab_pin.sym} 240 370 0 0 {name=l173 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 240 430 0 0 {name=l174 sig_type=std_logic lab=0}
+C {lab_pin.sym} 240 370 0 0 {name=l178 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 240 430 0 0 {name=l179 sig_type=std_logic lab=0}
 C {capa.sym} 360 400 0 0 {name=Cpdn value="\{cpd\}" m=1}
-C {lab_pin.sym} 360 370 0 0 {name=l175 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 360 430 0 0 {name=l176 sig_type=std_logic lab=0}
+C {lab_pin.sym} 360 370 0 0 {name=l180 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 360 430 0 0 {name=l181 sig_type=std_logic lab=0}
 C {capa.sym} 480 400 0 0 {name=Clp value="\{cload\}" m=1}
-C {lab_pin.sym} 480 370 0 0 {name=l177 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 480 430 0 0 {name=l178 sig_type=std_logic lab=0}
+C {lab_pin.sym} 480 370 0 0 {name=l182 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 480 430 0 0 {name=l183 sig_type=std_logic lab=0}
 C {capa.sym} 600 400 0 0 {name=Cln value="\{cload\}" m=1}
-C {lab_pin.sym} 600 370 0 0 {name=l179 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 600 430 0 0 {name=l180 sig_type=std_logic lab=0}
+C {lab_pin.sym} 600 370 0 0 {name=l184 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 600 430 0 0 {name=l185 sig_type=std_logic lab=0}
 C {vsource.sym} 720 400 0 0 {name=Vrf value="0.1" savecurrent=false}
-C {lab_pin.sym} 720 370 0 0 {name=l181 sig_type=std_logic lab=rfa}
-C {lab_pin.sym} 720 430 0 0 {name=l182 sig_type=std_logic lab=0}
+C {lab_pin.sym} 720 370 0 0 {name=l186 sig_type=std_logic lab=rfa}
+C {lab_pin.sym} 720 430 0 0 {name=l187 sig_type=std_logic lab=0}
 C {isource.sym} 840 400 0 0 {name=Iin value="0"}
-C {lab_pin.sym} 840 370 0 0 {name=l183 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 840 430 0 0 {name=l184 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 840 370 0 0 {name=l188 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 840 430 0 0 {name=l189 sig_type=std_logic lab=inn}
 C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".options klu
 .control
 op

@@ -47,11 +47,19 @@ C {lab_pin.sym} 960 430 0 0 {name=l105 sig_type=std_logic lab=inp}
 C {isource.sym} 1080 400 0 0 {name=Itn value="dc 0 ac 0"}
 C {lab_pin.sym} 1080 370 0 0 {name=l106 sig_type=std_logic lab=0}
 C {lab_pin.sym} 1080 430 0 0 {name=l107 sig_type=std_logic lab=inn}
+C {tia_fb.sym} 400 400 0 0 {name=xzf}
+C {lab_pin.sym} 500 410 0 0 {name=l108 sig_type=std_logic lab=zfa}
+C {lab_pin.sym} 500 430 0 0 {name=l109 sig_type=std_logic lab=0}
+C {lab_pin.sym} 500 450 0 0 {name=l110 sig_type=std_logic lab=0}
+C {vsource.sym} 1200 400 0 0 {name=Vzf value="dc 0 ac 1" savecurrent=false}
+C {lab_pin.sym} 1200 370 0 0 {name=l111 sig_type=std_logic lab=zfa}
+C {lab_pin.sym} 1200 430 0 0 {name=l112 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".options klu
 .control
 ac dec 50 1e5 1e10
 let vx1 = v(inp)
 let ip1 = i(vtp)
+let izf = i(vzf)
 alter vtp ac = 0
 alter vtn ac = 0
 alter itp ac = 1
@@ -75,5 +83,21 @@ meas ac f135_hz when tph = -135 fall=1
 let p1_mhz = p1_hz / 1e6
 let f135_mhz = f135_hz / 1e6
 print pm_deg fc_mhz p1_mhz f135_mhz
+* The closed loop that this loop gain predicts, by the asymptotic-gain
+* model: the ideal transimpedance 2 Zf, with Zf of a third tia_fb across
+* a 1 V source, times T / (1 + T); its bandwidth and peaking against the
+* ac bench's on the whole tia (design review, finding 10).
+let zf = -1 / ac1.izf
+let tzl = abs(2 * zf * t / (1 + t))
+meas ac tzl_1mhz find tzl at=1e6
+let tzl_rel = tzl / tzl_1mhz
+meas ac lg_bw_hz when tzl_rel = 0.70710678 fall=1
+meas ac tzl_max max tzl_rel
+let lg_peaking_db = 20 * log10(tzl_max)
+if lg_peaking_db < 0
+  let lg_peaking_db = 0
+end
+let lg_bw_mhz = lg_bw_hz / 1e6
+print lg_peaking_db lg_bw_mhz
 .endc
 "}

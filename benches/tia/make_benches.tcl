@@ -359,10 +359,13 @@ proc bench::loopgain {} {
     element vsource.sym Vtn "dc 0 ac -1" fbn inn [incr k] " savecurrent=false"
     element isource.sym Itp "dc 0 ac 0" 0 inp [incr k]
     element isource.sym Itn "dc 0 ac 0" 0 inn [incr k]
+    cell tia_fb xzf {zfa 0 0} 400 400
+    element vsource.sym Vzf "dc 0 ac 1" zfa 0 [incr k] " savecurrent=false"
     write loopgain "divmag tia loop gain, Tian probes in antiphase" {.control
 ac dec 50 1e5 1e10
 let vx1 = v(inp)
 let ip1 = i(vtp)
+let izf = i(vzf)
 alter vtp ac = 0
 alter vtn ac = 0
 alter itp ac = 1
@@ -386,6 +389,22 @@ meas ac f135_hz when tph = -135 fall=1
 let p1_mhz = p1_hz / 1e6
 let f135_mhz = f135_hz / 1e6
 print pm_deg fc_mhz p1_mhz f135_mhz
+* The closed loop that this loop gain predicts, by the asymptotic-gain
+* model: the ideal transimpedance 2 Zf, with Zf of a third tia_fb across
+* a 1 V source, times T / (1 + T); its bandwidth and peaking against the
+* ac bench's on the whole tia (design review, finding 10).
+let zf = -1 / ac1.izf
+let tzl = abs(2 * zf * t / (1 + t))
+meas ac tzl_1mhz find tzl at=1e6
+let tzl_rel = tzl / tzl_1mhz
+meas ac lg_bw_hz when tzl_rel = 0.70710678 fall=1
+meas ac tzl_max max tzl_rel
+let lg_peaking_db = 20 * log10(tzl_max)
+if lg_peaking_db < 0
+  let lg_peaking_db = 0
+end
+let lg_bw_mhz = lg_bw_hz / 1e6
+print lg_peaking_db lg_bw_mhz
 .endc
 }
 }

@@ -6,30 +6,30 @@ S {}
 E {}
 T {divmag tia reference startup on the schematic} 0 -120 0 0 0.4 0.4 {}
 C {tia.sym} 0 0 0 0 {name=xdut}
-C {lab_pin.sym} -100 10 0 0 {name=l203 sig_type=std_logic lab=inp}
-C {lab_pin.sym} -100 30 0 0 {name=l204 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 100 10 0 0 {name=l205 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 100 30 0 0 {name=l206 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 100 50 0 0 {name=l207 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 70 0 0 {name=l208 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 10 0 0 {name=l208 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -100 30 0 0 {name=l209 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 100 10 0 0 {name=l210 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 100 30 0 0 {name=l211 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 100 50 0 0 {name=l212 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 70 0 0 {name=l213 sig_type=std_logic lab=0}
 C {vsource.sym} 120 400 0 0 {name=Vvdd value="dc \{vdd\} pwl(0 0 1u \{vdd\})" savecurrent=false}
-C {lab_pin.sym} 120 370 0 0 {name=l209 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 120 430 0 0 {name=l210 sig_type=std_logic lab=0}
+C {lab_pin.sym} 120 370 0 0 {name=l214 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 430 0 0 {name=l215 sig_type=std_logic lab=0}
 C {capa.sym} 240 400 0 0 {name=Cpdp value="\{cpd\}" m=1}
-C {lab_pin.sym} 240 370 0 0 {name=l211 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 240 430 0 0 {name=l212 sig_type=std_logic lab=0}
+C {lab_pin.sym} 240 370 0 0 {name=l216 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 240 430 0 0 {name=l217 sig_type=std_logic lab=0}
 C {capa.sym} 360 400 0 0 {name=Cpdn value="\{cpd\}" m=1}
-C {lab_pin.sym} 360 370 0 0 {name=l213 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 360 430 0 0 {name=l214 sig_type=std_logic lab=0}
+C {lab_pin.sym} 360 370 0 0 {name=l218 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 360 430 0 0 {name=l219 sig_type=std_logic lab=0}
 C {capa.sym} 480 400 0 0 {name=Clp value="\{cload\}" m=1}
-C {lab_pin.sym} 480 370 0 0 {name=l215 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 480 430 0 0 {name=l216 sig_type=std_logic lab=0}
+C {lab_pin.sym} 480 370 0 0 {name=l220 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 480 430 0 0 {name=l221 sig_type=std_logic lab=0}
 C {capa.sym} 600 400 0 0 {name=Cln value="\{cload\}" m=1}
-C {lab_pin.sym} 600 370 0 0 {name=l217 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 600 430 0 0 {name=l218 sig_type=std_logic lab=0}
+C {lab_pin.sym} 600 370 0 0 {name=l222 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 600 430 0 0 {name=l223 sig_type=std_logic lab=0}
 C {isource.sym} 720 400 0 0 {name=Iin value="0"}
-C {lab_pin.sym} 720 370 0 0 {name=l219 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 720 430 0 0 {name=l220 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 720 370 0 0 {name=l224 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 720 430 0 0 {name=l225 sig_type=std_logic lab=inn}
 C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".options klu
 .control
 op

@@ -6,30 +6,30 @@ S {}
 E {}
 T {divmag tia differential current step} 0 -120 0 0 0.4 0.4 {}
 C {tia.sym} 0 0 0 0 {name=xdut}
-C {lab_pin.sym} -100 10 0 0 {name=l108 sig_type=std_logic lab=inp}
-C {lab_pin.sym} -100 30 0 0 {name=l109 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 100 10 0 0 {name=l110 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 100 30 0 0 {name=l111 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 100 50 0 0 {name=l112 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 70 0 0 {name=l113 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 10 0 0 {name=l113 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -100 30 0 0 {name=l114 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 100 10 0 0 {name=l115 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 100 30 0 0 {name=l116 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 100 50 0 0 {name=l117 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 70 0 0 {name=l118 sig_type=std_logic lab=0}
 C {vsource.sym} 120 400 0 0 {name=Vvdd value="\{vdd\}" savecurrent=false}
-C {lab_pin.sym} 120 370 0 0 {name=l114 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 120 430 0 0 {name=l115 sig_type=std_logic lab=0}
+C {lab_pin.sym} 120 370 0 0 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 430 0 0 {name=l120 sig_type=std_logic lab=0}
 C {capa.sym} 240 400 0 0 {name=Cpdp value="\{cpd\}" m=1}
-C {lab_pin.sym} 240 370 0 0 {name=l116 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 240 430 0 0 {name=l117 sig_type=std_logic lab=0}
+C {lab_pin.sym} 240 370 0 0 {name=l121 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 240 430 0 0 {name=l122 sig_type=std_logic lab=0}
 C {capa.sym} 360 400 0 0 {name=Cpdn value="\{cpd\}" m=1}
-C {lab_pin.sym} 360 370 0 0 {name=l118 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 360 430 0 0 {name=l119 sig_type=std_logic lab=0}
+C {lab_pin.sym} 360 370 0 0 {name=l123 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 360 430 0 0 {name=l124 sig_type=std_logic lab=0}
 C {capa.sym} 480 400 0 0 {name=Clp value="\{cload\}" m=1}
-C {lab_pin.sym} 480 370 0 0 {name=l120 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 480 430 0 0 {name=l121 sig_type=std_logic lab=0}
+C {lab_pin.sym} 480 370 0 0 {name=l125 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 480 430 0 0 {name=l126 sig_type=std_logic lab=0}
 C {capa.sym} 600 400 0 0 {name=Cln value="\{cload\}" m=1}
-C {lab_pin.sym} 600 370 0 0 {name=l122 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 600 430 0 0 {name=l123 sig_type=std_logic lab=0}
+C {lab_pin.sym} 600 370 0 0 {name=l127 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 600 430 0 0 {name=l128 sig_type=std_logic lab=0}
 C {isource.sym} 720 400 0 0 {name=Iin value="pulse(0 10u 100p 1p 1p 10n 20n)"}
-C {lab_pin.sym} 720 370 0 0 {name=l124 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 720 430 0 0 {name=l125 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 720 370 0 0 {name=l129 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 720 430 0 0 {name=l130 sig_type=std_logic lab=inn}
 C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".options klu
 .control
 tran 1p 3n
