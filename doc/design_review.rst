@@ -495,3 +495,95 @@ cases that the project now runs name their runs below.
        wiring.
      - ``tia_amp`` draws the pair as a 3 x 3 pnp_array with the unit in
        the centre. A bench at 20 uA a side after extraction is not built.
+
+Sixth review
+------------
+
+The top cell, the Cf trimmed on the extracted netlist and every row judged
+after extraction were read by a fresh reader against the architecture and
+the earlier findings, with runs in a scratch copy: the extracted ac deck at
+tt with the feedback branch beside it, the same deck with the earlier Cf, 20
+mismatch samples at ss_m40c, the second checks, the node table and a nodal
+solve of the CG gate net's wiring. The rest of the layout generator, the
+primitives other than the diff_pair unit and the tests were not read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 39
+     - ``make check-figures`` failed 6 of 67: no two-pole loop with real
+       poles has the extracted loop's T0 and margin, and the extracted
+       supply current is 3 percent under the schematic's branch sum.
+     - high
+     - The loop-gain bench predicts the closed loop, 2 Zf T / (1 + T), and
+       its bandwidth and peaking are held to the ac bench's; the supply
+       sum is checked on the schematic's own supply current.
+     - ``make check-figures`` in CI: 70 of 70 on 2026-12-24;
+       ``check_figures-split-band`` and ``check_figures-cli-log``.
+   * - 40
+     - The 0 dB peaking at 240 fF hides a loop resonance: Zf rolls off near
+       275 MHz while Tz / (2 Zf) rises 3.6 dB near 417 MHz at tt; the step
+       overshoots 7.1 percent (11.8 at ss_125c_res_low); on the schematic
+       the same Cf gives 288 and 210 MHz.
+     - high
+     - Not mended in this release: the node budget (the followers' sinks
+       beside the followers) and then a smaller Cf.
+     - ``miss:tia:cf_masks_resonance``; the step bench at nine corners in
+       ``signoff/crossing.toml``.
+   * - 41
+     - At ss_m40c 9 of 20 mismatch samples of the extracted tia fall below
+       350 MHz (least 252 MHz).
+     - high
+     - Not mended: the reference fixes of finding 32 and the margin of
+       finding 40. The specification takes mismatch at tt only.
+     - ``miss:tia:bw_reference_mismatch``.
+   * - 42
+     - The noise row holds by 10 nA on typical extraction; each CG finger's
+       gate is contacted at one end (about 0.83 kOhm to vgcg), and the
+       kit's high-resistance extraction style was not run.
+     - high
+     - Not mended: gates contacted at both ends or strapped, and one noise
+       run on an hrhc extraction at ss_125c.
+     - None yet; named in the closing note of the release.
+   * - 43
+     - CI exceeds the architecture's 100 CPU-minutes: the offset bench
+       alone took 60 CPU-minutes on the extracted netlist, and the crossing
+       run repeats the tt mismatch samples.
+     - high
+     - Partly: KLU in every bench but the noise benches (157 s to 40 s an
+       operating point) and the offset sweep in 4 uA steps. The mismatch
+       samples still run in both configurations.
+     - ``.ci/run`` logs each step's wall time.
+   * - 44
+     - The LEF leaves metal5 open over d1, Cf and the outputs, and the
+       supply pins are 1 by 1 um and 1 by 5.7 um for up to 13 mA.
+     - medium
+     - Not mended: a metal5 obstruction or shield, wide supply pins and a
+       current-density check.
+     - None yet.
+   * - 45
+     - Only the cg_w_halved copy is held to its schematic; cf_deleted and
+       startup_removed patch the layout too.
+     - medium
+     - Both patch the layout and the device list together; the test of
+       the copy is not extended to them.
+     - ``tia_layout-fault-1`` for cg_w_halved.
+   * - 46
+     - reference_spread now reads the PTAT core current (0.0372), not the
+       delivered current (0.0467 on the schematic), and leaves out Mrout's
+       mismatch.
+     - low
+     - Not mended; ``doc/tia.md`` section 4 says what the row reads.
+     - The reference bench in ``signoff run signoff/tia.toml``.
+   * - 47
+     - The documents described the previous release.
+     - low
+     - ``doc/tia.md`` sections 4 and 8 to 15 brought up to date from the
+       runs of 2026-12-24.
+     - Read against ``params.tcl`` and the sign-off runs.

@@ -85,43 +85,46 @@ The resistors are listed below with their lengths. Their values at tt follow fro
 
 The MIM capacitors are squares. Each CG drain carries cdom as two 15.06 um squares in parallel (Cdp_1 and Cdp_2, Cdn_1 and Cdn_2), 0.925 pF a side at tt, and cf of 6.56 um (90 fF) sits across each Rf. The values follow from `build/tables/cap_mim_m3_1_tt.tbl` of the same run.
 
-## 4. Specification on the schematic
+## 4. Specification after extraction
 
-The binding rows below were measured on the schematic netlists. Every row but phase_margin comes from `signoff run signoff/tia.toml` of 2026-12-24, which judges each of them as its `ROW/schematic` item while tia has no layout. Sign-off judges phase_margin on the extracted tia_amp and tia_fb instead, so its schematic figures below come from the loop-gain bench of `make levels` of the same day (section 5.1). Every row is met at every corner, and phase_margin also holds after extraction, with 72.7 degrees at ss_125c (section 13).
+Every row is judged on the extracted `tia` (Magic, parasitics "rc" on tia and tia_amp, "c" on tia_fb), drawn as section 14 describes; the phase_margin row on the extracted tia_amp with two extracted tia_fb, the cells that the loop-gain bench breaks at its Tian probes. The figures below are from `signoff run signoff/tia.toml` of 2026-12-24 (build/signoff/tia/spec), with the schematic's figures beside them from `signoff sim signoff/tia.toml BENCH --corner C --schematic` of the same day, both with Cf of 240 fF. Every binding row is met at every corner after extraction. On the schematic with the same Cf the bandwidth row fails at all three corners, because the trimmed Cf is matched to the extracted loop (section 14.3).
 
-| Row | Limit | tt | ss_125c | ff_m40c | Margin at the worst corner |
-|---|---|---|---|---|---|
-| tz_1mhz (Ohm) | ≥ 2000 | 3103 | 3942 | 2466 | 23 % |
-| bw_3db (MHz) | ≥ 350 | 553 | 504 | 633 | 44 % |
-| peaking (dB) | ≤ 1 | 0.000 | 0.000 | 0.011 | 0.99 dB |
-| phase_margin (deg) | ≥ 45 | 92.3 | 84.5 | 99.6 | 39.5 deg |
-| noise (nA rms) | ≤ 250 | 175.7 | 193.9 | 170.1 | 22 % |
-| supply_current (mA) | ≤ 10 | 5.12 | 5.47 | 4.97 | 45 % |
+| Row | Limit | tt | ss_125c | ff_m40c | Margin at the worst corner | Schematic, tt / ss_125c |
+|---|---|---|---|---|---|---|
+| tz_1mhz (Ohm) | ≥ 2000 | 3181 | 3971 | 2542 | 27 % | 3103 / 3942 |
+| bw_3db (MHz) | ≥ 350 | 480.0 | 456.9 | 513.8 | 31 % | 287.8 / 210.3 |
+| peaking (dB) | ≤ 1 | 0.000 | 0.000 | 0.000 | 1.0 dB | 0.000 / 0.000 |
+| phase_margin (deg) | ≥ 45 | 83.6 | 71.6 | 93.8 | 26.6 deg | 94.5 / 74.9 |
+| noise (nA rms) | ≤ 250 | 210.5 | 240.1 | 197.5 | 4 % | not run |
+| supply_current (mA) | ≤ 10 | 4.96 | 5.31 | 4.78 | 47 % | 5.12 / 5.47 |
 
-The project's own rows of `signoff/tia.toml` are given below, from the same run. startup is a project row. Its figure is the supply current 5 us after vdd ramps from 0 V in 1 us, against the operating point, and its worst value is 0.00005 percent at tt. reference_spread is a stretch row, the sigma over the mean of the reference current into the bias diode over 40 mismatch samples at tt, and it is measured at tt only.
+The noise row has the least margin. A breakdown of the extracted noise at ss_125c (ngspice's per-element summary of the sign-off noise deck, build/study, not kept) puts 185 nA in the transistors, 114 nA in the kit resistors and 102 nA, root sum of squares, in the wiring resistances that extraction adds; the largest wiring terms are the CG gate net vgcg (53 nA), the CG drains (41 nA a side) and the inputs (28 nA a side). The schematic gave 193.9 nA at ss_125c with the earlier Cf. The supply current after extraction is about 3 percent under the schematic's at every corner; the wiring in series with the reference's resistors lowers its current, which every branch mirrors.
+
+The project's own rows of `signoff/tia.toml`, from the same run, are given below. startup is a project row: the supply current 5 us after vdd ramps from 0 V in 1 us, against the operating point. reference_spread is a stretch row, the sigma over the mean of the PTAT core current over 40 mismatch samples at tt; the reference bench reads that current from the drop across Rsh, the shift resistor of branch a, over the resistance of a bench copy of that string, so that it runs on the extracted tia (the current of the bias diode, 2.5 times it through Mrout, is not a net quantity). cells_peaking is a stretch row on the closed loop of the extracted tia_amp and tia_fb.
 
 | Row | Limit | tt | ss_125c | ff_m40c | Status |
 |---|---|---|---|---|---|
 | startup, idd_err_abs_pct (%) | ≤ 2 | < 0.001 | < 0.001 | < 0.001 | met |
-| reference_spread (stretch) | ≤ 0.05 | 0.0467 | not run | not run | met |
+| reference_spread (stretch) | ≤ 0.05 | 0.0372 | not run | not run | met |
+| cells_peaking (stretch, dB) | ≤ 1 | 0.000 | 0.000 | 0.000 | met |
 
-The 40 samples of reference_spread have a mean of 49.98 uA and a sigma of 2.33 uA, and they range from 45.2 to 54.8 uA. Sign-off fails the layout item of every row but phase_margin while tia has no layout, so `signoff/pending` lists the startup row as `tia:spec:startup`. The model rows and the area stretch row are not measured yet, and `signoff/pending` lists them.
+The 40 samples of the PTAT core current have a mean of 20.23 uA and a sigma of 0.744 uA (18.6 to 21.8 uA). The model rows are missed (section 15) and stand in `signoff/pending` with their figures, as do the stretch rows of section 8.
 
 ## 5. Operating point and loop
 
 ### 5.1 Loop gain
 
-The loop-gain bench breaks both feedback branches with Tian probes driven in antiphase. The figures below are those of the schematic, from the loopgain bench of `make levels` of 2026-12-24 (`build/levels/spec/loopgain`), which runs on the schematic netlists of tia_amp and tia_fb. p1 is the −3 dB frequency of |T| and the −135 degree point the frequency where its phase reaches −135 degrees, both with Cf in place.
+The loop-gain bench breaks both feedback branches with Tian probes driven in antiphase. The figures below are those of the schematic with Cf of 240 fF, from the loopgain bench of `make levels` of 2026-12-24 (`build/levels/spec/loopgain`), which runs on the schematic netlists of tia_amp and tia_fb. p1 is the −3 dB frequency of |T| and the −135 degree point the frequency where its phase reaches −135 degrees, both with Cf in place, so the feedback zero of Rf and Cf (about 290 MHz at tt) lifts both.
 
 | Figure | tt | ss_125c | ff_m40c |
 |---|---|---|---|
-| T0 at 1 MHz | 2.09 | 2.59 | 1.78 |
-| crossover (MHz) | 235 | 238 | 245 |
-| phase margin (deg) | 92.3 | 84.5 | 99.6 |
-| p1 (MHz) | 130 | 101 | 169 |
-| −135 degree point (MHz) | 529 | 474 | 616 |
+| T0 at 1 MHz | 2.09 | 2.59 | 1.79 |
+| crossover (MHz) | 333 | 404 | 309 |
+| phase margin (deg) | 94.5 | 74.9 | 105.9 |
+| p1 (MHz) | 155 | 123 | 197 |
+| −135 degree point (MHz) | 673 | 580 | 811 |
 
-Tz agrees with 2 Rf T0 / (1 + T0) from these figures and the Rf of the levels bench within 0.4 percent at the three corners (section 11). `signoff/crossing.toml` runs the same deck on the same schematic netlists, and its phase margins at the three shared corners equal these (section 10). The phase_margin row itself is judged after extraction. In `signoff run signoff/tia.toml` of 2026-12-24 the loop-gain deck holds the extracted tia_amp and two extracted tia_fb, and it measures 79.0, 72.7 and 87.1 degrees at tt, ss_125c and ff_m40c (`build/signoff/tia/spec/loopgain`). Section 13 compares the two netlists figure by figure.
+Tz agrees with 2 Rf T0 / (1 + T0) from these figures and the Rf of the levels bench within 0.4 percent at the three corners (section 11). `signoff/crossing.toml` runs the same deck on the same schematic netlists, and its phase margins at the three shared corners equal these (section 10). The phase_margin row itself is judged after extraction. In `signoff run signoff/tia.toml` of 2026-12-24 the loop-gain deck holds the extracted tia_amp and two extracted tia_fb, and it measures 83.6, 71.6 and 93.8 degrees at tt, ss_125c and ff_m40c, at crossovers of 218, 236 and 210 MHz (`build/signoff/tia/spec/loopgain`). The levels of section 5.2 do not depend on Cf.
 
 ### 5.2 Levels
 
@@ -230,39 +233,43 @@ The formula's 380 to 423 fF does not apply to this loop. It drops the 1 in 1 + T
 
 The closed-loop sweep from 0 to 200 fF in 10 fF steps sets the window. At ff_m40c, the corner with the most peaking, the peaking is 2.33 dB without Cf, 1.19 dB at 30 fF, 0.87 dB at 40 fF, 0.13 dB at 70 fF and 0 from 90 fF. At ss_125c, the corner with the least bandwidth, the bandwidth is 440 MHz at 90 fF, 350 MHz at 150 fF and 333 MHz at 160 fF. Cf therefore lies between 40 and 150 fF. The 90 fF of the sizing proposal lies in that window with margin on both sides and is the value placed in `params.tcl` (a 6.56 um MIM square). On the current schematic with the same MIM capacitor, `signoff run signoff/tia.toml` of 2026-12-24 measures at most 0.011 dB of peaking (ff_m40c), and the loop-gain bench of `make levels` of the same day at least 84.5 degrees of phase margin (ss_125c), as section 4 gives. At T0 near 2 the bandwidth row, not the peaking row, therefore bounds Cf.
 
+That choice did not survive extraction: the closed loop of the extracted cells peaked by about 2 dB with 90 fF, and Cf was trimmed again on the extracted netlist to 240 fF (section 14.3). The window above describes the schematic, on which 240 fF takes the bandwidth to 288 and 210 MHz at tt and ss_125c (section 4).
+
 ## 8. Stretch rows
 
-The step, offset and PSRR benches were run by `signoff run signoff/tia.toml` of 2026-12-24. The step is 10 uA drawn out of inp and into inn with a 1 ps edge, and the response is outn − outp. The offset and PSRR benches run the 40 fixed-seed mismatch samples that their rows ask for, at tt. The step figures are given below.
+The step, offset and PSRR benches were run on the extracted tia by `signoff run signoff/tia.toml` of 2026-12-24. The step is 10 uA drawn out of inp and into inn with a 1 ps edge, and the response is outn − outp. The offset and PSRR benches run the 40 fixed-seed mismatch samples that their rows ask for, at tt. The step figures are given below.
 
 | Row | Limit | tt | ss_125c | ff_m40c |
 |---|---|---|---|---|
-| overshoot (%) | ≤ 10 | 5.17 | 3.99 | 5.83 |
-| rise_time, 10 to 90 percent (ps) | ≤ 1000 | 641 | 714 | 553 |
+| overshoot (%) | ≤ 10 | 7.11 | 5.13 | 7.00 |
+| rise_time, 10 to 90 percent (ps) | ≤ 1000 | 812 | 910 | 724 |
 
-The step settles to 30.9 mV at tt, which is 3089 Ohm and agrees with the ac bench's Tz within 0.5 percent. The stretch row reference_spread is given in section 4.
+The step overshoots by 5 to 7 percent although the peaking row reads 0 dB: the trimmed Cf flattens the magnitude of a loop that resonates (section 14.3, sixth review, finding 40). The stretch row reference_spread is given in section 4.
 
-The offset bench prints the differential output offset of each sample. PSRR is the vdd ripple over the differential output that it causes at 10 MHz, in dB, so a larger figure is better. Without mismatch the output is exactly zero and the bench holds the figure at 240 dB. The figures over the 40 samples are given below.
+The offset bench prints the differential output offset of each sample. PSRR is the vdd ripple over the differential output that it causes at 10 MHz, in dB, so a larger figure is better. The figures over the 40 samples are given below.
 
 | Row | Limit | Least | Median | Greatest | Samples within the limit |
 |---|---|---|---|---|---|
-| offset, magnitude (mV) | ≤ 10 | 0.31 | 15.7 | 74.1 | 15 of 40 |
-| psrr at 10 MHz (dB) | ≥ 40 | 26.6 | 37.7 | 54.4 | 16 of 40 |
+| offset, magnitude (mV) | ≤ 10 | 1.53 | 22.3 | 69.2 | 11 of 40 |
+| psrr at 10 MHz (dB) | ≥ 40 | 23.9 | 35.9 | 55.2 | 7 of 40 |
 
-Both stretch rows are missed and stand in `signoff/pending` as `miss:tia:offset` and `miss:tia:psrr`. The offset has a sigma of 25.4 mV over the samples (mean −2.3 mV), which is about 8.2 uA at the input. The sources were not separated term by term. The stage-1 input pair's threshold mismatch, referred through a CG gain of about 5, and the mismatch of the small drain and load resistors (single 1p41 units of 2 to 7 um) are the likely main terms. Larger resistor units and a larger stage-1 pair would reduce both, at the cost of area and bandwidth. PSRR follows from the same mismatch, because a matched pair rejects the supply ripple as common mode.
+Both stretch rows are missed and stand in `signoff/pending` as `miss:tia:offset` and `miss:tia:psrr`. The signed offset has a mean of 24.4 mV and a sigma of 22.6 mV over the samples; on the schematic the mean was −2.3 mV. The 24 mV mean is a systematic offset of the layout, which the two halves' unequal wiring gives (outp carries 206 fF and outn 216 fF, section 14.2); it was not traced further and is listed as `miss:tia:systematic_offset`. The stage-1 input pair's threshold mismatch and the small drain and load resistors remain the likely main random terms. The area stretch row is missed: the bounding box of tia is 71,134 um² against 10,000 um² (`miss:tia:area`).
 
-## 9. Schematic faults
+## 9. Faults
 
-The fault `cg_w_halved` (`tests/faults/cg_w_halved.patch`) halves the W of both common-gate devices in `params.tcl` by halving their finger count at the same finger width (14.2 um in 4 fingers). Sign-off applies it to a copy, rewrites the schematics and netlists, and runs the ac bench at the three corners. While there is no layout the `bw_3db` item fails on a clean copy too, so the entry names the row's schematic item. The figures of the patched schematic in `signoff run signoff/tia.toml` of 2026-12-24 (build/signoff/tia/faults/cg_w_halved) are given below.
+The faults of `signoff/tia.toml` are planted by sign-off in a copy, rebuilt with `make layout` (every drawn cell, in seconds) or `make schematics netlists layout` for a patch that changes a device, and judged on the extracted tia. The outcomes in `signoff run signoff/tia.toml` of 2026-12-24 (build/signoff/tia/faults) are given below.
 
-| Corner | Bandwidth, clean (MHz) | Bandwidth, CG W halved (MHz) | Tz, CG W halved (Ohm) | Peaking, CG W halved (dB) |
-|---|---|---|---|---|
-| tt | 553 | 489 | 3033 | 0.06 |
-| ss_125c | 504 | 449 | 3891 | 0.02 |
-| ff_m40c | 633 | 557 | 2391 | 0.08 |
+| Fault | Patch | Outcome |
+|---|---|---|
+| cg_w_halved | the CG devices at half the finger count (14.2 um in 4 fingers) | not caught: the bandwidth is 414.3, 402.4 and 442.9 MHz at tt, ss_125c and ff_m40c against 350 MHz |
+| cf_deleted | Cf left out of the tia_fb layout procedure and the device list | caught by spec:peaking: 3.6 to 5.2 dB |
+| rf_shorted | metal2 across Rf | caught by lvs: inp shorted to outn, inn to outp |
+| cut_spacing | the ring's bottom row of cuts moved 0.2 um | caught by drc: licon.2 |
+| guard_ring_removed | the ring of tia_fb left out | caught by `make check-guard`: `FAIL  fbp/feedback:fbp/feedback_ring` |
+| guard_ring_opened | a 2 um gap in the input pair's ring | caught by `make check-guard`: `FAIL  amp/input_pair:amp/input_pair_ring` |
+| startup_removed | Msu left out of the device list and the layout | caught by spec:startup: 70.8 to 81.2 percent low |
 
-The bandwidth falls by 11.0 to 12.0 percent and still meets the 350 MHz row at every corner, so sign-off does not catch the fault, as the design review expected (finding 5). The entry stays as written and `tia:faults:cg_w_halved` is listed in `signoff/pending` with these figures. The design is not slowed to catch it.
-
-The fault `startup_removed` (`tests/faults/startup_removed.patch`) leaves the startup pull-down Msu out of the reference in `circuit.tcl`. The operating point still finds the running state, but from a 0 V supply the reference never starts, and at tt the supply current 5 us after the ramp is 1.23 mA against 5.12 mA, 76.0 percent low. `signoff run signoff/tia.toml` of 2026-12-24 catches the fault through the `startup/schematic` item, with the supply current 70.3 to 81.0 percent low at the three corners (build/signoff/tia/faults/startup_removed).
+cf_deleted and startup_removed patch the layout and the device list together, so that the patched copy still matches its schematic and only the row judges the loss. A first run counted cg_w_halved as caught at 70 MHz: with four fingers the CG gate tracks ended short of the vgcg spine and the gates floated. The layout now runs a short track out to its spine on metal2, `tia_layout-fault-1` holds the patched tia_amp to its schematic through signoff extract, and the fault stands in `signoff/pending` as `tia:faults:cg_w_halved` with the bandwidths above (design review, finding 5). The design is not slowed to catch it.
 
 ## 10. Crossing corners
 
@@ -277,30 +284,26 @@ The crossing corners cross the transistor corners with the passive corners, the 
 | tt_125c | tt | 125 | 1.8 | typical | third review, case 1 |
 | ss_m40c | ss | −40 | 1.8 | high | slow and cold with high resistance |
 
-The rows at the six crossing corners are given below, from `signoff run signoff/crossing.toml` of 2026-12-24. The rows at tt, ss_125c and ff_m40c are those of section 4. This configuration judges every row on the schematic, the phase margin included, so its phase margins there are the schematic figures of section 5.1 (92.3, 84.5 and 99.6 degrees). T0 is the loop gain at 1 MHz from the loop-gain bench of the same run.
+The rows at the six crossing corners are given below, from `signoff run signoff/crossing.toml` of 2026-12-24, on the same layout and extraction as `signoff/tia.toml`. T0 is the loop gain at 1 MHz of the extracted cells.
 
 | Row | Limit | ss_125c_res_low | ff_m40c_res_high | ff_125c_res_low | ff_125c_res_low_171 | tt_125c | ss_m40c |
 |---|---|---|---|---|---|---|---|
-| tz_1mhz (Ohm) | ≥ 2000 | 2789 | 3496 | 2647 | 2552 | 3311 | 3315 |
-| bw_3db (MHz) | ≥ 350 | 695 | 427 | 586 | 544 | 544 | 417 |
-| peaking (dB) | ≤ 1 | 0.32 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| phase_margin (deg) | ≥ 45 | 86.5 | 95.9 | 103.4 | 110.2 | 91.7 | 99.0 |
-| noise (nA rms) | ≤ 250 | 196.9 | 158.7 | 195.8 | 198.7 | 191.6 | 168.3 |
-| supply_current (mA) | ≤ 10 | 7.27 | 3.75 | 7.28 | 7.10 | 6.22 | 3.73 |
-| startup (%) | ≤ 2 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | 0.23 |
-| overshoot (%, stretch) | ≤ 10 | 10.6, missed | 0.8 | 3.7 | 2.7 | 4.4 | 1.6 |
-| rise_time (ps, stretch) | ≤ 1000 | 506 | 829 | 598 | 642 | 652 | 864 |
-| T0 at 1 MHz | | 2.12 | 2.15 | 1.75 | 1.59 | 2.17 | 1.92 |
+| tz_1mhz (Ohm) | ≥ 2000 | 2783 | 3592 | 2649 | 2490 | 3341 | 3378 |
+| bw_3db (MHz) | ≥ 350 | 525 | 390 | 453 | 392 | 464 | 373 |
+| peaking (dB) | ≤ 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| phase_margin (deg) | ≥ 45 | 85.5 | 86.3 | 104.8 | 118.6 | 86.3 | 92.9 |
+| noise (nA rms) | ≤ 250 | 239.0 | 192.0 | 236.6 | 242.6 | 234.3 | 203.1 |
+| supply_current (mA) | ≤ 10 | 6.96 | 3.65 | 7.03 | 6.83 | 6.02 | 3.62 |
+| startup (%) | ≤ 2 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
+| overshoot (%, stretch) | ≤ 10 | 11.8, missed | 2.1 | 3.4 | 1.1 | 5.6 | 0.8 |
+| rise_time (ps, stretch) | ≤ 1000 | 713 | 939 | 819 | 915 | 847 | 1063, missed |
+| T0 at 1 MHz | | 2.01 | 2.26 | 1.69 | 1.45 | 2.14 | 1.98 |
 
-Every binding row and the startup row are met at all nine corners, and `signoff/pending` lists them as `crossing:spec:ROW` only because tia has no layout. The least margins are the noise at ff_125c_res_low_171, 198.7 nA against 250 nA, and the bandwidth at ss_m40c, 417 MHz against 350 MHz. The offset and PSRR rows run at tt only and repeat the figures of section 8.
-
-The cases of the earlier reviews are met. With the fixed 50 uA bias of the previous release, slow or fast devices at 125 C with low resistance lost so much gm and resistor-set gain that T0 fell to between 0.69 and 0.85. Tz then fell below 2000 Ohm at ss_125c_res_low and at both ff_125c_res_low corners, and the bandwidth fell below 350 MHz at the two ff_125c_res_low corners. The PTAT reference raises its current with temperature and as the resistance falls, to 74 to 75 uA at these corners (section 5.2). T0 now stays at 1.59 or more at every crossing corner, and the re-centred levels keep every transistor at 63 mV or more.
-
-The stretch row overshoot is missed at ss_125c_res_low, with 10.6 percent against 10 percent. This corner has the highest reference current and the capacitors at their low corner, and it shows the most peaking of the nine corners (0.32 dB). The miss stands in `signoff/pending` as `miss:crossing:overshoot`, and the row is met at the other eight corners.
+Every binding row and the startup row are met at all nine corners after extraction. The least margins are the noise at ff_125c_res_low_171, 242.6 nA against 250 nA, and the bandwidth at ss_m40c, 373 MHz against 350 MHz. The stretch rows overshoot (ss_125c_res_low) and rise_time (ss_m40c) are missed at one corner each and stand in `signoff/pending`. The offset and PSRR rows run at tt only and repeat the figures of section 8. The sixth review ran 20 mismatch samples at ss_m40c: 9 fell below 350 MHz, the least at 252 MHz (`miss:tia:bw_reference_mismatch`).
 
 ## 11. Second checks
 
-Every kind of figure that the benches report is compared once with a closed-form calculation or a second simulation by `tools/check_figures.tcl` (`make check-figures`), and the target fails when any pair disagrees beyond its tolerance or a figure is missing. The port figures come from the last sign-off run in `build/signoff/tia/spec`. The device figures (Rf, the branch sums, the stage-2 node voltages and the noise terms) and the loop gain of the schematic come from the last levels run in `build/levels/spec`, so CI runs the target after `make signoff` and `make levels`. The loop gain is taken from there because sign-off measures it on the extracted cells, while the closed loop it is paired with is the schematic's. `tests/check_figures.test` holds a case just inside and one just past each tolerance. The table below is from `tclsh tools/check_figures.tcl` of 2026-12-24, on `signoff run signoff/tia.toml` and `make levels` of the same day, at tt, ss_125c and ff_m40c. All 61 checks pass.
+Every kind of figure that the benches report is compared once with a closed-form calculation or a second simulation by `tools/check_figures.tcl` (`make check-figures`), and the target fails when any pair disagrees beyond its tolerance or a figure is missing. The port figures come from the last sign-off run in `build/signoff/tia/spec`. The device figures (Rf, the branch sums, the stage-2 node voltages, the supply current they are summed against, and the noise terms) come from the last levels run on the schematic in `build/levels/spec`, so CI runs the target after `make signoff` and `make levels`. The loop gain comes from the sign-off run, measured on the extracted cells. Since this release two pairs compare closed loops with the extracted tia's ac bench (design review, finding 10): the closed loop that the loop-gain bench predicts, 2 Zf T / (1 + T) with Zf measured on a third tia_fb, and the closed loop of the extracted cells (ac_cells), each within 5 percent in bandwidth and 0.5 dB in peaking. In `make check-figures` of the CI run of 2026-12-24 the prediction is 0.8 to 1.2 percent under the tia's bandwidth and the cells 2.1 to 4.3 percent over, with every peaking below 0.001 dB, and all 70 checks pass. They replace the two-pole peaking pair, which no two-pole loop with real poles could form at the trimmed Cf. The table below is of the earlier release, on the schematic with Cf of 90 fF. `tests/check_figures.test` holds a case just inside and one just past each tolerance. The table below is from `tclsh tools/check_figures.tcl` of 2026-12-24, on `signoff run signoff/tia.toml` and `make levels` of the same day, at tt, ss_125c and ff_m40c. All 61 checks pass.
 
 | Figure | Bench value | Second value | Tolerance | tt | ss_125c | ff_m40c |
 |---|---|---|---|---|---|---|
@@ -316,9 +319,9 @@ The noise terms other than the sink and Rf (CG drain resistors, CG devices, both
 
 ## 12. Layout of tia_fb
 
-The layout is generated by `design/tia/layout.tcl`, which `make layout` runs in batch Magic. It reads the same `params.tcl` and `circuit.tcl` as the schematic generator and writes `build/tia/CELL.gds`; it draws `tia_fb` and `tia_amp` (section 13), and `tia` is not drawn yet. Every device is placed through a primitive of `lib/`, and the shared wiring helpers (port offsets, straight wires, via stacks with their minimum-area pads) are in `lib/route.tcl`. `tia_layout-sizes-1` in `tests/tia_layout.test` draws a copy with Rf in two units of 5 um and Cf of 8 um and finds exactly those devices in Magic's extraction, so a size change in `params.tcl` reaches the layout with no other edit.
+The layout is generated by `design/tia/layout.tcl`, which `make layout` runs in batch Magic. It reads the same `params.tcl` and `circuit.tcl` as the schematic generator and writes `build/tia/CELL.gds`; it draws `tia_fb`, `tia_amp` (section 13) and `tia` (section 14). Each cell is saved as .mag and written to GDS by a Magic session of its own, because a second gds write of a cell in one session left the res_high_po marker split (rpm.1a in drc, res_generic_po in lvs). Every device is placed through a primitive of `lib/`, and the shared wiring helpers (port offsets, straight wires, via stacks with their minimum-area pads) are in `lib/route.tcl`. `tia_layout-sizes-1` in `tests/tia_layout.test` draws a copy with Rf in two units of 5 um and Cf of 8 um and finds exactly those devices in Magic's extraction, so a size change in `params.tcl` reaches the layout with no other edit.
 
-`tia_fb` holds Rf as a res_array of one 1p41 resistor with a dummy on each side, and Cf as a cap_array of one cap_mim_m3_1 square, side by side with their tops level, inside a p+ guard_ring on metal1 at 0.6 um from the network. The network is the instance `feedback` and the ring the instance `feedback_ring`, the pair that `make check-guard` checks. Cf's top plate is node a and its bottom plate node b, so the bottom plate's larger capacitance to the substrate lands on the amplifier's input. Rf's body taps are tied to the ring on metal1. The cell measures 21.28 by 19.16 um (`build/tia/tia_fb.info`), and sign-off's lvs reports 415.21 um² (`signoff run signoff/tia.toml` of 2026-12-24). The picture below is made by `make pictures`.
+`tia_fb` holds Rf as a res_array of one 1p41 resistor with a dummy on each side, and Cf as a cap_array of one cap_mim_m3_1 square, side by side with their tops level, inside a p+ guard_ring on metal1 at 0.6 um from the network. The network is the instance `feedback` and the ring the instance `feedback_ring`, the pair that `make check-guard` checks. Cf's top plate is node a and its bottom plate node b, so the bottom plate's larger capacitance to the substrate lands on the amplifier's input. Rf's body taps are tied to the ring on metal1. With Cf trimmed to a 10.80 um square (section 14.3) the cell measures 25.52 by 19.16 um (`build/tia/tia_fb.info`), and sign-off's lvs reports 496.97 um² (`signoff run signoff/tia.toml` of 2026-12-24). A metal1 pad at the bottom edge, 7.06 um outside a, ties the ring to tia_amp's vss feed in tia. The picture below is made by `make pictures`.
 
 ![tia_fb](img/tia_fb.png)
 
@@ -326,11 +329,11 @@ The ports are given below, in the cell's own coordinates. Both signal ports sit 
 
 | Port | Layer | Centre (um) | Connects |
 |---|---|---|---|
-| a | metal2, 0.5 by 0.5 um | 10.635, −10.580 | Rf a1 and Cf top plate, the amplifier output |
-| b | metal2, 0.5 by 0.5 um | 17.075, −10.580 | Rf b1 and Cf bottom plate, the amplifier input |
+| a | metal2, 0.5 by 0.5 um | on the bottom edge | Rf a1 and Cf top plate, the amplifier output |
+| b | metal2, 0.5 by 0.5 um | on the bottom edge, right of a | Rf b1 and Cf bottom plate, the amplifier input |
 | vss | metal1 | bottom side of the ring | ring and resistor body |
 
-The capacitances of the two signal nodes are given below, from `signoff extract signoff/tia.toml tia_fb` on the drawn cell (parasitics "c"), as run by `tests/tia_layout.test` of 2026-12-24. Each total is the MIM device at the tt coefficients of the tables plus every extracted capacitor on the node and its `NODE__*` pieces (none appear with "c").
+The capacitances of the two signal nodes of the earlier 6.56 um Cf are given below, from `signoff extract signoff/tia.toml tia_fb` (parasitics "c"), as run by `tests/tia_layout.test` of 2026-12-24, which draws that size in a copy because the piece-by-piece sum was taken for it. With the 10.80 um Cf, `signoff extract` of the same day gives a MIM of 239.8 fF at tt, 11.1 fF between a and b, 4.1 fF from a and 10.0 fF from b to vss, so the extracted Cf is about 4.6 percent above the schematic's. Each total is the MIM device at the tt coefficients of the tables plus every extracted capacitor on the node and its `NODE__*` pieces (none appear with "c").
 
 | Node | MIM (fF) | Wiring to the other node (fF) | Wiring to vss (fF) | Total (fF) |
 |---|---|---|---|---|
@@ -339,7 +342,7 @@ The capacitances of the two signal nodes are given below, from `signoff extract 
 
 A hand sum of node a from the drawn sizes and the coefficients of the kit's Magic extraction rules gives 8.31 fF of wiring against 8.28 fF extracted, and 98.34 fF in total against 98.31 fF; `tia_layout-build-1` and `tia_layout-build-2` hold the total and the wiring alone within 10 percent. Of the 4.48 fF between a and b, about 4.0 fF is the top plate's metal4 over the bottom plate's metal3, which the extraction adds to the MIM model's own plate capacitance, so the extracted Cf is about 4.5 percent above the schematic's. Cf is trimmed again on the extracted netlist once `tia` is drawn.
 
-The three faults that `tia_fb` carries are planted by sign-off in a copy, each with a build that remakes only this cell (`make layout LAYOUT_CELLS=tia_fb`). The outcomes in `signoff run signoff/tia.toml` of 2026-12-24 are given below.
+The three faults that `tia_fb` carries are planted by sign-off in a copy. The outcomes below are of the earlier release, when each build remade this cell alone; section 9 gives them on the drawn tia.
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -349,13 +352,13 @@ The three faults that `tia_fb` carries are planted by sign-off in a copy, each w
 
 ## 13. Layout of tia_amp
 
-`tia_amp` is drawn by the same generator (`layout::tia_amp` in `design/tia/layout.tcl`), every device through a primitive of `lib/`, and is signed off with drc on both decks, lvs with pins and sizes, and pex with parasitics "rc" by `signoff run signoff/tia.toml` of 2026-12-24. The cell measures 208.65 by 295.53 um, 61,662 um² (`build/tia/tia_amp.info`). The picture below is made by `make pictures` (`tools/layout_picture.py`, KLayout's renderer, because Magic's batch plot draws only the outlines of subcells) and is committed as a small view.
+`tia_amp` is drawn by the same generator (`layout::tia_amp` in `design/tia/layout.tcl`), every device through a primitive of `lib/`, and is signed off with drc on both decks, lvs with pins and sizes, and pex with parasitics "rc" by `signoff run signoff/tia.toml` of 2026-12-24. The cell measures 218.08 by 295.53 um, 64,449 um² (`build/tia/tia_amp.info`); it grew by the vss feeds of the two tia_fb rings (metal4 from the top vss strap out to x = ±(outputs + 7.06 um) and up to a via stack under the top edge) and by the outputs' spacing, which tia_amp now takes from the drawn tia_fb's a and b pads (8.56 um with the 10.80 um Cf). The picture below is made by `make pictures` (`tools/layout_picture.py`, KLayout's renderer, because Magic's batch plot draws only the outlines of subcells) and is committed as a small view.
 
 ![tia_amp](img/tia_amp.png)
 
 The floorplan is a signal column on the vertical axis x = 0, with the p half drawn at −x and the n half as its mirror image at +x. From the top, the column holds the Cdom array (cap_array, two 15.06 um units a side in a 1221 centroid), the CG pair (diff_pair, ABBA/BAAB with two dummies and separate sources, the instance `input_pair` inside the guard_ring `input_pair_ring`), then the resistor pairs (res_array, 1p41, a dummy at each end), the stage-1 pairs, the buffer followers, the stage-2 pfet pair in its own well at s3, the stage-2 nfet pair and the output followers (diff_pair each). Signals run on metal3 spines at fixed x beside the column and land on the primitives' metal2 tracks. The nfet bias tree is one current_mirror (4:4:24:48:24:48:24:48:24 on the 4.2 um unit), and the pfet tree one current_mirror (16:96:96:20); both lie under the column across the cell's width. The reference, its startup and the replica sit to the left of the column, with the pnp pair as a 3 by 3 pnp_array with the unit in the centre (fifth review, case 38). vdd and vss run on 1 um metal4 straps kept off the MIM plates.
 
-The ports are metal2 pads on the top edge: inp and inn at x = ∓43.0 um, outn and outp at x = ∓49.44 um, so that each output stands beside the input it feeds back to, 6.44 um apart as tia_fb's a and b are. tia_fb then abuts over each half, mirrored over the n half. vdd and vss are labelled on their straps. `make check-guard` passes `input_pair:input_pair_ring` (648 tap shapes) on tia_amp and `feedback:feedback_ring` on tia_fb, and the fault `guard_ring_opened`, a 2 um gap cut in the bottom side of the input pair's ring, is caught by the line `FAIL  input_pair:input_pair_ring`.
+The ports are metal2 pads on the top edge: inp and inn at x = ∓43.0 um, outn and outp outside them by the spacing of tia_fb's a and b, so that each output stands beside the input it feeds back to. tia_fb then abuts over each half, mirrored over the n half. vdd and vss are labelled on their straps. `make check-guard` passes `input_pair:input_pair_ring` (648 tap shapes) on tia_amp and `feedback:feedback_ring` on tia_fb, and the fault `guard_ring_opened`, a 2 um gap cut in the bottom side of the input pair's ring, is caught by the line `FAIL  input_pair:input_pair_ring`.
 
 Some sizes of `params.tcl` moved so that the primitives can draw them, each W within 0.4 percent: finger widths onto the 0.01 um grid (cg 28.4 um in 8 fingers, the stage-1 pairs 52.8 um, the followers 22.0 um, ch2_fb 158.4 um), the stage-2 pfet pair to 24 fingers (148.32 um) for a common centroid, the replica and the startup and tail devices of the reference to at least two fingers a side, and Cdom to two 15.06 um squares a side (within 0.02 percent of the area). The `cg_w_halved` patch now halves the CG finger count (14.2 um in 4 fingers), and `tia_layout-grid-1` holds every size, the patched ones included, on the primitives' grid.
 
@@ -372,7 +375,7 @@ The wiring capacitance of each signal node, the node and its `NODE__*` pieces su
 | out, output | 188.3 | 194.3 | 50 | over |
 | in, input | 35.7 | 35.5 | 100 | within |
 
-About 130 fF of each b and out node is the two 170 um output tracks of the one-array nfet mirror, which run under its metal3 source plane; about 57 fF of x2 is to s3, most likely the stage-2 pfet pair's own n-well, and 56 fF of y2 is to s4. The nodes were not moved in this release. Their effect on the rows was measured on the extracted cells, given below. The loop-gain row is judged by sign-off on the extracted tia_amp and two tia_fb (`signoff run signoff/tia.toml`), and the closed loop of the same extracted cells by the bench `ac_cells` (`signoff sim signoff/tia.toml ac_cells --corner C`); the schematic columns are the same benches with `--schematic`, all of 2026-12-24.
+About 130 fF of each b and out node is the two 170 um output tracks of the one-array nfet mirror, which run under its metal3 source plane; about 57 fF of x2 is to s3, most likely the stage-2 pfet pair's own n-well, and 56 fF of y2 is to s4. The nodes were not moved in this release. Their effect on the rows was measured on the extracted cells with the earlier Cf of 90 fF, given below; section 14 gives the rows with the trimmed Cf. The loop-gain row is judged by sign-off on the extracted tia_amp and two tia_fb (`signoff run signoff/tia.toml`), and the closed loop of the same extracted cells by the bench `ac_cells` (`signoff sim signoff/tia.toml ac_cells --corner C`); the schematic columns are the same benches with `--schematic`, all of 2026-12-24.
 
 | Figure | tt, schematic | tt, extracted | ss_125c, schematic | ss_125c, extracted | ff_m40c, schematic | ff_m40c, extracted |
 |---|---|---|---|---|---|---|
@@ -387,3 +390,56 @@ About 130 fF of each b and out node is the two 170 um output tracks of the one-a
 The phase-margin row holds after extraction with 27.7 degrees of margin at ss_125c, and its pending row is gone. The closed loop of the extracted cells, however, peaks by about 2 dB at every corner against the 1 dB row, while the bandwidth keeps 65 MHz of margin at ss_125c. The peaking row is judged on the extracted `tia` once it is drawn; until then `tia:spec:peaking` carries these figures. Bringing b and out within budget (followers' sinks in a mirror of their own beside the followers, or wider mirror units) and trimming Cf again on the extracted netlist are the two means at hand.
 
 Node inp of tia_amp is checked against a piece-by-piece sum of its extraction in `tests/tia_layout.test` (`tia_layout-amp-1`, of 2026-12-24). The sum of 59 pieces taken from the drawn wire lengths and the kit's extraction coefficients gives 33.6 fF against 35.7 fF extracted, a ratio of 0.94 within the 10 percent bound. The largest share is the sidewall coupling of the eight CG source strips to the drain strips beside them, 9.2 fF. About 0.95 fF of the sum assumes that a neighbour on the same layer does not shield the fringe from li to metal1, which was not checked against Magic; without it the ratio is 0.91. The check fails when the CG device, the sink resistor or the spines it assumes are changed (`tia_layout-amp-2`).
+
+## 14. The top cell tia
+
+### 14.1 Drawing
+
+`layout::tia` places one tia_amp (instance `amp`) at the origin and two tia_fb standing on its top edge: `fbp` unmirrored over the p half with a on outn and b on inp, `fbn` mirrored over the n half with a on outp and b on inn. Each tia_fb's a, b and vss pads lie on tia_amp's outn or outp, inp or inn, and vss feed pads of its half, so the two cells' pads coincide; the procedure stops with an error if a pad misses its partner. The signal pins of tia are brought to its top edge in the gap between the two tia_fb: each input on metal2 from its pad, each output on metal4 from a via on its pad, through tia_fb's bottom margin, where neither cell has metal4. vdd and vss are labelled on tia_amp's metal4 straps. The cell measures 226.19 by 314.19 um, 71,134 um², and the picture is made by `make pictures`.
+
+![tia](img/tia.png)
+
+`make check-guard` checks the three pairs by their instance paths from tia: `amp/input_pair:amp/input_pair_ring` (648 tap shapes) and `fbp/feedback:fbp/feedback_ring`, `fbn/feedback:fbn/feedback_ring` (664 each). `signoff run signoff/tia.toml` of 2026-12-24 passes drc on both decks, lvs, pex ("rc") and the LEF check for tia, tia_amp and tia_fb. The LEF of tia is written by `make layout` with Magic's `lef write -hide`, with a first line that names its generator, and committed as `lef/tia.lef`; sign-off's `[[rebuilt]]` check holds the committed copy equal to the one just built. It obstructs metal1 to metal4 over the whole cell and leaves metal5 open (sixth review, finding 44).
+
+### 14.2 Joined nodes
+
+tia's own wiring on each joined node, the node in the extracted tia less the same node in the extracted tia_amp and the tia_fb pin it joins (`tclsh tools/node_caps.tcl -joined build/extracted/tia.spice build/extracted/tia_amp.spice build/extracted/tia_fb.spice`, on `signoff extract signoff/tia.toml tia tia_amp tia_fb` of 2026-12-24), is given below against the architecture's 10 fF.
+
+| Node | Own wiring (fF) | Verdict |
+|---|---|---|
+| inp | 1.48 | within |
+| inn | 1.42 | within |
+| outn | 2.40 | within |
+| outp | 2.40 | within |
+
+The node table of section 13 holds for tia_amp inside tia. With the tia_fb branch the output nodes carry 206 fF (outp) and 216 fF (outn), and the inputs 58.5 and 58.3 fF (`tclsh tools/node_caps.tcl build/extracted/tia.spice -prefix xamp_`). b, x2, y2 and out remain over their 50 fF budgets (`miss:tia:node_budget`).
+
+### 14.3 Cf trimmed on the extracted netlist
+
+With Cf of 90 fF the closed loop of the extracted cells peaked by 2.08, 2.05 and 1.89 dB (section 13). Cf was chosen again by the closed-loop sweep of `tools/cf_tia.tcl -method peaking -amp build/extracted/tia_amp.spice` of 2026-12-24 (the target `make cf-extracted` runs the same steps), on the extracted tia_amp with the schematic's Rf and an ideal Cf per branch. The figures are given below; `peak` is the peaking in dB and `bw` the bandwidth in MHz.
+
+| Cf (fF) | tt peak | tt bw | ss_125c peak | ss_125c bw | ff_m40c peak | ff_m40c bw |
+|---|---|---|---|---|---|---|
+| 80 | 2.42 | 455 | 2.80 | 410 | 1.94 | 515 |
+| 120 | 1.47 | 463 | 1.71 | 419 | 1.10 | 520 |
+| 160 | 0.61 | 472 | 0.77 | 429 | 0.34 | 526 |
+| 200 | 0.00 | 482 | 0.00 | 441 | 0.00 | 534 |
+| 240 | not run | | 0.00 | 454 | 0.00 | 542 |
+| 300 | not run | | 0.00 | 474 | 0.00 | 560 |
+
+Peaking falls with Cf at every corner and reaches 0 from 200 fF, and the bandwidth rises with it. The MIM's capacitance per area is 0.89 of typical at ff_m40c and 1.12 at ss_125c, so 240 fF at tt (a 10.80 um square, 239.8 fF from the MIM table) keeps at least 213 fF at ff_m40c, past the 200 fF where the peaking is gone, and it is the value placed in `params.tcl`. On the extracted tia it gives the rows of section 4.
+
+This trim is not the phantom-zero compensation of the architecture. The feedback branch alone rolls off 3 dB near 275 MHz at tt, and the flat response comes from that roll-off meeting a resonance of the extracted loop near 400 MHz (sixth review, finding 40). On the schematic, whose loop has less excess phase, the same Cf takes the bandwidth to 288 MHz at tt and 210 MHz at ss_125c, and the step overshoots by 5 to 12 percent after extraction. The sixth review's fix, the node budget first and then a smaller Cf, is not made in this release; the case stands in `signoff/pending` as `miss:tia:cf_masks_resonance`.
+
+## 15. Two-pole model
+
+`models/tia_2pole.va` gives the differential transimpedance as Tz(s) = tz0 (1 − s/(2π fz)) / (1 + s/(2π f0 q) + (s/(2π f0))²), with a right-half-plane zero fz (design review, finding 14). OpenVAF has no Laplace operators, so the pole pair is built from two internal nodes with ddt(); each input is tied to an input level through 1 mOhm and each output driven through 1 mOhm around an output common mode. `make models` compiles it with `openvaf --target_cpu generic` into build/models/tia_2pole.osdi. `tools/fit_model.tcl` fits the four parameters of each corner to the extracted tia's AC curve and writes them to `models/tia_2pole_params.txt`, a generated view that names its command and input runs; `make fit-model` refits it from the curves that the model bench keeps. The `model` bench of `signoff/tia.toml` (`benches/tia/model_bench.tcl`, a command bench) runs the extracted tia and the compiled model in one AC run and prints gain_err_db over 1 to 700 MHz and phase_err_deg over 1 to 350 MHz, with the same error procedure as the fit. `tests/fit_model.test` recovers a known curve with a zero, refuses too few points, a garbled or missing table and a reversed curve, and holds the compiled model's AC to the formula.
+
+| Corner | tz0 (Ohm) | f0 (MHz) | q | fz (MHz) | gain error (dB) | phase error (deg) |
+|---|---|---|---|---|---|---|
+| tt | 2566 | 316.4 | 1.133 | 610 | 2.22 | 21.4 |
+| ss_125c | 3861 | 289.3 | 1.068 | 1747 | 3.52 | 34.1 |
+| ff_m40c | 2266 | 362.0 | 0.883 | 585 | 1.12 | 10.6 |
+
+The errors are those of the model bench in the CI run of 2026-12-24. Both model rows are missed at every corner. The fit minimises the worst error, which the rows judge, and gives up DC accuracy to do it (tz0 of 2566 Ohm against 3181 Ohm at tt); a least-squares fit keeps tz0 within 2.3 percent and misses the gain by more (4.34, 6.64 and 2.30 dB). The extracted magnitude at tt is 1.3 dB down at 380 MHz and 13.0 dB down at 692 MHz, and its phase passes −186 degrees at 437 MHz: more than two poles and one zero can follow. The rows stand in `signoff/pending` with these figures; the crossing corners have no fitted parameters yet.
+
