@@ -72,7 +72,7 @@ XSCHEM     := xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc -q -
 # xschem keeps only the last --tcl option, so each call passes one
 XSCHEM_LIB := append XSCHEM_LIBRARY_PATH :$(CURDIR)/design/tia
 TIA_CELLS  := tia tia_amp tia_fb
-TIA_BENCH  := op ac ac_cells noise loopgain step offset psrr startup levels terms startup_ref reference
+TIA_BENCH  := op ac ac_cells noise loopgain step offset offset_null psrr startup levels terms startup_ref reference
 TIA_GEN    := design/tia/make_schematics.tcl design/tia/circuit.tcl design/tia/params.tcl
 
 # The schematics and testbenches are committed; these targets rewrite them.

@@ -117,6 +117,17 @@ tcltest::test check_figures-noise-exact {1 kOhm at 27 C and 125 C} -body {
         [format %.4f [expr {sqrt(398.15 / 300.15)}]]
 } -result {53.8 1.1517 1.1517}
 
+# -273.15 C is exactly 0 K, which has no thermal noise to compare with;
+# 0.05 K above it gives sqrt(4 k 0.05 K 349 MHz / 1 kOhm) / sqrt(2) = 0.694 nA.
+tcltest::test check_figures-noise-zero-kelvin {0 K and below fail, just above passes} -body {
+    set out {}
+    foreach temp {-273.15 -274 -273.1} {
+        lappend out [catch {figures::thermal_na 1000 $temp} message] $message
+    }
+    lset out 5 [format %.3f [lindex $out 5]]
+    set out
+} -result {1 {temperature must be above 0 K, got -273.15 C} 1 {temperature must be above 0 K, got -274 C} 0 0.694}
+
 tcltest::test check_figures-noise-band {4.9 percent passes, 5.1 percent fails, either way} -body {
     set model [figures::thermal_na 2300 27]
     lmap k {1.049 0.951 1.051 0.949} {
@@ -249,51 +260,51 @@ tcltest::test check_figures-cli-pass {the case folder passes every check} -body 
     set lines [split $output \n]
     list $status [lindex $lines end] \
         [llength [lsearch -all -regexp $lines {^(bandwidth|tz|noise|loop|split|supply) +(tt|ss_125c|ff_m40c) .* pass$}]] \
-        [llength [lsearch -all -regexp $lines {^offset +tt_sample_[123] .* pass$}]] \
+        [llength [lsearch -all -regexp $lines {^offset +tt .* pass$}]] \
         [llength [lsearch -all -regexp $lines {^  (tt|ss_125c|ff_m40c) +noise_rd_na [0-9.]+, noise_cg_na }]]
-} -result {0 {33 of 33 checks passed, 0 failed} 30 3 3}
+} -result {0 {31 of 31 checks passed, 0 failed} 30 1 3}
 
 tcltest::test check_figures-cli-figure {a missing figure fails its check} -body {
     set dir [figures_copy no_figure]
     figures_edit [file join $dir run step ss_125c run.log] {^rise_ps = .*\n} {}
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{bandwidth ss_125c rise_ps - - - - FAIL run/step/ss_125c/run.log has no figure rise_ps}} {32 of 33 checks passed, 1 failed}}
+} -result {1 {{bandwidth ss_125c rise_ps - - - - FAIL run/step/ss_125c/run.log has no figure rise_ps}} {30 of 31 checks passed, 1 failed}}
 
 tcltest::test check_figures-cli-garbled {a garbled line fails its check} -body {
     set dir [figures_copy garbled]
     figures_edit [file join $dir run ac tt run.log] {^tz_1mhz_ohm .*$} {tz_1mhz_ohm         =  3.12395O+03}
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{tz tt tz_1mhz_ohm - - - - FAIL run/ac/tt/run.log:4: tz_1mhz_ohm = "3.12395O+03" is not a number}} {32 of 33 checks passed, 1 failed}}
+} -result {1 {{tz tt tz_1mhz_ohm - - - - FAIL run/ac/tt/run.log:4: tz_1mhz_ohm = "3.12395O+03" is not a number}} {30 of 31 checks passed, 1 failed}}
 
 tcltest::test check_figures-cli-log {a missing run.log fails every check that reads it} -body {
     set dir [figures_copy no_log]
     file delete [file join $dir run loopgain ff_m40c run.log]
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{tz ff_m40c tz_1mhz_ohm - - - - FAIL run/loopgain/ff_m40c/run.log is missing} {loop ff_m40c bw_3db_mhz - - - - FAIL run/loopgain/ff_m40c/run.log is missing} {loop ff_m40c peaking_db - - - - FAIL run/loopgain/ff_m40c/run.log is missing}} {30 of 33 checks passed, 3 failed}}
+} -result {1 {{tz ff_m40c tz_1mhz_ohm - - - - FAIL run/loopgain/ff_m40c/run.log is missing} {loop ff_m40c bw_3db_mhz - - - - FAIL run/loopgain/ff_m40c/run.log is missing} {loop ff_m40c peaking_db - - - - FAIL run/loopgain/ff_m40c/run.log is missing}} {28 of 31 checks passed, 3 failed}}
 
 tcltest::test check_figures-cli-split {a missing ac_cells log fails both split checks of its corner} -body {
     set dir [figures_copy no_cells]
     file delete [file join $dir run ac_cells tt run.log]
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{split tt bw_3db_mhz - - - - FAIL run/ac_cells/tt/run.log is missing} {split tt peaking_db - - - - FAIL run/ac_cells/tt/run.log is missing}} {31 of 33 checks passed, 2 failed}}
+} -result {1 {{split tt bw_3db_mhz - - - - FAIL run/ac_cells/tt/run.log is missing} {split tt peaking_db - - - - FAIL run/ac_cells/tt/run.log is missing}} {29 of 31 checks passed, 2 failed}}
 
-tcltest::test check_figures-cli-sample {a missing offset sample fails} -body {
-    set dir [figures_copy no_sample]
-    file delete -force [file join $dir run offset tt_sample_2]
+tcltest::test check_figures-cli-null {a missing offset_null run fails the offset check} -body {
+    set dir [figures_copy no_null]
+    file delete -force [file join $dir run offset_null tt]
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{offset tt_sample_2 vos_mv - - - - FAIL run/offset/tt_sample_2/run.log is missing}} {32 of 33 checks passed, 1 failed}}
+} -result {1 {{offset tt vos_mv - - - - FAIL run/offset_null/tt/run.log is missing}} {30 of 31 checks passed, 1 failed}}
 
 tcltest::test check_figures-cli-term {a missing noise term fails though it is not checked} -body {
     set dir [figures_copy no_term]
     figures_edit [file join $dir levels terms tt post.log] {^noise_cg_na = .*\n} {}
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{terms tt noise_terms - - - - FAIL levels/terms/tt/post.log has no figure noise_cg_na}} {33 of 34 checks passed, 1 failed}}
+} -result {1 {{terms tt noise_terms - - - - FAIL levels/terms/tt/post.log has no figure noise_cg_na}} {31 of 32 checks passed, 1 failed}}
 
 # Rf for its noise term and the branch sum come from the levels run, Tz's
 # Rf from the sign-off run's op bench.
@@ -302,14 +313,14 @@ tcltest::test check_figures-cli-levels {a missing levels run fails the checks th
     file delete [file join $dir levels levels ss_125c run.log]
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{noise ss_125c noise_rf_na - - - - FAIL levels/levels/ss_125c/run.log is missing} {supply ss_125c idd_ma - - - - FAIL levels/levels/ss_125c/run.log is missing}} {31 of 33 checks passed, 2 failed}}
+} -result {1 {{noise ss_125c noise_rf_na - - - - FAIL levels/levels/ss_125c/run.log is missing} {supply ss_125c idd_ma - - - - FAIL levels/levels/ss_125c/run.log is missing}} {29 of 31 checks passed, 2 failed}}
 
 tcltest::test check_figures-cli-table {a missing resistor table fails the checks that need it} -body {
     set dir [figures_copy no_table]
     file delete [file join $dir tables res_high_po_ss_125c.tbl]
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{noise ss_125c noise_sink_na - - - - FAIL table tables/res_high_po_ss_125c.tbl cannot be read} {supply ss_125c idd_ma - - - - FAIL table tables/res_high_po_ss_125c.tbl cannot be read}} {31 of 33 checks passed, 2 failed}}
+} -result {1 {{noise ss_125c noise_sink_na - - - - FAIL table tables/res_high_po_ss_125c.tbl cannot be read} {supply ss_125c idd_ma - - - - FAIL table tables/res_high_po_ss_125c.tbl cannot be read}} {29 of 31 checks passed, 2 failed}}
 
 tcltest::test check_figures-cli-option {an unknown option fails with the usage} -body {
     figures_tool -corner tt

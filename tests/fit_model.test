@@ -212,6 +212,36 @@ tcltest::test fit_model-fit-1 {a known two-pole response with a right-half-plane
     lappend out [expr {[dict get $fitted gain_err_db] < 1e-4}] [expr {[dict get $fitted phase_err_deg] < 1e-3}]
 } -result {tz0 ok f0 ok q ok fz ok 1 1}
 
+# The derivatives that the descent follows, against central differences of
+# the residuals, at least squares and at powers 4 and 8 away from the
+# optimum, where each residual r becomes (r/scale)^(power/2) with its sign.
+tcltest::test fit_model-fit-slope {each residual's slope matches a finite difference at every power} -body {
+    set rows [fm_rows $fm_known [fm_frequencies 1e6 1e9]]
+    set p [list [expr {log(2900.0)}] [expr {log(520e6)}] [expr {log(0.7)}] 0.2]
+    set h 1e-6
+    set out {}
+    foreach power {2 4 8} scale {1.0 0.4 2.5} {
+        lassign [tzfit::residuals $rows $p $power $scale] r jacobian
+        set worst 0.0
+        for {set j 0} {$j < 4} {incr j} {
+            set up $p
+            set down $p
+            lset up $j [expr {[lindex $p $j] + $h}]
+            lset down $j [expr {[lindex $p $j] - $h}]
+            set r_up   [lindex [tzfit::residuals $rows $up $power $scale] 0]
+            set r_down [lindex [tzfit::residuals $rows $down $power $scale] 0]
+            foreach row $jacobian a $r_up b $r_down {
+                set numeric [expr {($a - $b) / (2 * $h)}]
+                set analytic [lindex $row $j]
+                set off [expr {abs($analytic - $numeric) / max(abs($numeric), 1e-3)}]
+                set worst [expr {max($worst, $off)}]
+            }
+        }
+        lappend out $power [expr {$worst < 1e-4 ? "ok" : "off by $worst"}]
+    }
+    set out
+} -result {2 ok 4 ok 8 ok}
+
 tcltest::test fit_model-fit-2 {the command writes a view that says how it was made and reads back} -body {
     set dir [scratch fm_command]
     set view [file join $dir view.txt]
@@ -275,9 +305,9 @@ tcltest::test fit_model-fit-7 {a fit past a limit exits 1, says PAST and still w
         foreach k {1 3} {
             set zeta [expr {cos($k * acos(-1) / 8)}]
             set u [expr {$f / 400e6}]
-            set d [tzfit::cmul $d [list [expr {1 - $u * $u}] [expr {2 * $zeta * $u}]]]
+            set d [polelist::mul $d [list [expr {1 - $u * $u}] [expr {2 * $zeta * $u}]]]
         }
-        lappend rows [list $f {*}[tzfit::cdiv {-3000.0 0.0} $d]]
+        lappend rows [list $f {*}[polelist::div {-3000.0 0.0} $d]]
     }
     set path [fm_write_rows [file join $dir butterworth.txt] $rows]
     set code [catch {exec tclsh $fm_tool -out $view tt=$path} output options]
@@ -341,8 +371,8 @@ tcltest::test fit_model-va-1 {the compiled model's AC matches the formula, with 
         foreach row $rows {
             lassign $row f re im
             set formula [tzfit::response $params $f]
-            set off [expr {[tzfit::cabs [list [expr {$re - [lindex $formula 0]}] [expr {$im - [lindex $formula 1]}]]]
-                           / [tzfit::cabs $formula]}]
+            set off [expr {[polelist::abs [list [expr {$re - [lindex $formula 0]}] [expr {$im - [lindex $formula 1]}]]]
+                           / [polelist::abs $formula]}]
             set worst [expr {max($worst, $off)}]
         }
         lappend out $name [llength $rows] [expr {$worst < 1e-6 ? "matches" : "off by $worst"}]

@@ -72,6 +72,19 @@ tcltest::test node_caps-parse-4 {a netlist without node a fails} -body {
 } -returnCodes error -match glob -result {node_caps: *other.spice has no node "a"}
 
 
+# A comment line is no device: its words name no node, even one that the
+# netlist lacks, nor does a title or a dot line.
+tcltest::test node_caps-parse-5 {a node named only in a comment is no node} -body {
+    set path [write_file [file join [scratch nc_parse] comment.spice] [join {
+        {* a b vss: the nodes of tia_fb}
+        {.subckt tia_fb an b vss}
+        {C0 an b 4.5f}
+        {*C1 a vss 1f}
+        {.ends tia_fb}
+    } \n]\n]
+    nc_cap $path a 2e-15 1.5e-16
+} -returnCodes error -match glob -result {node_caps: *comment.spice has no node "a"}
+
 #------------------------------------------------------------------------------
 # budget table
 #------------------------------------------------------------------------------

@@ -65,11 +65,19 @@ tcltest::test tia-sch-1 {the committed schematics and symbols are those params.t
         {tia.sch tia_amp.sch tia_fb.sch tia.sym tia_amp.sym tia_fb.sym}
 } -result {}
 
+# Every file the script writes is compared, so that no bench is left out
+# of a list: the generated and the committed sets of benches are the same.
 tcltest::test tia-sch-2 {the committed testbenches are those the bench script generates} -body {
     set dir [scratch tia_bench_regen]
+    file delete -force {*}[glob -nocomplain -directory $dir *.sch]
     exec tclsh [file join $::divmag_root benches tia make_benches.tcl] $dir
-    differing $dir [file join $::divmag_root benches tia] {op.sch ac.sch ac_cells.sch noise.sch loopgain.sch step.sch offset.sch psrr.sch startup.sch levels.sch terms.sch startup_ref.sch}
-} -result {}
+    set made [lsort [lmap path [glob -nocomplain -directory $dir *.sch] {file tail $path}]]
+    set committed [lsort [lmap path [glob -nocomplain -directory [file join $::divmag_root benches tia] *.sch] {
+        file tail $path
+    }]]
+    list [expr {[llength $made] >= 14}] [expr {$made eq $committed}] \
+        [differing $dir [file join $::divmag_root benches tia] $made]
+} -result {1 1 {}}
 
 # A changed W in params.tcl shows as a difference: the check is not
 # blind to the values it compares.

@@ -271,38 +271,6 @@ proc figures::pick {path names} {
     return $values
 }
 
-# Sample count of the offset row of a limits file.
-proc figures::offset_samples {path} {
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    set rows {}
-    foreach record [corners::toml_records $path $text] {
-        lassign $record section number key parsed
-        if {$section ne "\[\[spec\]\]"} {
-            continue
-        }
-        if {$key eq ""} {
-            lappend rows [dict create]
-        } else {
-            lset rows end [dict replace [lindex $rows end] $key [lindex $parsed 1]]
-        }
-    }
-    foreach row $rows {
-        if {[dict exists $row figure] && [string match offset.* [dict get $row figure]]} {
-            if {![dict exists $row samples]} {
-                error "$path: the offset row gives no samples"
-            }
-            set count [dict get $row samples]
-            if {![string is integer -strict $count] || $count < 1} {
-                error "$path: the offset row's samples must be a whole number above zero"
-            }
-            return $count
-        }
-    }
-    error "$path has no offset row"
-}
-
 #------------------------------------------------------------------------------
 # command line
 #------------------------------------------------------------------------------
@@ -434,22 +402,18 @@ proc figures::main {arguments} {
         }
     }
 
-    # mismatch samples, at the typical corners
+    # the offset without mismatch, from the operating point and from the
+    # null sweep of the offset_null bench, at the typical corners
     set typical [lmap corner $corners {
         expr {[dict get $corner process] eq "tt" && [dict get $corner res] eq "typical"
               ? [dict get $corner name] : [continue]}
     }]
-    if {[catch {offset_samples $limits} count]} {
-        attempt offset - vos_mv [list error $count]
-    } elseif {[llength $typical] == 0} {
+    if {[llength $typical] == 0} {
         attempt offset - vos_mv {error "the limits file has no typical corner"}
-    } else {
-        foreach c $typical {
-            for {set n 1} {$n <= $count} {incr n} {
-                attempt offset ${c}_sample_$n vos_mv {
-                    offset {*}[pick [log $run offset ${c}_sample_$n] {vos_mv vos_null_mv}]
-                }
-            }
+    }
+    foreach c $typical {
+        attempt offset $c vos_mv {
+            offset {*}[pick [log $run offset_null $c] {vos_mv vos_null_mv}]
         }
     }
 

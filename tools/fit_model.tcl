@@ -30,38 +30,11 @@ namespace eval tzfit {
 }
 
 #------------------------------------------------------------------------------
-# complex numbers as {re im}
+# complex numbers as {re im}, and the two-pole shape, from the pole-list
+# model
 #------------------------------------------------------------------------------
 
-proc tzfit::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc tzfit::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
-}
-
-proc tzfit::cadd {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-
-proc tzfit::csub {a b} {
-    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
-}
-
-proc tzfit::cscale {k a} {
-    return [list [expr {$k * [lindex $a 0]}] [expr {$k * [lindex $a 1]}]]
-}
-
-proc tzfit::cabs {a} {
-    lassign $a re im
-    return [expr {hypot($re, $im)}]
-}
+source [file join [file dirname [file normalize [info script]]] polelist.tcl]
 
 #------------------------------------------------------------------------------
 # tables
@@ -124,12 +97,8 @@ proc tzfit::band_label {band} {
 # The bench curve of the model: -tz0 (1 - s/wz) / (1 + s/(w0 q) + (s/w0)^2).
 # A zero frequency of 0 stands for no zero.
 proc tzfit::response {params f} {
-    set tz0 [dict get $params tz0]
-    set u   [expr {$f / [dict get $params f0]}]
-    set fz  [dict get $params fz]
-    set numerator   [list 1.0 [expr {$fz > 0 ? -$f / $fz : 0.0}]]
-    set denominator [list [expr {1.0 - $u * $u}] [expr {$u / [dict get $params q]}]]
-    return [cmul [list [expr {-$tz0}] 0.0] [cdiv $numerator $denominator]]
+    set shape [polelist::two_pole $f [dict get $params f0] [dict get $params q] [dict get $params fz]]
+    return [polelist::scale [expr {-[dict get $params tz0]}] $shape]
 }
 
 proc tzfit::model_rows {params rows} {
@@ -170,13 +139,13 @@ proc tzfit::errors {model measured} {
         set in_gain  [in_band $f $gain_band]
         set in_phase [in_band $f $phase_band]
         if {!$in_gain && !$in_phase} {continue}
-        if {[cabs [list $dre $dim]] == 0 || [cabs [list $mre $mim]] == 0} {
+        if {[polelist::abs [list $dre $dim]] == 0 || [polelist::abs [list $mre $mim]] == 0} {
             error "fit_model: zero magnitude at [format %g $f] Hz"
         }
-        set ratio [cdiv [list $mre $mim] [list $dre $dim]]
+        set ratio [polelist::div [list $mre $mim] [list $dre $dim]]
         if {$in_gain} {
             incr gain_n
-            set e [expr {abs(20 * log10([cabs $ratio]))}]
+            set e [expr {abs(20 * log10([polelist::abs $ratio]))}]
             if {$e > $gain_err} {
                 set gain_err $e
                 set gain_at  $f
@@ -294,8 +263,8 @@ proc tzfit::start {rows} {
         set equations {}
         foreach point $points {
             lassign $point w tr ti
-            set dabs [cabs [list [expr {1 - $a2 * $w * $w}] [expr {$a1 * $w}]]]
-            set weight [expr {1.0 / ([cabs [list $tr $ti]] * $dabs)}]
+            set dabs [polelist::abs [list [expr {1 - $a2 * $w * $w}] [expr {$a1 * $w}]]]
+            set weight [expr {1.0 / ([polelist::abs [list $tr $ti]] * $dabs)}]
             lappend equations [list $weight $tr [expr {$w * $ti}] [expr {$w * $w * $tr}] 1.0 0.0]
             lappend equations [list $weight $ti [expr {-$w * $tr}] [expr {$w * $w * $ti}] 0.0 $w]
         }
@@ -336,16 +305,16 @@ proc tzfit::residuals {rows p {power 2} {scale 1.0}} {
         set u [list 0.0 [expr {$f / $f0}]]
         set n [list 1.0 [expr {-$kz * $f / $f0}]]
         set d [list [expr {1 - ($f / $f0) ** 2}] [expr {$f / $f0 / $q}]]
-        set ratio [cdiv [cmul [list [expr {-exp($ltz)}] 0.0] [cdiv $n $d]] [list $re $im]]
-        set log_ratio [list [expr {log([cabs $ratio])}] \
+        set ratio [polelist::div [polelist::mul [list [expr {-exp($ltz)}] 0.0] [polelist::div $n $d]] [list $re $im]]
+        set log_ratio [list [expr {log([polelist::abs $ratio])}] \
                            [expr {atan2([lindex $ratio 1], [lindex $ratio 0])}]]
 
         # d ln T / d p for each parameter
-        set u2    [cmul $u $u]
-        set g_lf0 [csub [cdiv [cscale $kz $u] $n] \
-                       [cdiv [cscale -1 [cadd [cscale [expr {1.0 / $q}] $u] [cscale 2 $u2]]] $d]]
-        set g_lq  [cdiv [cscale [expr {1.0 / $q}] $u] $d]
-        set g_kz  [cdiv [cscale -1 $u] $n]
+        set u2    [polelist::mul $u $u]
+        set g_lf0 [polelist::sub [polelist::div [polelist::scale $kz $u] $n] \
+                       [polelist::div [polelist::scale -1 [polelist::add [polelist::scale [expr {1.0 / $q}] $u] [polelist::scale 2 $u2]]] $d]]
+        set g_lq  [polelist::div [polelist::scale [expr {1.0 / $q}] $u] $d]
+        set g_kz  [polelist::div [polelist::scale -1 $u] $n]
         set derivatives [list {1.0 0.0} $g_lf0 $g_lq $g_kz]
 
         set parts {}

@@ -26,6 +26,23 @@ proc polelist::div {a b} {
     return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
 }
 
+proc polelist::add {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+proc polelist::sub {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+proc polelist::scale {k a} {
+    return [list [expr {$k * [lindex $a 0]}] [expr {$k * [lindex $a 1]}]]
+}
+
+proc polelist::abs {a} {
+    lassign $a re im
+    return [expr {hypot($re, $im)}]
+}
+
 proc polelist::db {a} {
     lassign $a re im
     return [expr {10.0 * log10($re * $re + $im * $im)}]
@@ -154,6 +171,14 @@ proc polelist::figures {t0 poles zero} {
 # Two-pole fit
 #------------------------------------------------------------------------------
 
+# The two-pole shape (1 - s/wz) / (1 + s/(w0 Q) + (s/w0)^2) at f, as a
+# complex pair; a zero of 0 means none.
+proc polelist::two_pole {f f0 q fz} {
+    set x [expr {double($f) / $f0}]
+    set num [list 1.0 [expr {$fz > 0 ? -$f / $fz : 0.0}]]
+    return [polelist::div $num [list [expr {1.0 - $x * $x}] [expr {$x / $q}]]]
+}
+
 # Gain and phase error of one model k (1 - s/wz) / (1 + s/(w0 Q) + (s/w0)^2)
 # against target points {f dB deg}, with k chosen to halve the spread of
 # the dB error. A zero of 0 means none.
@@ -163,9 +188,7 @@ proc polelist::model_error {target f0 q fz fphase} {
     set phase_err 0.0
     foreach point $target {
         lassign $point f want_db want_deg
-        set x [expr {$f / $f0}]
-        set num [list 1.0 [expr {$fz > 0 ? -$f / $fz : 0.0}]]
-        set h [polelist::div $num [list [expr {1.0 - $x * $x}] [expr {$x / $q}]]]
+        set h [polelist::two_pole $f $f0 $q $fz]
         set err [expr {[polelist::db $h] - $want_db}]
         set low [expr {min($low, $err)}]
         set high [expr {max($high, $err)}]

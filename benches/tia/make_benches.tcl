@@ -445,13 +445,28 @@ print rise_ps overshoot_pct step_tz_ohm
 # offset
 #------------------------------------------------------------------------------
 
-# The output offset of one mismatch sample, and the same offset found by
-# sweeping the input current to null the output.
+# The output offset of one mismatch sample, from its operating point.
 proc bench::offset {} {
     cell tia xdut {inp inn outp outn vdd 0} 0 0
     set k [sources 0]
     element isource.sym Iin 0 inp inn [incr k]
     write offset "divmag tia output offset with mismatch" {.control
+op
+let vos_mv = (v(outp) - v(outn)) * 1e3
+let vos_abs_mv = abs(vos_mv)
+print vos_abs_mv vos_mv
+.endc
+}
+}
+
+# The output offset with no mismatch, from the operating point and again
+# by sweeping the input current to null the output. It runs once, at tt,
+# and make check-figures holds the two figures together.
+proc bench::offset_null {} {
+    cell tia xdut {inp inn outp outn vdd 0} 0 0
+    set k [sources 0]
+    element isource.sym Iin 0 inp inn [incr k]
+    write offset_null "divmag tia output offset, operating point and null sweep" {.control
 op
 let vos_mv = (v(outp) - v(outn)) * 1e3
 let vos_abs_mv = abs(vos_mv)
@@ -493,6 +508,6 @@ print psrr_10mhz_db
 }
 
 set outdir [expr {[llength $argv] ? [lindex $argv 0] : $here}]
-foreach name {op startup ac noise loopgain step offset psrr levels terms startup_ref ac_cells reference} {
+foreach name {op startup ac noise loopgain step offset psrr levels terms startup_ref ac_cells reference offset_null} {
     bench::$name
 }

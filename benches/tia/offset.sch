@@ -36,13 +36,5 @@ op
 let vos_mv = (v(outp) - v(outn)) * 1e3
 let vos_abs_mv = abs(vos_mv)
 print vos_abs_mv vos_mv
-dc iin -40u 40u 4u
-let vd = v(outp) - v(outn)
-meas dc i_null when vd = 0 cross=1
-meas dc vd_low find vd at=-10u
-meas dc vd_high find vd at=10u
-let tz_dc_ohm = (vd_low - vd_high) / 20u
-let vos_null_mv = i_null * tz_dc_ohm * 1e3
-print vos_null_mv tz_dc_ohm
 .endc
 "}
