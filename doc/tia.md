@@ -98,7 +98,7 @@ Every row is judged on the extracted `tia` (Magic, parasitics "rc" on tia and ti
 | noise (nA rms) | ≤ 250 | 210.5 | 240.1 | 197.5 | 4 % | not run |
 | supply_current (mA) | ≤ 10 | 4.96 | 5.31 | 4.78 | 47 % | 5.12 / 5.47 |
 
-The noise row has the least margin. A breakdown of the extracted noise at ss_125c (ngspice's per-element summary of the sign-off noise deck, build/study, not kept) puts 185 nA in the transistors, 114 nA in the kit resistors and 102 nA, root sum of squares, in the wiring resistances that extraction adds; the largest wiring terms are the CG gate net vgcg (53 nA), the CG drains (41 nA a side) and the inputs (28 nA a side). The schematic gave 193.9 nA at ss_125c with the earlier Cf. The supply current after extraction is about 3 percent under the schematic's at every corner; the wiring in series with the reference's resistors lowers its current, which every branch mirrors.
+The noise row has the least margin. A breakdown of the extracted noise at ss_125c (ngspice's per-element summary of the sign-off noise deck, build/study, not kept) puts 185 nA in the transistors, 114 nA in the kit resistors and 102 nA, root sum of squares, in the wiring resistances that extraction adds; the largest wiring terms are the CG gate net vgcg (53 nA), the CG drains (41 nA a side) and the inputs (28 nA a side). The schematic gave 193.9 nA at ss_125c with the earlier Cf. The supply current after extraction is about 3 percent under the schematic's at every corner. Its cause has not been traced; wiring resistance in series with the reference's resistors would lower the current that every branch mirrors, but no run has isolated it.
 
 The project's own rows of `signoff/tia.toml`, from the same run, are given below. startup is a project row: the supply current 5 us after vdd ramps from 0 V in 1 us, against the operating point. reference_spread is a stretch row, the sigma over the mean of the PTAT core current over 40 mismatch samples at tt; the reference bench reads that current from the drop across Rsh, the shift resistor of branch a, over the resistance of a bench copy of that string, so that it runs on the extracted tia (the current of the bias diode, 2.5 times it through Mrout, is not a net quantity). cells_peaking is a stretch row on the closed loop of the extracted tia_amp and tia_fb.
 
