@@ -14,11 +14,12 @@ PRIM_GDS   := $(PRIM_CELLS:%=build/primitives/%.gds)
 LIB_TCL    := $(wildcard lib/*.tcl)
 CONFIGS    := signoff/primitives.toml signoff/tia.toml signoff/crossing.toml
 
-.PHONY: all primitives tables sizing bench-sizing schematics benches netlists layout models fit-model cf cf-extracted test signoff levels check-figures check-guard pictures clean
+.PHONY: all primitives tables sizing bench-sizing schematics benches netlists layout models fit-model cf cf-extracted test signoff levels bias-study bias-rows check-figures check-guard pictures clean
 
 all: primitives tables sizing netlists layout models
 	$(MAKE) signoff
 	$(MAKE) levels
+	$(MAKE) bias-rows
 	$(MAKE) check-figures
 
 #------------------------------------------------------------------------------
@@ -72,7 +73,7 @@ XSCHEM     := xschem --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc -q -
 # xschem keeps only the last --tcl option, so each call passes one
 XSCHEM_LIB := append XSCHEM_LIBRARY_PATH :$(CURDIR)/design/tia
 TIA_CELLS  := tia tia_amp tia_fb
-TIA_BENCH  := op ac ac_cells noise loopgain step offset offset_null psrr startup levels terms startup_ref reference
+TIA_BENCH  := op ac ac_cells noise loopgain step offset offset_null psrr startup levels terms startup_ref reference bias
 TIA_GEN    := design/tia/make_schematics.tcl design/tia/circuit.tcl design/tia/params.tcl
 
 # The schematics and testbenches are committed; these targets rewrite them.
@@ -192,6 +193,15 @@ signoff: primitives netlists layout models
 # signoff/levels.toml; the runs are kept in build/levels.
 levels: netlists
 	$(TCLSH) tools/check_levels.tcl -out build/levels -jobs 3
+
+# The bias chain's spread on the schematic, with fixed seeds: the study of
+# each group's area (table in build/bias_study/table.md) and the project's
+# stretch rows on the committed sizes with their second check.
+bias-study: netlists
+	$(TCLSH) tools/bias_study.tcl study -jobs 4
+
+bias-rows: netlists
+	$(TCLSH) tools/bias_study.tcl rows -jobs 3
 
 # Second checks of the amplifier's bench figures, on the last sign-off run
 # and the last levels run.

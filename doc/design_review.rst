@@ -450,27 +450,28 @@ cases that the project now runs name their runs below.
        ff_m40c and 1.71 V the reference current is 6.8 percent low and Mea
        keeps 5.4 mV of Vds - Vdsat; at ss_m40c, 1.62 V gives 223 MHz.
      - medium
-     - Not mended: a lower Vsg on Mpa, Mpb and Mrout or a lower input level
-       of the error amplifier. 1.71 V is a corner only hot with low
-       resistance.
-     - Listed as ``miss:tia:levels_ss_m40c_171`` with the figures at ss
-       and ff, -40 C, 1.71 V.
+     - Mended: Mpa and Mpb at twice the width, Rsh in two units, the nfet
+       mirror unit at W 6.3 um and Mt4 at 42 units; the least figure at
+       the two corners is 54.7 mV (Mt3) and 59.4 mV (Mea).
+     - ``make levels``, with ss_m40c_171 and ff_m40c_171 added to
+       ``signoff/levels.toml``.
    * - 34
      - The startup sense Msi conducts at the top of the supply: at ff_m40c
        and 1.98 V it draws 7.7 uA, and at 2.1 V the reference current is
        17 percent high.
      - low
-     - Not mended: sense with a ground-referenced nfet against a weak
-       pull-up. The specification's supply is 1.8 V.
-     - None in the project yet.
+     - Bounded: Msi still conducts, but the weaker Msu (W 0.84 um, L 4 um)
+       moves the reference by at most 0.26 percent at 2.1 V.
+     - The levels bench at 1.8, 1.98 and 2.1 V, ``doc/tia.md`` section
+       16.5.
    * - 35
      - At power-up the bias overshoots: with the 1 us ramp the reference
        peaks at 183 uA at tt and the supply at 13.1 mA at ff_m40c.
      - low
-     - Not mended: a weaker startup pull or a release on the reference
-       current itself.
-     - None in the project yet; the startup bench prints the settled
-       figures only.
+     - Bounded: the weaker Msu; the reference peaks at 1.5 to 3.5 times
+       its operating current and the supply at 10.5 mA at most.
+     - ``iref_peak_ua`` and ``idd_peak_ma`` of the startup_ref bench in
+       ``make levels``; ``miss:tia:startup_overshoot``.
    * - 36
      - No row read a startup figure and no fault removed the startup, so a
        reference that never starts would have passed.
@@ -540,9 +541,12 @@ primitives other than the diff_pair unit and the tests were not read.
      - At ss_m40c 9 of 20 mismatch samples of the extracted tia fall below
        350 MHz (least 252 MHz).
      - high
-     - Not mended: the reference fixes of finding 32 and the margin of
-       finding 40. The specification takes mismatch at tt only.
-     - ``miss:tia:bw_reference_mismatch``.
+     - Partly mended: the bias chain study of ``doc/tia.md`` section 16
+       resized the reference and the mirrors; on the schematic the least
+       of 20 samples at ss_m40c keeps 0.895 of the nominal against the
+       0.93 aimed at, after three recorded attempts.
+     - ``make bias-rows`` (bw_ratio_cold) and
+       ``miss:tia:bw_reference_mismatch``.
    * - 42
      - The noise row holds by 10 nA on typical extraction; each CG finger's
        gate is contacted at one end (about 0.83 kOhm to vgcg), and the
@@ -579,11 +583,32 @@ primitives other than the diff_pair unit and the tests were not read.
        delivered current (0.0467 on the schematic), and leaves out Mrout's
        mismatch.
      - low
-     - Not mended; ``doc/tia.md`` section 4 says what the row reads.
-     - The reference bench in ``signoff run signoff/tia.toml``.
+     - Mended where it can be read: the delivered current is no net of
+       the extracted tia, so reference_spread reads it on the schematic
+       (0.0362 at tt); the row on the extracted tia is renamed
+       core_spread.
+     - ``make bias-rows``; core_spread in ``signoff run
+       signoff/tia.toml``.
    * - 47
      - The documents described the previous release.
      - low
      - ``doc/tia.md`` sections 4 and 8 to 15 brought up to date from the
        runs of 2026-12-24.
      - Read against ``params.tcl`` and the sign-off runs.
+   * - 48
+     - The reference loop has a second operating point: two study
+       variants of the bias chain settle their DC solution at 141 to
+       967 uA of reference current, while the power-up transient of one
+       of them reaches the intended 35.6 and 49.6 uA.
+     - medium
+     - Not mended; every operating point of the committed sizes in the
+       study, the levels and the sign-off runs is the intended one.
+     - ``make bias-study`` (no_unit, core_x2);
+       ``miss:tia:reference_second_state``.
+   * - 49
+     - The least of 20 samples is one sample: between study variants it
+       moved from 0.884 to 0.939 while the branch spreads moved less.
+     - low
+     - None: the row is read as it is defined; the study gives every
+       branch's sigma beside it.
+     - ``make bias-study``.

@@ -36,6 +36,7 @@ proc figures_copy {name} {
             }
         }
     }
+    figures_model_curves $dir
     return $dir
 }
 
@@ -67,23 +68,78 @@ proc figures_failures {output dir} {
 }
 
 #------------------------------------------------------------------------------
-# bandwidth against rise time
+# rise time against the step of the AC curve
 #------------------------------------------------------------------------------
 
-# 350 MHz gives 0.35 / 350 MHz = 1000 ps.
-tcltest::test check_figures-rise-exact {rise of 0.35/BW} -body {
-    set result [figures::bandwidth 1000 350]
-    list [format %.3f [dict get $result model]] [format %.6f [dict get $result diff]] \
-        [figures_verdict $result]
-} -result {1000.000 0.000000 1}
+# Rows {f re im} of a single pole at fp with DC value h0, 50 a decade from
+# 100 kHz to 10 GHz, as the model bench writes them.
+proc figures_pole {fp {h0 3000.0} {top 1e10}} {
+    set rows {}
+    for {set k 0} {1e5 * 10 ** ($k / 50.0) <= $top * 1.0001} {incr k} {
+        set f [expr {1e5 * 10 ** ($k / 50.0)}]
+        set u [expr {$f / $fp}]
+        lappend rows [list $f [expr {$h0 / (1 + $u * $u)}] [expr {-$h0 * $u / (1 + $u * $u)}]]
+    }
+    return $rows
+}
 
-tcltest::test check_figures-rise-band {19 percent passes, 21 percent fails, either way} -body {
-    lmap rise {1190 810 1210 790} {figures_verdict [figures::bandwidth $rise 350]}
+# The model bench's curve of each corner of a case folder: the single pole
+# whose 10 to 90 percent rise, ln 9 / (2 pi fp), is the case's step rise,
+# written as -Tz.
+proc figures_model_curves {dir} {
+    foreach c {tt ss_125c ff_m40c} {
+        lassign [figures::pick [file join $dir run step $c run.log] rise_ps] rise
+        set fp [expr {log(9) / (2 * acos(-1) * $rise * 1e-12)}]
+        set lines [lmap row [figures_pole $fp] {
+            lassign $row f re im
+            format "%.10e %.10e %.10e" $f [expr {-$re}] [expr {-$im}]
+        }]
+        file mkdir [file join $dir run model $c]
+        write_file [file join $dir run model $c tz_extracted.txt] "[join $lines \n]\n"
+    }
+}
+
+# Si(1) = 0.946083, Si(5) = 1.549931, Si(10) = 1.658348, Si(50) = 1.551617,
+# and the series meets the asymptotic form at 20.
+tcltest::test check_figures-si {the sine integral against tabulated values, both sides of 20} -body {
+    list {*}[lmap x {1 5 10 50} {format %.6f [figures::si $x]}] \
+        [expr {abs([figures::si 19.9999999] - [figures::si 20.0000001]) < 1e-7}] \
+        [catch {figures::si -1} message] $message
+} -result {0.946083 1.549931 1.658348 1.551617 1 1 {si: x must be at least 0, got -1}}
+
+# A single pole steps as 1 - exp(-t/tau). With the final value F taken as
+# the mean from 2.4 to 2.9 ns, as the bench takes it, the rise is
+# tau ln((1 - 0.1 F) / (1 - 0.9 F)): 869.4 ps at 400 MHz, where the step
+# has nearly settled (ln 9 / (2 pi fp) = 874.3 ps), and 1314 ps at 250 MHz, where
+# it has not (1398.9 ps settled).
+tcltest::test check_figures-acstep-pole {the rise of a single pole, settled and not} -body {
+    lmap fp {400e6 250e6 800e6} {
+        set rise [figures::ac_rise_ps [figures_pole $fp]]
+        set tau [expr {1.0 / (2 * acos(-1) * $fp)}]
+        set final [expr {1 - $tau * (exp(-2.4e-9 / $tau) - exp(-2.9e-9 / $tau)) / 0.5e-9}]
+        set exact [expr {$tau * log((1 - 0.1 * $final) / (1 - 0.9 * $final)) * 1e12}]
+        expr {abs($rise / $exact - 1) < 0.005 ? "ok" : "off: $rise against $exact"}
+    }
+} -result {ok ok ok}
+
+tcltest::test check_figures-acstep-band {4.9 percent passes, 5.1 percent fails, either way} -body {
+    set rows [figures_pole 400e6]
+    set model [figures::ac_rise_ps $rows]
+    lmap k {1.049 0.951 1.051 0.949} {figures_verdict [figures::step_rise [expr {$k * $model}] $rows]}
 } -result {1 1 0 0}
 
-tcltest::test check_figures-rise-zero {a bandwidth of zero cannot be checked} -body {
-    figures::bandwidth 1000 0
-} -returnCodes error -result {bw_3db_mhz must be above zero, got 0.0}
+tcltest::test check_figures-acstep-short {a curve too short or ending too low fails} -body {
+    list [catch {figures::ac_rise_ps [lrange [figures_pole 400e6] 0 18]} a] $a \
+        [catch {figures::ac_rise_ps [figures_pole 400e6 3000.0 3e9]} b] $b \
+        [catch {figures::step_rise 0 [figures_pole 400e6]} c] $c
+} -result {1 {the AC curve holds 19 rows, at least 20 needed} 1 {the AC curve ends before ten times its -3 dB frequency} 1 {rise_ps must be above zero, got 0.0}}
+
+tcltest::test check_figures-acstep-curve {a missing or garbled curve fails} -body {
+    set dir [scratch figures_curve]
+    set path [write_file [file join $dir tz_extracted.txt] "1e5 -3000 0.1\n1.05e5 -3000 0.l\n"]
+    list [catch {figures::ac_curve [file join $dir absent.txt]} a] [string match {*absent.txt cannot be read} $a] \
+        [catch {figures::ac_curve $path} b] [string match {*line 2 is not frequency, real, imaginary*} $b]
+} -result {1 1 1 1}
 
 #------------------------------------------------------------------------------
 # Tz against the loop
@@ -259,7 +315,7 @@ tcltest::test check_figures-cli-pass {the case folder passes every check} -body 
     lassign [figures_case_run [figures_copy clean]] status output
     set lines [split $output \n]
     list $status [lindex $lines end] \
-        [llength [lsearch -all -regexp $lines {^(bandwidth|tz|noise|loop|split|supply) +(tt|ss_125c|ff_m40c) .* pass$}]] \
+        [llength [lsearch -all -regexp $lines {^(step|tz|noise|loop|split|supply) +(tt|ss_125c|ff_m40c) .* pass$}]] \
         [llength [lsearch -all -regexp $lines {^offset +tt .* pass$}]] \
         [llength [lsearch -all -regexp $lines {^  (tt|ss_125c|ff_m40c) +noise_rd_na [0-9.]+, noise_cg_na }]]
 } -result {0 {31 of 31 checks passed, 0 failed} 30 1 3}
@@ -269,7 +325,7 @@ tcltest::test check_figures-cli-figure {a missing figure fails its check} -body 
     figures_edit [file join $dir run step ss_125c run.log] {^rise_ps = .*\n} {}
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
-} -result {1 {{bandwidth ss_125c rise_ps - - - - FAIL run/step/ss_125c/run.log has no figure rise_ps}} {30 of 31 checks passed, 1 failed}}
+} -result {1 {{step ss_125c rise_ps - - - - FAIL run/step/ss_125c/run.log has no figure rise_ps}} {30 of 31 checks passed, 1 failed}}
 
 tcltest::test check_figures-cli-garbled {a garbled line fails its check} -body {
     set dir [figures_copy garbled]
@@ -291,6 +347,13 @@ tcltest::test check_figures-cli-split {a missing ac_cells log fails both split c
     lassign [figures_case_run $dir] status output
     list $status [figures_failures $output $dir] [lindex [split $output \n] end]
 } -result {1 {{split tt bw_3db_mhz - - - - FAIL run/ac_cells/tt/run.log is missing} {split tt peaking_db - - - - FAIL run/ac_cells/tt/run.log is missing}} {29 of 31 checks passed, 2 failed}}
+
+tcltest::test check_figures-cli-model {a missing AC curve of the model bench fails the step check of its corner} -body {
+    set dir [figures_copy no_model]
+    file delete [file join $dir run model tt tz_extracted.txt]
+    lassign [figures_case_run $dir] status output
+    list $status [figures_failures $output $dir] [lindex [split $output \n] end]
+} -result {1 {{step tt rise_ps - - - - FAIL fit_model: run/model/tt/tz_extracted.txt cannot be read}} {30 of 31 checks passed, 1 failed}}
 
 tcltest::test check_figures-cli-null {a missing offset_null run fails the offset check} -body {
     set dir [figures_copy no_null]

@@ -198,8 +198,10 @@ usage: tclsh tools/check_levels.tcl [-config FILE] [-out DIR] [-jobs N] [-simula
 #------------------------------------------------------------------------------
 
 # The specification's corners, then each crossing corner that the
-# specification does not name, every field equal.
-tcltest::test check_levels-corners {levels.toml holds the specification and crossing corners} -body {
+# specification does not name, every field equal, and the two cold corners
+# at the low supply of the fifth review's case 33, which only the levels
+# rule holds.
+tcltest::test check_levels-corners {levels.toml holds the specification and crossing corners and the two cold low-supply corners} -body {
     set want {}
     foreach file {tia.limits.toml crossing.toml} {
         foreach corner [corners::read [file join $::divmag_root signoff $file]] {
@@ -207,6 +209,12 @@ tcltest::test check_levels-corners {levels.toml holds the specification and cros
                 dict set want [dict get $corner name] $corner
             }
         }
+    }
+    foreach name {ss_m40c ff_m40c} {
+        set corner [dict get $want $name]
+        dict set corner name ${name}_171
+        dict set corner vdd 1.71
+        dict set want ${name}_171 $corner
     }
     set got {}
     foreach corner [corners::read [file join $::divmag_root signoff levels.toml]] {
@@ -220,7 +228,7 @@ tcltest::test check_levels-corners {levels.toml holds the specification and cros
         }
     }
     list [dict size $got] $wrong
-} -result {9 {}}
+} -result {11 {}}
 
 # Benches of a configuration whose control block probes a device or writes
 # every noise vector, or that run a post script.

@@ -5,12 +5,15 @@
 
 source [file join [file dirname [file normalize [info script]]] lookup.tcl]
 source [file join [file dirname [file normalize [info script]]] corners.tcl]
+source [file join [file dirname [file normalize [info script]]] fit_model.tcl]
 
 namespace eval figures {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # tolerances
-    variable rise_tol     0.20
+    # the step bench's rise time against the step that the AC curve of the
+    # same extracted tia gives (section 11 of doc/tia.md)
+    variable rise_tol     0.05
     variable tz_tol       0.02
     variable noise_tol    0.05
     # Two closed loops against the ac bench's on the extracted tia: the one
@@ -85,12 +88,106 @@ proc figures::absolute {figure unit bench model tol} {
 # checks
 #------------------------------------------------------------------------------
 
-proc figures::bandwidth {rise_ps bw_mhz} {
+# Sine integral Si(x) = integral of sin(u)/u from 0 to x, for x >= 0: its
+# series up to 20, the asymptotic series beyond (error below 1e-7).
+proc figures::si {x} {
+    if {$x < 0} {error "si: x must be at least 0, got $x"}
+    if {$x <= 20.0} {
+        set term $x
+        set sum $x
+        set k 0
+        while {abs($term) > 1e-17 * max(1.0, abs($sum))} {
+            incr k
+            # term_k = (-1)^k x^(2k+1) / ((2k+1) (2k+1)!)
+            set term [expr {-$term * $x * $x * (2 * $k - 1) / ((2.0 * $k) * (2 * $k + 1) * (2 * $k + 1))}]
+            set sum [expr {$sum + $term}]
+            if {$k > 200} {error "si: the series does not settle at x = $x"}
+        }
+        return $sum
+    }
+    set y [expr {1.0 / ($x * $x)}]
+    set f [expr {(1 - 2 * $y + 24 * $y * $y - 720 * $y ** 3 + 40320 * $y ** 4) / $x}]
+    set g [expr {(1 - 6 * $y + 120 * $y * $y - 5040 * $y ** 3 + 362880 * $y ** 4) * $y}]
+    return [expr {acos(-1) / 2 - $f * cos($x) - $g * sin($x)}]
+}
+
+# The step response at t of a response given as rows {f re im} of the
+# transfer function: s(t) = 2/pi times the integral over w of
+# Re H(w) sin(w t) / w, with Re H constant below the first row and taken
+# as the mean of each pair of rows between them (exact in Si).
+proc figures::step_at {rows t} {
+    set pi [expr {acos(-1)}]
+    lassign [lindex $rows 0] f0 re0
+    set x0 [expr {2 * $pi * $f0 * $t}]
+    set si0 [si $x0]
+    set sum [expr {$re0 * $si0}]
+    foreach row [lrange $rows 1 end] {
+        lassign $row f re
+        set si1 [si [expr {2 * $pi * $f * $t}]]
+        set sum [expr {$sum + 0.5 * ($re0 + $re) * ($si1 - $si0)}]
+        set re0 $re
+        set si0 $si1
+    }
+    return [expr {2 / $pi * $sum}]
+}
+
+# Rise time from 10 to 90 percent of the step, in ps, by the step bench's
+# definitions: the step at 0, its final value the mean from 2.4 to 2.9 ns
+# after it, each crossing the first, found on a 10 ps grid and then by
+# bisection to 0.05 ps. The rows must reach ten times the frequency at
+# which the magnitude has fallen 3 dB from its first row.
+proc figures::ac_rise_ps {rows} {
+    if {[llength $rows] < 20} {
+        error "the AC curve holds [llength $rows] rows, at least 20 needed"
+    }
+    set h0 [expr {hypot([lindex $rows 0 1], [lindex $rows 0 2])}]
+    if {$h0 == 0} {error "the AC curve starts at zero"}
+    set f3 ""
+    foreach row $rows {
+        lassign $row f re im
+        if {hypot($re, $im) < $h0 / sqrt(2)} {set f3 $f; break}
+    }
+    if {$f3 eq "" || [lindex $rows end 0] < 10 * $f3} {
+        error "the AC curve ends before ten times its -3 dB frequency"
+    }
+    set sum 0.0
+    for {set k 0} {$k <= 50} {incr k} {
+        set sum [expr {$sum + [step_at $rows [expr {2.4e-9 + $k * 1e-11}]]}]
+    }
+    set final [expr {$sum / 51}]
+    set times {}
+    foreach level {0.1 0.9} {
+        set target [expr {$level * $final}]
+        set lo 0.0
+        set hi ""
+        for {set t 1e-11} {$t <= 2.9e-9} {set t [expr {$t + 1e-11}]} {
+            if {[step_at $rows $t] >= $target} {set hi $t; break}
+            set lo $t
+        }
+        if {$hi eq ""} {error "the step does not reach [expr {round($level * 100)}] percent by 2.9 ns"}
+        while {$hi - $lo > 5e-14} {
+            set mid [expr {($lo + $hi) / 2}]
+            if {[step_at $rows $mid] >= $target} {set hi $mid} else {set lo $mid}
+        }
+        lappend times [expr {($lo + $hi) / 2}]
+    }
+    return [expr {([lindex $times 1] - [lindex $times 0]) * 1e12}]
+}
+
+# The step bench's rise time against the rise of the step that the same
+# extracted tia's AC curve gives (rows {f re im} of the transfer function).
+proc figures::step_rise {rise_ps rows} {
     variable rise_tol
-    set rise_ps [number rise_ps $rise_ps]
-    set bw_mhz  [positive bw_3db_mhz $bw_mhz]
-    set model [expr {0.35 / ($bw_mhz * 1e6) * 1e12}]
-    return [relative rise_ps ps $rise_ps $model $rise_tol]
+    set rise_ps [positive rise_ps $rise_ps]
+    return [relative rise_ps ps $rise_ps [ac_rise_ps $rows] $rise_tol]
+}
+
+# The model bench's wrdata curve of one corner, -Tz, as rows of Tz.
+proc figures::ac_curve {path} {
+    return [lmap row [tzfit::read_curve $path] {
+        lassign $row f re im
+        list $f [expr {-$re}] [expr {-$im}]
+    }]
 }
 
 proc figures::transimpedance {tz_ohm rf_ohm t0} {
@@ -353,10 +450,9 @@ proc figures::main {arguments} {
         set table [file join $tables res_high_po_$c.tbl]
         set post [file join $levels terms $c post.log]
 
-        attempt bandwidth $c rise_ps {
+        attempt step $c rise_ps {
             lassign [pick [log $run step $c] rise_ps] rise
-            lassign [pick [log $run ac $c] bw_3db_mhz] bw
-            bandwidth $rise $bw
+            step_rise $rise [ac_curve [file join $run model $c tz_extracted.txt]]
         }
         attempt tz $c tz_1mhz_ohm {
             lassign [pick [log $run ac $c] tz_1mhz_ohm] tz

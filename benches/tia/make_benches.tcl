@@ -236,27 +236,34 @@ let vocm = (v(outp) + v(outn)) / 2
 meas tran idd_5us_ma find idd at=5u
 meas tran vocm_5us_v find vocm at=5u
 meas tran idd_ripple_ma pp idd from=4u to=5u
+meas tran idd_peak_ma max idd
 let idd_err_pct = 100 * (idd_5us_ma / op1.idd_op_ma - 1)
 let idd_err_abs_pct = abs(idd_err_pct)
 let idd_ripple_pct = 100 * idd_ripple_ma / op1.idd_op_ma
 let vocm_err_mv = (vocm_5us_v - op1.vocm_op_v) * 1e3
-print idd_err_pct idd_err_abs_pct idd_ripple_pct vocm_err_mv
+let idd_peak_pct = 100 * idd_peak_ma / op1.idd_op_ma
+print idd_err_pct idd_err_abs_pct idd_ripple_pct vocm_err_mv idd_peak_pct
 .endc
 }
 }
 
 # The same transient with the reference current into the bias diode; the
 # ripple over the last microsecond shows whether the reference loop settles
-# or oscillates.
+# or oscillates. The peaks of the reference and supply currents on the
+# ramp bound the power-up overshoot.
 proc bench::startup_ref {} {
     startup_circuit
     write startup_ref "divmag tia reference startup on the schematic" {.control
 op
 let iref_op_ua = abs(@m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[id]) * 1e6
-print iref_op_ua
-save @m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[id]
+let idd_op_ma = -i(vvdd) * 1e3
+print iref_op_ua idd_op_ma
+save @m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[id] vvdd#branch
 tran 2n 5u
 let iref = abs(@m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let idd = -i(vvdd) * 1e3
+meas tran iref_peak_ua max iref
+meas tran idd_peak_ma max idd
 meas tran iref_5us_ua find iref at=5u
 meas tran iref_ripple_ua pp iref from=4u to=5u
 let iref_err_pct = 100 * (iref_5us_ua / op1.iref_op_ua - 1)
@@ -315,6 +322,38 @@ proc bench::ac_cells {} {
     set k [sources 0]
     element isource.sym Iin "dc 0 ac 1" inp inn [incr k]
     write ac_cells "divmag tia closed-loop AC of the three cells" $closed_loop_control
+}
+
+#------------------------------------------------------------------------------
+# bias currents
+#------------------------------------------------------------------------------
+
+# The branch currents of the bias chain in uA, each by its device's
+# schematic name, and the closed-loop bandwidth of the same sample: the
+# bench of the bias study (tools/bias_study.tcl, make bias-study), which
+# runs it with signoff sim --schematic.
+set bench::bias_branches {
+    iptat Mpa  iref Mrout  mref Mref  pref Mpref  rsrc Mrsrc  rep Mrep
+    cgp Mcgp  cgn Mcgn  t1 Mt1  t2 Mt2  t3 Mt3  t4 Mt4
+    bsp Mbsp  bsn Mbsn  osp Mosp  osn Mosn
+}
+
+proc bench::bias {} {
+    variable bias_branches
+    variable closed_loop_control
+    input_circuit
+    set out {}
+    set names {}
+    foreach {key name} $bias_branches {
+        set record [lsearch -inline -index 0 [tia::amp_records] $name]
+        if {$record eq ""} {error "make_benches: no device $name for the bias bench"}
+        set model sky130_fd_pr__[dict get [lindex $record 2] model]
+        lappend out "let i_${key}_ua = abs(@m.xdut.xamp.x[string tolower $name].m$model\[id\]) * 1e6"
+        lappend names i_${key}_ua
+    }
+    set control [string map [list ".control\n" ".control\nop\n[join $out \n]\nprint [join $names { }]\n"] \
+                     $closed_loop_control]
+    write bias "divmag tia bias chain currents and bandwidth on the schematic" $control
 }
 
 #------------------------------------------------------------------------------
@@ -445,33 +484,30 @@ print rise_ps overshoot_pct step_tz_ohm
 # offset
 #------------------------------------------------------------------------------
 
-# The output offset of one mismatch sample, from its operating point.
-proc bench::offset {} {
+# The output offset from the operating point, then the lines of `more`.
+proc bench::offset_deck {name title more} {
     cell tia xdut {inp inn outp outn vdd 0} 0 0
     set k [sources 0]
     element isource.sym Iin 0 inp inn [incr k]
-    write offset "divmag tia output offset with mismatch" {.control
+    write $name $title ".control
 op
 let vos_mv = (v(outp) - v(outn)) * 1e3
 let vos_abs_mv = abs(vos_mv)
 print vos_abs_mv vos_mv
-.endc
+$more.endc
+"
 }
+
+# The output offset of one mismatch sample, from its operating point.
+proc bench::offset {} {
+    offset_deck offset "divmag tia output offset with mismatch" ""
 }
 
 # The output offset with no mismatch, from the operating point and again
 # by sweeping the input current to null the output. It runs once, at tt,
 # and make check-figures holds the two figures together.
 proc bench::offset_null {} {
-    cell tia xdut {inp inn outp outn vdd 0} 0 0
-    set k [sources 0]
-    element isource.sym Iin 0 inp inn [incr k]
-    write offset_null "divmag tia output offset, operating point and null sweep" {.control
-op
-let vos_mv = (v(outp) - v(outn)) * 1e3
-let vos_abs_mv = abs(vos_mv)
-print vos_abs_mv vos_mv
-dc iin -40u 40u 4u
+    offset_deck offset_null "divmag tia output offset, operating point and null sweep" {dc iin -40u 40u 4u
 let vd = v(outp) - v(outn)
 meas dc i_null when vd = 0 cross=1
 meas dc vd_low find vd at=-10u
@@ -479,7 +515,6 @@ meas dc vd_high find vd at=10u
 let tz_dc_ohm = (vd_low - vd_high) / 20u
 let vos_null_mv = i_null * tz_dc_ohm * 1e3
 print vos_null_mv tz_dc_ohm
-.endc
 }
 }
 
@@ -508,6 +543,6 @@ print psrr_10mhz_db
 }
 
 set outdir [expr {[llength $argv] ? [lindex $argv 0] : $here}]
-foreach name {op startup ac noise loopgain step offset psrr levels terms startup_ref ac_cells reference offset_null} {
+foreach name {op startup ac noise loopgain step offset psrr levels terms startup_ref ac_cells reference offset_null bias} {
     bench::$name
 }

@@ -6,30 +6,30 @@ S {}
 E {}
 T {divmag tia output offset, operating point and null sweep} 0 -120 0 0 0.4 0.4 {}
 C {tia.sym} 0 0 0 0 {name=xdut}
-C {lab_pin.sym} -100 10 0 0 {name=l284 sig_type=std_logic lab=inp}
-C {lab_pin.sym} -100 30 0 0 {name=l285 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 100 10 0 0 {name=l286 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 100 30 0 0 {name=l287 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 100 50 0 0 {name=l288 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 70 0 0 {name=l289 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 10 0 0 {name=l281 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -100 30 0 0 {name=l282 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 100 10 0 0 {name=l283 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 100 30 0 0 {name=l284 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 100 50 0 0 {name=l285 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 70 0 0 {name=l286 sig_type=std_logic lab=0}
 C {vsource.sym} 120 400 0 0 {name=Vvdd value="\{vdd\}" savecurrent=false}
-C {lab_pin.sym} 120 370 0 0 {name=l290 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 120 430 0 0 {name=l291 sig_type=std_logic lab=0}
+C {lab_pin.sym} 120 370 0 0 {name=l287 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 430 0 0 {name=l288 sig_type=std_logic lab=0}
 C {capa.sym} 240 400 0 0 {name=Cpdp value="\{cpd\}" m=1}
-C {lab_pin.sym} 240 370 0 0 {name=l292 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 240 430 0 0 {name=l293 sig_type=std_logic lab=0}
+C {lab_pin.sym} 240 370 0 0 {name=l289 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 240 430 0 0 {name=l290 sig_type=std_logic lab=0}
 C {capa.sym} 360 400 0 0 {name=Cpdn value="\{cpd\}" m=1}
-C {lab_pin.sym} 360 370 0 0 {name=l294 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 360 430 0 0 {name=l295 sig_type=std_logic lab=0}
+C {lab_pin.sym} 360 370 0 0 {name=l291 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 360 430 0 0 {name=l292 sig_type=std_logic lab=0}
 C {capa.sym} 480 400 0 0 {name=Clp value="\{cload\}" m=1}
-C {lab_pin.sym} 480 370 0 0 {name=l296 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 480 430 0 0 {name=l297 sig_type=std_logic lab=0}
+C {lab_pin.sym} 480 370 0 0 {name=l293 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 480 430 0 0 {name=l294 sig_type=std_logic lab=0}
 C {capa.sym} 600 400 0 0 {name=Cln value="\{cload\}" m=1}
-C {lab_pin.sym} 600 370 0 0 {name=l298 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 600 430 0 0 {name=l299 sig_type=std_logic lab=0}
+C {lab_pin.sym} 600 370 0 0 {name=l295 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 600 430 0 0 {name=l296 sig_type=std_logic lab=0}
 C {isource.sym} 720 400 0 0 {name=Iin value="0"}
-C {lab_pin.sym} 720 370 0 0 {name=l300 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 720 430 0 0 {name=l301 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 720 370 0 0 {name=l297 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 720 430 0 0 {name=l298 sig_type=std_logic lab=inn}
 C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".options klu
 .control
 op

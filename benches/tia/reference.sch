@@ -37,33 +37,25 @@ C {lab_pin.sym} 720 430 0 0 {name=l270 sig_type=std_logic lab=0}
 C {isource.sym} 840 400 0 0 {name=Iin value="0"}
 C {lab_pin.sym} 840 370 0 0 {name=l271 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 840 430 0 0 {name=l272 sig_type=std_logic lab=inn}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1200 700 0 0 {name=Rcopy_1
-L=13.500
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 700 0 0 {name=Rcopy_1
+L=28.480
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1200 670 0 0 {name=l273 sig_type=std_logic lab=rsa}
 C {lab_pin.sym} 1200 730 0 0 {name=l274 sig_type=std_logic lab=rsa_1}
 C {lab_pin.sym} 1180 700 0 0 {name=l275 sig_type=std_logic lab=0}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1440 700 0 0 {name=Rcopy_2
-L=13.500
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_2p85.sym} 1440 700 0 0 {name=Rcopy_2
+L=28.480
+model=res_high_po_2p85
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1440 670 0 0 {name=l276 sig_type=std_logic lab=rsa_1}
-C {lab_pin.sym} 1440 730 0 0 {name=l277 sig_type=std_logic lab=rsa_2}
+C {lab_pin.sym} 1440 730 0 0 {name=l277 sig_type=std_logic lab=0}
 C {lab_pin.sym} 1420 700 0 0 {name=l278 sig_type=std_logic lab=0}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1680 700 0 0 {name=Rcopy_3
-L=13.500
-model=res_high_po_1p41
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1680 670 0 0 {name=l279 sig_type=std_logic lab=rsa_2}
-C {lab_pin.sym} 1680 730 0 0 {name=l280 sig_type=std_logic lab=0}
-C {lab_pin.sym} 1660 700 0 0 {name=l281 sig_type=std_logic lab=0}
 C {vsource.sym} 1440 400 0 0 {name=Vrs value="1" savecurrent=false}
-C {lab_pin.sym} 1440 370 0 0 {name=l282 sig_type=std_logic lab=rsa}
-C {lab_pin.sym} 1440 430 0 0 {name=l283 sig_type=std_logic lab=0}
+C {lab_pin.sym} 1440 370 0 0 {name=l279 sig_type=std_logic lab=rsa}
+C {lab_pin.sym} 1440 430 0 0 {name=l280 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".options klu
 .control
 op

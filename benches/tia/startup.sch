@@ -43,10 +43,12 @@ let vocm = (v(outp) + v(outn)) / 2
 meas tran idd_5us_ma find idd at=5u
 meas tran vocm_5us_v find vocm at=5u
 meas tran idd_ripple_ma pp idd from=4u to=5u
+meas tran idd_peak_ma max idd
 let idd_err_pct = 100 * (idd_5us_ma / op1.idd_op_ma - 1)
 let idd_err_abs_pct = abs(idd_err_pct)
 let idd_ripple_pct = 100 * idd_ripple_ma / op1.idd_op_ma
 let vocm_err_mv = (vocm_5us_v - op1.vocm_op_v) * 1e3
-print idd_err_pct idd_err_abs_pct idd_ripple_pct vocm_err_mv
+let idd_peak_pct = 100 * idd_peak_ma / op1.idd_op_ma
+print idd_err_pct idd_err_abs_pct idd_ripple_pct vocm_err_mv idd_peak_pct
 .endc
 "}

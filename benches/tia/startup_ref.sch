@@ -34,10 +34,14 @@ C {code_shown.sym} 0 600 0 0 {name=control only_toplevel=false value=".options k
 .control
 op
 let iref_op_ua = abs(@m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[id]) * 1e6
-print iref_op_ua
-save @m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[id]
+let idd_op_ma = -i(vvdd) * 1e3
+print iref_op_ua idd_op_ma
+save @m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[id] vvdd#branch
 tran 2n 5u
 let iref = abs(@m.xdut.xamp.xmrout.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let idd = -i(vvdd) * 1e3
+meas tran iref_peak_ua max iref
+meas tran idd_peak_ma max idd
 meas tran iref_5us_ua find iref at=5u
 meas tran iref_ripple_ua pp iref from=4u to=5u
 let iref_err_pct = 100 * (iref_5us_ua / op1.iref_op_ua - 1)

@@ -311,19 +311,22 @@ proc layout::amp_parts {} {
     dict set amp rsh   [resistor tia_amp_rsh ref_shift 2]
     dict set amp rptat [resistor tia_amp_rptat ref_ptat 1]
     dict set amp mpab  [pair tia_amp_mpab ref_source pattern [two_rows [lindex [finger ref_source] 1]]]
-    # Mrout keeps the finger of Mpa and Mpb, whose mirror it is: ten
+    # Mrout, the mirror of Mpa and Mpb at half their L, in two rows: ten
     # fingers on side A, side B a dummy
     dict set amp mrout [single tia_amp_mrout ref_out alone \
         pattern [two_rows [lindex [finger ref_out] 1]]]
-    dict set amp meab  [pair tia_amp_meab ref_pair]
-    lassign [finger ref_load] w - l
+    # the error amplifier's pair in eight rows of one finger a side, so
+    # that its row of the reference block stays within its width
+    dict set amp meab  [pair tia_amp_meab ref_pair pattern AB/BA rows 8]
+    lassign [finger ref_load] w nf l
     dict set amp mlab [primitive tia_amp_mlab current_mirror [dict create \
-        type pfet_01v8 w $w l $l ratio 1:1]]
+        type pfet_01v8 w $w l $l ratio $nf:$nf]]
     dict set amp mtail [single tia_amp_mtail ref_tail alone]
 
     # startup
     dict set amp msi [single tia_amp_msi start_sense alone]
-    dict set amp msu [single tia_amp_msu start_pull both]
+    # Msu on side A alone, side B tied off; a switch, so no end dummies
+    dict set amp msu [single tia_amp_msu start_pull alone pattern AB/BA dummies 0]
     dict set amp rst [resistor tia_amp_rst startup 1]
 
     # replica of the CG device and its sink
@@ -689,7 +692,7 @@ namespace eval layout {
         rsh   {a1 da a2 db b1 ea b2 xr body vss}
         meab  {da pg db dl ga da gb db s tail body vss}
         mtail {da tail ga nbias db vss gb vss s vss body vss}
-        msu   {da pg db pg ga st gb st s vss body vss}
+        msu   {da pg db vss ga st gb vss s vss body vss}
         rst   {a1 st b1 vss body vss}
         rrep  {a1 reps b1 vss body vss}
         mrep  {da vgcg db vgcg ga vgcg gb vgcg s reps body vss}
@@ -835,8 +838,11 @@ proc layout::amp_reference {ybase} {
 
     # The upper row's wider gap keeps the verticals of mpab, which come
     # down into channel 1, clear of those of mtail, which rise into it.
+    # With the second lower row's parts 2.0 to 2.4 um apart, Magic's
+    # resistance extraction again left a pnp unit's collector off the vss
+    # network (pex of the sign-off run of 2026-12-24); 2.8 um passes.
     foreach parts [list $ref_upper $ref_lower1 $ref_lower2] ytop [list $top_u $top_1 $top_2] \
-            gap {5.0 2.0 2.0} {
+            gap {5.0 2.6 2.8} {
         set right [ref_row $parts $margin $ytop $gap]
         if {$right > $limit} {
             error "layout: the reference row $parts reaches x = $right um, past $limit um"

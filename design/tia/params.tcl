@@ -18,6 +18,12 @@
 # Cf was trimmed again by the closed-loop sweep on the extracted tia_amp
 # (make cf-extracted, 2026-12-24; doc/tia.md, section 14): 240 fF at tt, a
 # 10.80 um square, in place of the grid point's 90 fF.
+# The bias chain was resized by the study of doc/tia.md, section 16 (make
+# bias-study of 2026-12-24): the PTAT core sources, the error amplifier's
+# pair, Rptat and Rsh (2p85, Rsh two units), Mrout at L 2 um, the nfet
+# mirror unit at W 6.3 um, the replica at a quarter of the CG current, the
+# stage-2 feedback tail at 42 units for the levels at 1.71 V and -40 C, and
+# a weak startup pull-down against the power-up overshoot.
 # Values are per side unless a comment says otherwise.
 
 namespace eval tia {
@@ -40,30 +46,30 @@ dict set tia::params current {
 # reference's finger width.
 dict set tia::params device {
     cg          {type nfet_01v8 w 28.4   l 0.15 nf 8}
-    cg_replica  {type nfet_01v8 w 3.56   l 0.15 nf 4}
+    cg_replica  {type nfet_01v8 w 7.12   l 0.15 nf 8}
     ch1_in      {type nfet_01v8 w 52.8   l 0.15 nf 10}
     ch1_fb      {type nfet_01v8 w 52.8   l 0.15 nf 10}
-    ch1_tail    {type nfet_01v8 w 201.6  l 0.5  nf 48}
-    ch1_tfb     {type nfet_01v8 w 201.6  l 0.5  nf 48}
+    ch1_tail    {type nfet_01v8 w 302.4  l 0.5  nf 48}
+    ch1_tfb     {type nfet_01v8 w 302.4  l 0.5  nf 48}
     buffer      {type nfet_01v8 w 22.0   l 0.15 nf 4}
-    buf_sink    {type nfet_01v8 w 100.8  l 0.5  nf 24}
+    buf_sink    {type nfet_01v8 w 151.2  l 0.5  nf 24}
     ch2_in      {type pfet_01v8 w 148.32 l 0.15 nf 24}
     ch2_tail    {type pfet_01v8 w 904.32 l 0.5  nf 192}
     ch2_fb      {type nfet_01v8 w 158.4  l 0.15 nf 30}
-    ch2_tfb     {type nfet_01v8 w 201.6  l 0.5  nf 48}
+    ch2_tfb     {type nfet_01v8 w 264.6  l 0.5  nf 42}
     output      {type nfet_01v8 w 22.0   l 0.15 nf 4}
-    out_sink    {type nfet_01v8 w 100.8  l 0.5  nf 24}
-    bias_ref    {type nfet_01v8 w 16.8   l 0.5  nf 4}
-    bias_nfet   {type nfet_01v8 w 16.8   l 0.5  nf 4}
+    out_sink    {type nfet_01v8 w 151.2  l 0.5  nf 24}
+    bias_ref    {type nfet_01v8 w 25.2   l 0.5  nf 4}
+    bias_nfet   {type nfet_01v8 w 25.2   l 0.5  nf 4}
     bias_pdiode {type pfet_01v8 w 75.36  l 0.5  nf 16}
-    rep_source  {type pfet_01v8 w 94.2   l 0.5  nf 20}
-    ref_source  {type pfet_01v8 w 40     l 4    nf 4}
-    ref_out     {type pfet_01v8 w 100    l 4    nf 10}
-    ref_pair    {type nfet_01v8 w 16     l 4    nf 2}
+    rep_source  {type pfet_01v8 w 188.4  l 0.5  nf 40}
+    ref_source  {type pfet_01v8 w 80     l 4    nf 8}
+    ref_out     {type pfet_01v8 w 90     l 2    nf 10}
+    ref_pair    {type nfet_01v8 w 64     l 4    nf 8}
     ref_load    {type pfet_01v8 w 8      l 4    nf 1}
     ref_tail    {type nfet_01v8 w 2.1    l 0.5  nf 2}
     start_sense {type pfet_01v8 w 1      l 0.15 nf 2}
-    start_pull  {type nfet_01v8 w 4.2    l 0.5  nf 4}
+    start_pull  {type nfet_01v8 w 0.84   l 4    nf 2}
 }
 
 # substrate pnp_05v5 units of the PTAT core, in parallel
@@ -84,8 +90,8 @@ dict set tia::params resistor {
     ch2_out   {width 1p41 units 1 length 3.135}
     ch2_rf    {width 1p41 units 1 length 5.305}
     rf        {width 1p41 units 1 length 8.780}
-    ref_ptat  {width 1p41 units 1 length 10.785}
-    ref_shift {width 1p41 units 3 length 13.500}
+    ref_ptat  {width 2p85 units 1 length 22.990}
+    ref_shift {width 2p85 units 2 length 28.480}
     startup   {width 0p35 units 2 length 24.650}
 }
 
@@ -99,5 +105,5 @@ dict set tia::params capacitor {
 # replica of the CG device and its sink (ratio units of the sink in
 # series), at 1/ratio of the CG current
 dict set tia::params replica {
-    ratio     8
+    ratio     4
 }

@@ -56,6 +56,7 @@ The folders below hold the sources. Nothing under `build/` is committed.
 | layout | draws the amplifier's laid-out cells, `tia_fb` and `tia_amp`, into `build/tia/` |
 | signoff | `signoff run` on every configuration: the primitives, the amplifier, and the amplifier at the crossing corners |
 | levels | device levels, noise terms and reference startup on the schematic at every corner of `signoff/levels.toml` |
+| bias-rows | the bias chain's stretch rows on the schematic (delivered and CG current spread, least cold bandwidth of 20 samples) with their second check |
 | check-figures | second checks of the amplifier's bench figures on the last sign-off run |
 
-`make schematics` and `make benches` rewrite the committed schematics and testbenches from their scripts, `make cf` runs the compensation study of `doc/tia.md`, `make bench-sizing` times the grid search, `make check-guard` runs the guard-ring rule on the drawn layout, and `make pictures` redraws the layout pictures of `doc/tia.md`.
+`make schematics` and `make benches` rewrite the committed schematics and testbenches from their scripts, `make cf` runs the compensation study of `doc/tia.md`, `make bias-study` runs the bias chain's area study of `doc/tia.md`, `make bench-sizing` times the grid search, `make check-guard` runs the guard-ring rule on the drawn layout, and `make pictures` redraws the layout pictures of `doc/tia.md`.

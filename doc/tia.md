@@ -15,7 +15,7 @@ The ports are listed below in the order of the cell's subcircuit.
 
 ## 2. Photodiode connection
 
-Each input takes one photodiode, with its anode at the input and its cathode at a reverse-bias node of its own, so each input sees its diode's capacitance to ground and nothing across the pair. The inputs are DC coupled and sit at 0.38 to 0.63 V over the nine corners of section 5.2. The capacitance from each input to ground must be at most 2 pF. With the anodes at the inputs, photocurrent only flows into inp and into inn, and the differential output is vod = outp − outn = Tz (Ip − In) / 2, where Tz is the differential transimpedance of section 4 and Ip and In are the two diodes' currents. A single lit diode therefore sees half of Tz. The bench's current source between the inputs stands for complementary currents, Ip − In = 2 i. At tt, 10 uA drawn out of inp and into inn gives outp − outn = −31.0 mV (`dvout_10ua_mv` of the op bench in `signoff run signoff/tia.toml` of 2026-12-24), which is the sign this formula gives.
+Each input takes one photodiode, with its anode at the input and its cathode at a reverse-bias node of its own, so each input sees its diode's capacitance to ground and nothing across the pair. The inputs are DC coupled and sit at 0.40 to 0.63 V over the nine corners of section 5.2 that the op bench runs. The capacitance from each input to ground must be at most 2 pF. With the anodes at the inputs, photocurrent only flows into inp and into inn, and the differential output is vod = outp − outn = Tz (Ip − In) / 2, where Tz is the differential transimpedance of section 4 and Ip and In are the two diodes' currents. A single lit diode therefore sees half of Tz. The bench's current source between the inputs stands for complementary currents, Ip − In = 2 i. At tt, 10 uA drawn out of inp and into inn gives outp − outn = −9.5 mV on the extracted tia (`dvout_10ua_mv` of the op bench in `signoff run signoff/tia.toml` of 2026-12-24): −30.9 mV of signal, Tz of 3091 Ohm times 10 uA, on the layout's own offset of +21.4 mV (section 4), which is the sign this formula gives.
 
 The limits below come from the third review of the design (`doc/design_review.rst`). The review measured them on the previous release, which had a fixed 50 uA bias, and they have not been measured again on the current design. They are not rows of the specification.
 
@@ -36,32 +36,32 @@ tia holds one tia_amp and two tia_fb, from outn to inp and from outp to inn. tia
 
 ### 3.1 Devices
 
-The transistors are given below, from `design/tia/params.tcl`. The signal devices are one per half (instance names ending in p and n). The tails and the bias, reference and startup devices are one each for the whole cell. The drain currents follow from the mirror ratios to the 50 uA reference at tt.
+The transistors are given below, from `design/tia/params.tcl`. The signal devices are one per half (instance names ending in p and n). The tails and the bias, reference and startup devices are one each for the whole cell. The drain currents follow from the mirror ratios to the 50 uA reference at tt. The sizes are those of the bias chain study (section 16).
 
 | Device | Instance | Type | W (um) | L (um) | Fingers | Drain current |
 |---|---|---|---|---|---|---|
 | cg, common-gate input | Mcgp, Mcgn | nfet_01v8 | 28.4 | 0.15 | 8 | 0.5 mA |
-| cg_replica | Mrep | nfet_01v8 | 3.56 | 0.15 | 4 | 62.5 uA |
+| cg_replica | Mrep | nfet_01v8 | 7.12 | 0.15 | 8 | 125 uA |
 | ch1_in, ch1_fb, stage 1 pairs | M1p, M2p and M1n, M2n | nfet_01v8 | 52.8 | 0.15 | 10 | 0.3 mA |
-| ch1_tail, ch1_tfb | Mt1, Mt2 | nfet_01v8 | 201.6 | 0.5 | 48 | 0.6 mA |
+| ch1_tail, ch1_tfb | Mt1, Mt2 | nfet_01v8 | 302.4 | 0.5 | 48 | 0.6 mA |
 | buffer | Mbp, Mbn | nfet_01v8 | 22.0 | 0.15 | 4 | 0.3 mA |
-| buf_sink | Mbsp, Mbsn | nfet_01v8 | 100.8 | 0.5 | 24 | 0.3 mA |
+| buf_sink | Mbsp, Mbsn | nfet_01v8 | 151.2 | 0.5 | 24 | 0.3 mA |
 | ch2_in, stage 2 input pair | M3p, M3n | pfet_01v8 | 148.32 | 0.15 | 24 | 0.3 mA |
 | ch2_tail | Mt3 | pfet_01v8 | 904.32 | 0.5 | 192 | 0.6 mA |
 | ch2_fb, stage 2 feedback pair | M4p, M4n | nfet_01v8 | 158.4 | 0.15 | 30 | 0.3 mA |
-| ch2_tfb | Mt4 | nfet_01v8 | 201.6 | 0.5 | 48 | 0.6 mA |
+| ch2_tfb | Mt4 | nfet_01v8 | 264.6 | 0.5 | 42 | 0.525 mA |
 | output | Mop, Mon | nfet_01v8 | 22.0 | 0.15 | 4 | 0.3 mA |
-| out_sink | Mosp, Mosn | nfet_01v8 | 100.8 | 0.5 | 24 | 0.3 mA |
-| bias_ref, bias_nfet | Mref, Mpref | nfet_01v8 | 16.8 | 0.5 | 4 | 50 uA |
+| out_sink | Mosp, Mosn | nfet_01v8 | 151.2 | 0.5 | 24 | 0.3 mA |
+| bias_ref, bias_nfet | Mref, Mpref | nfet_01v8 | 25.2 | 0.5 | 4 | 50 uA |
 | bias_pdiode | Mpdio | pfet_01v8 | 75.36 | 0.5 | 16 | 50 uA |
-| rep_source | Mrsrc | pfet_01v8 | 94.2 | 0.5 | 20 | 62.5 uA |
-| ref_source, PTAT core sources | Mpa, Mpb | pfet_01v8 | 40 | 4 | 4 | 20 uA |
-| ref_out, reference output | Mrout | pfet_01v8 | 100 | 4 | 10 | 50 uA |
-| ref_pair, error amplifier pair | Mea, Meb | nfet_01v8 | 16 | 4 | 2 | 3.1 uA |
+| rep_source | Mrsrc | pfet_01v8 | 188.4 | 0.5 | 40 | 125 uA |
+| ref_source, PTAT core sources | Mpa, Mpb | pfet_01v8 | 80 | 4 | 8 | 20 uA |
+| ref_out, reference output | Mrout | pfet_01v8 | 90 | 2 | 10 | 50 uA |
+| ref_pair, error amplifier pair | Mea, Meb | nfet_01v8 | 64 | 4 | 8 | 3.1 uA |
 | ref_load, error amplifier load | Mla, Mlb | pfet_01v8 | 8 | 4 | 1 | 3.1 uA |
 | ref_tail, error amplifier tail | Mtail | nfet_01v8 | 2.1 | 0.5 | 2 | 6.25 uA |
 | start_sense | Msi | pfet_01v8 | 1 | 0.15 | 2 | off while running |
-| start_pull | Msu | nfet_01v8 | 4.2 | 0.5 | 4 | off while running |
+| start_pull | Msu | nfet_01v8 | 0.84 | 4 | 2 | off while running |
 
 The PTAT core holds a pair of substrate pnp_05v5_W3p40L3p40 devices, listed below.
 
@@ -70,7 +70,7 @@ The PTAT core holds a pair of substrate pnp_05v5_W3p40L3p40 devices, listed belo
 | ref_unit | Qa | 1 | ea, through Rsha |
 | ref_ratio | Qb | 8 | eb, through Rshb and Rptat |
 
-The resistors are listed below with their lengths. Their values at tt follow from `build/tables/res_high_po_tt.tbl` (`make tables`, `tools/gmid.tcl` of 2026-12-24). The replica sink Rrep is eight sink units in series.
+The resistors are listed below with their lengths. Their values at tt follow from `build/tables/res_high_po_tt.tbl` (`make tables`, `tools/gmid.tcl` of 2026-12-24). The replica sink Rrep is four sink units in series.
 
 | Resistor | Instance | Body | Units in series | Unit length (um) | Value at tt (Ohm) |
 |---|---|---|---|---|---|
@@ -79,36 +79,37 @@ The resistors are listed below with their lengths. Their values at tt follow fro
 | ch1_load, ch1_out, ch1_rf | Ra, Rb, Rf1 | 1p41 | 1 | 3.135, 2.265, 5.305 | 1000, 800, 1500 |
 | ch2_load, ch2_out, ch2_rf | Rc, Re, Rf2 | 1p41 | 1 | 6.500, 3.135, 5.305 | 1775, 1000, 1500 |
 | rf, in tia_fb | Rf | 1p41 | 1 | 8.780 | 2300 |
-| ref_ptat | Rptat | 1p41 | 1 | 10.785 | 2762 |
-| ref_shift | Rsha, Rshb | 1p41 | 3 | 13.500 | 10161 |
+| ref_ptat | Rptat | 2p85 | 1 | 22.990 | 2762 |
+| ref_shift | Rsha, Rshb | 2p85 | 2 | 28.480 | 6774 |
 | startup | Rst | 0p35 | 2 | 24.650 | 50977 |
 
-The MIM capacitors are squares. Each CG drain carries cdom as two 15.06 um squares in parallel (Cdp_1 and Cdp_2, Cdn_1 and Cdn_2), 0.925 pF a side at tt, and cf of 6.56 um (90 fF) sits across each Rf. The values follow from `build/tables/cap_mim_m3_1_tt.tbl` of the same run.
+The MIM capacitors are squares. Each CG drain carries cdom as two 15.06 um squares in parallel (Cdp_1 and Cdp_2, Cdn_1 and Cdn_2), 0.925 pF a side at tt, and cf of 10.80 um (239.8 fF, section 14.3) sits across each Rf. The values follow from `build/tables/cap_mim_m3_1_tt.tbl` of the same run.
 
 ## 4. Specification after extraction
 
-Every row is judged on the extracted `tia` (Magic, parasitics "rc" on tia and tia_amp, "c" on tia_fb), drawn as section 14 describes; the phase_margin row on the extracted tia_amp with two extracted tia_fb, the cells that the loop-gain bench breaks at its Tian probes. The figures below are from `signoff run signoff/tia.toml` of 2026-12-24 (build/signoff/tia/spec), with the schematic's figures beside them from `signoff sim signoff/tia.toml BENCH --corner C --schematic` of the same day, both with Cf of 240 fF. Every binding row is met at every corner after extraction. On the schematic with the same Cf the bandwidth row fails at all three corners, because the trimmed Cf is matched to the extracted loop (section 14.3).
+Every row is judged on the extracted `tia` (Magic, parasitics "rc" on tia and tia_amp, "c" on tia_fb), drawn as section 14 describes; the phase_margin row on the extracted tia_amp with two extracted tia_fb, the cells that the loop-gain bench breaks at its Tian probes. The figures below are from `signoff run signoff/tia.toml` of 2026-12-24 on the sizes of the bias chain study (section 16; build/signoff/tia/spec), with the schematic's figures beside them from `signoff sim signoff/tia.toml op ac loopgain --corner tt,ss_125c --schematic` of the same day, both with Cf of 240 fF. Every binding row is met at every corner after extraction. On the schematic with the same Cf the bandwidth row fails at all three corners, because the trimmed Cf is matched to the extracted loop (section 14.3).
 
 | Row | Limit | tt | ss_125c | ff_m40c | Margin at the worst corner | Schematic, tt / ss_125c |
 |---|---|---|---|---|---|---|
-| tz_1mhz (Ohm) | ≥ 2000 | 3181 | 3971 | 2542 | 27 % | 3103 / 3942 |
-| bw_3db (MHz) | ≥ 350 | 480.0 | 456.9 | 513.8 | 31 % | 287.8 / 210.3 |
+| tz_1mhz (Ohm) | ≥ 2000 | 3091 | 3784 | 2572 | 29 % | 3023 / 3755 |
+| bw_3db (MHz) | ≥ 350 | 445.5 | 396.6 | 526.6 | 13 % | 288.2 / 209.3 |
 | peaking (dB) | ≤ 1 | 0.000 | 0.000 | 0.000 | 1.0 dB | 0.000 / 0.000 |
-| phase_margin (deg) | ≥ 45 | 83.6 | 71.6 | 93.8 | 26.6 deg | 94.5 / 74.9 |
-| noise (nA rms) | ≤ 250 | 210.5 | 240.1 | 197.5 | 4 % | not run |
-| supply_current (mA) | ≤ 10 | 4.96 | 5.31 | 4.78 | 47 % | 5.12 / 5.47 |
+| phase_margin (deg) | ≥ 45 | 88.7 | 83.7 | 89.5 | 38.7 deg | 99.9 / 89.8 |
+| noise (nA rms) | ≤ 250 | 212.5 | 246.5 | 195.1 | 1.4 % | not run |
+| supply_current (mA) | ≤ 10 | 4.94 | 5.12 | 4.93 | 49 % | 5.10 / 5.28 |
 
-The noise row has the least margin. A breakdown of the extracted noise at ss_125c (ngspice's per-element summary of the sign-off noise deck, build/study, not kept) puts 185 nA in the transistors, 114 nA in the kit resistors and 102 nA, root sum of squares, in the wiring resistances that extraction adds; the largest wiring terms are the CG gate net vgcg (53 nA), the CG drains (41 nA a side) and the inputs (28 nA a side). The schematic gave 193.9 nA at ss_125c with the earlier Cf. The supply current after extraction is about 3 percent under the schematic's at every corner. Its cause has not been traced; wiring resistance in series with the reference's resistors would lower the current that every branch mirrors, but no run has isolated it.
+The noise row has the least margin: 246.5 nA at ss_125c, where the earlier sizes gave 240.1 nA; the stage-2 feedback tail Mt4 now carries 42 units' current instead of 48 (section 16.2), and the bandwidth at ss_125c fell from 456.9 to 396.6 MHz with it. A breakdown of the extracted noise at ss_125c on the earlier sizes (ngspice's per-element summary of the sign-off noise deck, build/study, not kept) put 185 nA in the transistors, 114 nA in the kit resistors and 102 nA, root sum of squares, in the wiring resistances that extraction adds; the largest wiring terms were the CG gate net vgcg (53 nA), the CG drains (41 nA a side) and the inputs (28 nA a side). The supply current after extraction is 3.2 percent under the schematic's at tt and 3.0 percent at ss_125c. Its cause has not been traced; wiring resistance in series with the reference's resistors would lower the current that every branch mirrors, but no run has isolated it.
 
-The project's own rows of `signoff/tia.toml`, from the same run, are given below. startup is a project row: the supply current 5 us after vdd ramps from 0 V in 1 us, against the operating point. reference_spread is a stretch row, the sigma over the mean of the PTAT core current over 40 mismatch samples at tt; the reference bench reads that current from the drop across Rsh, the shift resistor of branch a, over the resistance of a bench copy of that string, so that it runs on the extracted tia (the current of the bias diode, 2.5 times it through Mrout, is not a net quantity). cells_peaking is a stretch row on the closed loop of the extracted tia_amp and tia_fb.
+The project's own rows of `signoff/tia.toml`, from the same run, are given below. startup is a project row: the supply current 5 us after vdd ramps from 0 V in 1 us, against the operating point. core_spread is a stretch row, the sigma over the mean of the PTAT core current over 40 mismatch samples at tt; the reference bench reads that current from the drop across Rsh, the shift resistor of branch a, over the resistance of a bench copy of that string, so that it runs on the extracted tia. The current delivered to the bias diode through Mrout, and the CG current, are not net quantities; their rows are held on the schematic (section 16.3). offset_nominal is a stretch row, the offset of the extracted tia without mismatch, against the schematic's 0 mV. cells_peaking is a stretch row on the closed loop of the extracted tia_amp and tia_fb.
 
 | Row | Limit | tt | ss_125c | ff_m40c | Status |
 |---|---|---|---|---|---|
 | startup, idd_err_abs_pct (%) | ≤ 2 | < 0.001 | < 0.001 | < 0.001 | met |
-| reference_spread (stretch) | ≤ 0.05 | 0.0372 | not run | not run | met |
+| core_spread (stretch) | ≤ 0.05 | 0.0237 | not run | not run | met |
+| offset_nominal (stretch, mV) | ≤ 5 | 21.4 | not run | not run | missed, `miss:tia:systematic_offset` |
 | cells_peaking (stretch, dB) | ≤ 1 | 0.000 | 0.000 | 0.000 | met |
 
-The 40 samples of the PTAT core current have a mean of 20.23 uA and a sigma of 0.744 uA (18.6 to 21.8 uA). The model rows are missed (section 15) and stand in `signoff/pending` with their figures, as do the stretch rows of section 8.
+The earlier sizes gave core_spread 0.0372. The model rows are missed (section 15) and stand in `signoff/pending` with their figures, as do the stretch rows of section 8.
 
 ## 5. Operating point and loop
 
@@ -118,37 +119,39 @@ The loop-gain bench breaks both feedback branches with Tian probes driven in ant
 
 | Figure | tt | ss_125c | ff_m40c |
 |---|---|---|---|
-| T0 at 1 MHz | 2.09 | 2.59 | 1.79 |
-| crossover (MHz) | 333 | 404 | 309 |
-| phase margin (deg) | 94.5 | 74.9 | 105.9 |
+| T0 at 1 MHz | 1.94 | 2.19 | 1.84 |
+| crossover (MHz) | 288 | 300 | 327 |
+| phase margin (deg) | 99.9 | 89.8 | 102.8 |
 | p1 (MHz) | 155 | 123 | 197 |
-| −135 degree point (MHz) | 673 | 580 | 811 |
+| −135 degree point (MHz) | 645 | 544 | 796 |
 
-Tz agrees with 2 Rf T0 / (1 + T0) from these figures and the Rf of the levels bench within 0.4 percent at the three corners (section 11). `signoff/crossing.toml` runs the same deck on the same schematic netlists, and its phase margins at the three shared corners equal these (section 10). The phase_margin row itself is judged after extraction. In `signoff run signoff/tia.toml` of 2026-12-24 the loop-gain deck holds the extracted tia_amp and two extracted tia_fb, and it measures 83.6, 71.6 and 93.8 degrees at tt, ss_125c and ff_m40c, at crossovers of 218, 236 and 210 MHz (`build/signoff/tia/spec/loopgain`). The levels of section 5.2 do not depend on Cf.
+These are on the sizes of section 16; the earlier sizes gave T0 of 2.09, 2.59 and 1.79, most of the change from the stage-2 feedback tail at 42 units instead of 48. Tz agrees with 2 Rf T0 / (1 + T0) from the sign-off run's figures and the Rf of the op bench within 2 percent at the three corners (section 11). The phase_margin row itself is judged after extraction. In `signoff run signoff/tia.toml` of 2026-12-24 the loop-gain deck holds the extracted tia_amp and two extracted tia_fb, and it measures 88.7, 83.7 and 89.5 degrees at tt, ss_125c and ff_m40c, at crossovers of 191, 183 and 220 MHz, with T0 of 2.00, 2.17 and 1.94 (`build/signoff/tia/spec/loopgain`). The levels of section 5.2 do not depend on Cf.
 
 ### 5.2 Levels
 
-The figures below are given at all nine corners of `signoff/levels.toml`. The input node and the output common mode are port quantities of the op bench in `signoff run signoff/crossing.toml` of 2026-12-24. The other figures come from the levels bench in `make levels` of 2026-12-24 (build/levels/spec/levels). The least Vds − Vdsat is taken over every transistor of tia_amp, the bias, reference and startup devices included, and the bench prints each device's figure as `m_DEVICE` in mV.
+The figures below are given at all eleven corners of `signoff/levels.toml`, on the sizes of section 16. The input node and the output common mode are port quantities of the op bench in `signoff run signoff/crossing.toml` of 2026-12-24, which has no corner at 1.71 V and −40 C. The other figures come from the levels bench in `make levels` of 2026-12-24 (build/levels/spec/levels). The least Vds − Vdsat is taken over every transistor of tia_amp, the bias, reference and startup devices included, and the bench prints each device's figure as `m_DEVICE` in mV.
 
 | Corner | Input node (V) | Output common mode (V) | Reference current (uA) | CG current (mA) | DC current in each Rf (uA) | Least Vds − Vdsat (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.488 | 0.475 | 49.9 | 0.493 | −5.4 | 137 (Mt4, tail of stage 2's nfet pair) |
-| ss_125c | 0.611 | 0.439 | 56.1 | 0.581 | −62.9 | 119 (Mt1, tail of stage 1) |
-| ff_m40c | 0.405 | 0.521 | 45.8 | 0.419 | 60.4 | 78 (Mea, error amplifier pair) |
-| ss_125c_res_low | 0.607 | 0.417 | 75.3 | 0.773 | −92.1 | 76 (Mrsrc, replica source) |
-| ff_m40c_res_high | 0.406 | 0.536 | 34.4 | 0.312 | 50.9 | 102 (Mea) |
-| ff_125c_res_low | 0.635 | 0.513 | 74.1 | 0.759 | −58.2 | 94 (M3p and M3n, stage 2 input pair) |
-| ff_125c_res_low_171 | 0.608 | 0.454 | 73.9 | 0.746 | −74.0 | 63 (M3p and M3n) |
-| tt_125c | 0.622 | 0.474 | 63.6 | 0.654 | −60.7 | 124 (Mtail, error amplifier tail) |
-| ss_m40c | 0.381 | 0.435 | 34.9 | 0.324 | 21.7 | 64 (Mt4) |
+| tt | 0.500 | 0.489 | 49.4 | 0.483 | 4.2 | 171 (Mt4, tail of stage 2's nfet pair) |
+| ss_125c | 0.608 | 0.469 | 53.2 | 0.546 | −43.7 | 153 (Mrsrc, replica source) |
+| ff_m40c | 0.426 | 0.523 | 47.5 | 0.435 | 60.4 | 96 (Mt3, tail of stage 2's pfet pair) |
+| ss_125c_res_low | 0.605 | 0.446 | 71.1 | 0.726 | −66.3 | 112 (Mrsrc) |
+| ff_m40c_res_high | 0.427 | 0.540 | 36.0 | 0.328 | 49.6 | 107 (Mt3) |
+| ff_125c_res_low | 0.633 | 0.535 | 71.5 | 0.731 | −38.7 | 93 (M3p and M3n, stage 2 input pair) |
+| ff_125c_res_low_171 | 0.606 | 0.476 | 71.5 | 0.721 | −55.8 | 61 (M3p and M3n) |
+| tt_125c | 0.619 | 0.501 | 60.8 | 0.622 | −41.5 | 127 (M3p and M3n) |
+| ss_m40c | 0.402 | 0.444 | 35.5 | 0.325 | 25.5 | 68 (Mt3) |
+| ss_m40c_171 | not run | not run | 35.3 | 0.326 | 9.9 | 55 (Mt3) |
+| ff_m40c_171 | not run | not run | 47.2 | 0.435 | 38.8 | 59 (Mea, error amplifier pair) |
 
-Rf at the corner is 2300 Ohm at tt, 2740 Ohm at ss_125c and 1930 Ohm at ff_m40c (`rf_ohm` of the same bench). Every transistor keeps at least 63 mV at every corner, which is above the 50 mV that `make levels` demands (section 5.4).
+Rf at the corner is 2300 Ohm at tt, 2740 Ohm at ss_125c and 1930 Ohm at ff_m40c (`rf_ohm` of the same bench). Every transistor keeps at least 55 mV at every corner, which is above the 50 mV that `make levels` demands (section 5.4).
 
-The input node follows the sink resistor and the reference current, while the output common mode stays between 0.42 and 0.54 V. Rf therefore carries DC current, 60 uA into the input at ff_m40c and 92 uA out of it at ss_125c_res_low. The architecture aims at 30 uA, and every row still holds with these currents. At the input node the sink takes the sum of the CG current and the Rf current, so a current into the input lowers the CG current and a current out of it raises the CG current. The replica sets the CG current to 0.493 mA at tt rather than 0.5 mA. The Rf current at tt is 5.4 uA out of the input, which raises the CG current, so the shortfall comes from the replica itself. Its four fingers are 0.89 um wide, against 3.55 um for the CG device's eight.
+The input node follows the sink resistor and the reference current, while the output common mode stays between 0.44 and 0.54 V. Rf therefore carries DC current, 60 uA into the input at ff_m40c and 66 uA out of it at ss_125c_res_low. The architecture aims at 30 uA, and every row still holds with these currents. At the input node the sink takes the sum of the CG current and the Rf current, so a current into the input lowers the CG current and a current out of it raises the CG current. The replica sets the CG current to 0.483 mA at tt rather than 0.5 mA; since section 16 it runs at a quarter of the CG current, its eight fingers 0.89 um wide against 3.55 um for the CG device's eight.
 
 ### 5.3 Reference
 
-The bias tree is fed by a PTAT reference inside tia_amp. An error amplifier (Mea, Meb) holds the drains of two equal pfet sources (Mpa, Mpb) at one voltage, so the Vbe of the unit pnp_05v5 (W3p40L3p40) equals the Vbe of the eight-unit side plus the drop on Rptat, and the current is Vt ln 8 / Rptat. Mrout delivers it to the bias diode Mref. The levels bench of `make levels` of 2026-12-24 measures 49.9 uA at tt, 34.4 uA cold with high resistance and 75.3 uA hot with low resistance (section 5.2). Equal shift resistors lift the amplifier's input pair about 0.25 V above Vbe, because its tail has no headroom at 125 C otherwise. While no bias runs, the CG gate vgcg is low, so Msi holds st high and Msu pulls the pfet gates low. Once the bias tree runs, vgcg is above 1.1 V and Rst holds Msu off.
+The bias tree is fed by a PTAT reference inside tia_amp. An error amplifier (Mea, Meb) holds the drains of two equal pfet sources (Mpa, Mpb) at one voltage, so the Vbe of the unit pnp_05v5 (W3p40L3p40) equals the Vbe of the eight-unit side plus the drop on Rptat, and the current is Vt ln 8 / Rptat. Mrout delivers it to the bias diode Mref. The levels bench of `make levels` of 2026-12-24 measures 49.4 uA at tt, 35.5 uA at ss_m40c and 71.5 uA hot with low resistance (section 5.2). Equal shift resistors lift the amplifier's input pair above Vbe, because its tail has no headroom at 125 C otherwise; since the bias chain study (section 16) Rsh is two units, about 0.14 V at tt (6.8 kOhm from the tables at 20.0 uA of core current, the bias bench of `make bias-study`), so that the error amplifier keeps its headroom cold at 1.71 V. While no bias runs, the CG gate vgcg is low, so Msi holds st high and Msu pulls the pfet gates low. Once the bias tree runs, vgcg is above 1.1 V and Rst holds Msu off.
 
 A constant-gm reference, a beta multiplier with a res_high_po source resistor, was compared with a first cut of the PTAT reference (with smaller pfet sources and error amplifier) on the levels of the previous release, both at 50 uA at tt. The figures below are from `signoff sim CONFIG BENCH --corner CORNER --schematic` with op, ac and loopgain, run for this study before the re-centring, so they differ from the figures of sections 4 and 10. Both meet peaking (at most 0.11 dB), phase margin (at least 85 degrees), noise (at most 197 nA) and supply current (at most 7.9 mA) at every corner.
 
@@ -164,7 +167,7 @@ A constant-gm reference, a beta multiplier with a res_high_po source resistor, w
 | tt_125c | 3294 | 545 | 50 (M3) | 3257 | 531 | 61 (M3) |
 | ss_m40c | 3346 | 431 | 52 (Mt4) | 3450 | 464 | 53 (Mt4) |
 
-Both references mend the hot, low-resistance cases of section 10. The constant-gm current goes as 1/(μ R²), from 32 uA at ff_m40c_res_high to 87 uA at ss_125c_res_low, against 34 to 75 uA for the PTAT current, and every level drop grows with it. The stage-1 tail therefore leaves saturation at ss_125c_res_low, and the bandwidth at ff_m40c_res_high falls to 368 MHz. The PTAT reference was chosen, and the levels were re-centred around it (section 3.1). On those levels every binding row holds at all nine corners (section 10), and every transistor keeps at least 63 mV, the stage-2 input pair at ff_125c_res_low_171 (section 5.2). Over 40 mismatch samples at tt the reference current has a sigma of 4.67 percent of its mean, the reference_spread row of section 4.
+Both references mend the hot, low-resistance cases of section 10. The constant-gm current goes as 1/(μ R²), from 32 uA at ff_m40c_res_high to 87 uA at ss_125c_res_low, against 34 to 75 uA for the PTAT current, and every level drop grows with it. The stage-1 tail therefore leaves saturation at ss_125c_res_low, and the bandwidth at ff_m40c_res_high falls to 368 MHz. The PTAT reference was chosen, and the levels were re-centred around it (section 3.1). On those levels every binding row holds at all nine corners (section 10), and every transistor keeps at least 63 mV, the stage-2 input pair at ff_125c_res_low_171 (section 5.2). Over 40 mismatch samples at tt the delivered reference current had a sigma of 4.67 percent of its mean on those sizes, and has 3.62 percent on the sizes of section 16 (`make bias-rows`, reference_spread).
 
 ### 5.4 Benches and levels
 
@@ -184,40 +187,42 @@ The benches are split in two, because extraction renumbers the devices and a ben
 - the reference current at 5 us is more than 2 percent from its operating point,
 - a corner, a figure or a run is missing, or a log holds an error line.
 
-`tclsh tools/check_levels.tcl -simulate no` prints the table of the last run without simulating. The table of `make levels` of 2026-12-24 is given below, and all 27 checks pass.
+`tclsh tools/check_levels.tcl -simulate no` prints the table of the last run without simulating. The table of `make levels` of 2026-12-24, on the sizes of section 16, is given below, and all 34 checks pass.
 
 | Corner | Least Vds − Vdsat (mV) | Device | Reference current at 5 us (% from operating point) | Noise terms against the total |
 |---|---|---|---|---|
-| tt | 137.1 | Mt4 | +0.0000 | −0.000 % |
-| ss_125c | 119.1 | Mt1 | +0.0000 | +0.007 % |
-| ff_m40c | 78.2 | Mea | +0.0000 | −0.000 % |
-| ss_125c_res_low | 75.8 | Mrsrc | −0.0000 | +0.014 % |
-| ff_m40c_res_high | 101.8 | Mea | +0.0000 | +0.001 % |
-| ff_125c_res_low | 94.3 | M3p | −0.0000 | −0.005 % |
-| ff_125c_res_low_171 | 63.3 | M3p | −0.0000 | +0.005 % |
-| tt_125c | 124.0 | Mtail | −0.0000 | +0.005 % |
-| ss_m40c | 64.0 | Mt4 | −0.0003 | +0.002 % |
+| tt | 171.3 | Mt4 | −0.0000 | +0.001 % |
+| ss_125c | 153.3 | Mrsrc | −0.0000 | −0.004 % |
+| ff_m40c | 95.7 | Mt3 | −0.0001 | +0.008 % |
+| ss_125c_res_low | 111.7 | Mrsrc | +0.0000 | −0.019 % |
+| ff_m40c_res_high | 106.8 | Mt3 | +0.0000 | +0.007 % |
+| ff_125c_res_low | 92.7 | M3p | +0.0000 | +0.010 % |
+| ff_125c_res_low_171 | 60.9 | M3p | −0.0000 | +0.008 % |
+| tt_125c | 126.5 | M3p | −0.0000 | +0.022 % |
+| ss_m40c | 68.0 | Mt3 | +0.0000 | −0.017 % |
+| ss_m40c_171 | 54.7 | Mt3 | −0.0000 | +0.002 % |
+| ff_m40c_171 | 59.4 | Mea | −0.0001 | +0.015 % |
 
-There is one exception to the split. The stretch row reference_spread needs the reference current itself, so the bench `reference` of `signoff/tia.toml` is the levels deck, the one bench of that configuration that probes a device. It serves only that row, while tia has no layout. Once tia is laid out, the row will need a port measure of the reference current in its place.
+There is one exception to the split. The stretch row core_spread needs the PTAT core current, which the bench `reference` of `signoff/tia.toml` reads from net voltages: the drop across Rsh over the resistance of a bench copy of that string. The current delivered to the bias diode and the CG current are device currents; their spread is held on the schematic by `make bias-rows` (section 16.3).
 
 ## 6. Noise
 
-The noise bench integrates ngspice's input-referred noise of the differential input from 1 to 350 MHz and prints only the total. The terms bench of `signoff/levels.toml` runs the same analysis, and its post script `benches/tia/noise_terms.tcl` adds each device's integrated input-referred noise into groups. The group powers must add up to the total within 0.1 percent or the run fails, and a device that no group names fails the run too. The terms below are differential, both halves together, from `make levels` of 2026-12-24, and the totals equal those of `signoff run signoff/tia.toml` of the same day. The architecture's budget gives one half at ss_125c, and its figures are shown divided by √2 for comparison.
+The noise bench integrates ngspice's input-referred noise of the differential input from 1 to 350 MHz and prints only the total. The terms bench of `signoff/levels.toml` runs the same analysis, and its post script `benches/tia/noise_terms.tcl` adds each device's integrated input-referred noise into groups. The group powers must add up to the total within 0.1 percent or the run fails, and a device that no group names fails the run too. The terms below are differential, both halves together, from `make levels` of 2026-12-24 on the schematic with Cf of 240 fF and the sizes of section 16; the extracted tia's totals are those of section 4 (212.5, 246.5 and 195.1 nA), which the wiring resistance raises. The architecture's budget gives one half at ss_125c, and its figures are shown divided by √2 for comparison.
 
 | Term (nA rms) | tt | ss_125c | ff_m40c | Budget, ss_125c |
 |---|---|---|---|---|
-| sink resistors | 53.6 | 56.8 | 51.4 | 63.6 |
-| CG drain resistors | 63.9 | 67.3 | 61.8 | 60.1 |
-| Rf | 35.5 | 36.9 | 34.6 | 41.0 |
-| CG devices | 103.2 | 106.4 | 109.0 | 89.1 |
-| Cherry-Hooper stage 1 (pairs, tails, resistors) | 91.0 | 113.3 | 77.9 | 29.0 |
-| Cherry-Hooper stage 2 | 33.2 | 36.6 | 31.1 | not budgeted |
-| followers and their sinks | 51.3 | 54.6 | 48.5 | not budgeted |
+| sink resistors | 53.8 | 57.1 | 51.5 | 63.6 |
+| CG drain resistors | 64.7 | 68.6 | 62.0 | 60.1 |
+| Rf | 35.5 | 36.8 | 34.6 | 41.0 |
+| CG devices | 108.6 | 114.9 | 112.7 | 89.1 |
+| Cherry-Hooper stage 1 (pairs, tails, resistors) | 92.8 | 117.7 | 77.5 | 29.0 |
+| Cherry-Hooper stage 2 | 34.9 | 41.3 | 29.9 | not budgeted |
+| followers and their sinks | 53.8 | 61.2 | 46.8 | not budgeted |
 | bias and replica | 0.0 | 0.0 | 0.0 | not budgeted |
 | reference and startup | 0.0 | 0.0 | 0.0 | not budgeted |
-| total | 175.7 | 193.9 | 170.1 | 135 |
+| total | 181.3 | 204.5 | 171.7 | 135 |
 
-The total is 44 percent over the budget at ss_125c and 22 percent under the row. Stage 1 is the largest miss against the budget. Its input pair's 1/f noise at L 0.15 um, referred through a CG gain of only about 5, gives most of it. The followers, which the budget leaves out, add 55 nA at ss_125c. The bias and reference groups print below 1e-10 nA, because they drive both halves alike and the differential output rejects them.
+The total is 51 percent over the budget at ss_125c and 18 percent under the row on the schematic. Stage 1 is the largest miss against the budget. Its input pair's 1/f noise at L 0.15 um, referred through a CG gain of only about 5, gives most of it. The followers, which the budget leaves out, add 61 nA at ss_125c. The bias and reference groups print below 1e-10 nA, because they drive both halves alike and the differential output rejects them.
 
 ## 7. Compensation
 
@@ -237,23 +242,23 @@ That choice did not survive extraction: the closed loop of the extracted cells p
 
 ## 8. Stretch rows
 
-The step, offset and PSRR benches were run on the extracted tia by `signoff run signoff/tia.toml` of 2026-12-24. The step is 10 uA drawn out of inp and into inn with a 1 ps edge, and the response is outn − outp. The offset and PSRR benches run the 40 fixed-seed mismatch samples that their rows ask for, at tt. The step figures are given below.
+The step, offset and PSRR benches were run on the extracted tia by `signoff run signoff/tia.toml` of 2026-12-24, on the sizes of section 16. The step is 10 uA drawn out of inp and into inn with a 1 ps edge, and the response is outn − outp. The offset and PSRR benches run the 40 fixed-seed mismatch samples that their rows ask for, at tt. The step figures are given below.
 
 | Row | Limit | tt | ss_125c | ff_m40c |
 |---|---|---|---|---|
-| overshoot (%) | ≤ 10 | 7.11 | 5.13 | 7.00 |
-| rise_time, 10 to 90 percent (ps) | ≤ 1000 | 812 | 910 | 724 |
+| overshoot (%) | ≤ 10 | 4.67 | 1.02 | 9.16 |
+| rise_time, 10 to 90 percent (ps) | ≤ 1000 | 891 | 1074, missed | 708 |
 
-The step overshoots by 5 to 7 percent although the peaking row reads 0 dB: the trimmed Cf flattens the magnitude of a loop that resonates (section 14.3, sixth review, finding 40). The stretch row reference_spread is given in section 4.
+The earlier sizes gave 7.11, 5.13 and 7.00 percent and 812, 910 and 724 ps. The step overshoots although the peaking row reads 0 dB: the trimmed Cf flattens the magnitude of a loop that resonates (section 14.3, sixth review, finding 40). The rise time at ss_125c follows the bandwidth there, 396.6 MHz, and is listed as `miss:tia:rise_time`. The stretch rows core_spread and offset_nominal are given in section 4.
 
 The offset bench prints the differential output offset of each sample. PSRR is the vdd ripple over the differential output that it causes at 10 MHz, in dB, so a larger figure is better. The figures over the 40 samples are given below.
 
 | Row | Limit | Least | Median | Greatest | Samples within the limit |
 |---|---|---|---|---|---|
-| offset, magnitude (mV) | ≤ 10 | 1.53 | 22.3 | 69.2 | 11 of 40 |
-| psrr at 10 MHz (dB) | ≥ 40 | 23.9 | 35.9 | 55.2 | 7 of 40 |
+| offset, magnitude (mV) | ≤ 10 | 0.47 | 22.4 | 58.1 | 13 of 40 |
+| psrr at 10 MHz (dB) | ≥ 40 | 20.4 | 31.2 | 66.4 | 9 of 40 |
 
-Both stretch rows are missed and stand in `signoff/pending` as `miss:tia:offset` and `miss:tia:psrr`. The signed offset has a mean of 24.4 mV and a sigma of 22.6 mV over the samples; on the schematic the mean was −2.3 mV. The 24 mV mean is a systematic offset of the layout, which the two halves' unequal wiring gives (outp carries 206 fF and outn 216 fF, section 14.2); it was not traced further and is listed as `miss:tia:systematic_offset`. The stage-1 input pair's threshold mismatch and the small drain and load resistors remain the likely main random terms. The area stretch row is missed: the bounding box of tia is 71,134 um² against 10,000 um² (`miss:tia:area`).
+Both stretch rows are missed and stand in `signoff/pending` as `miss:tia:offset` and `miss:tia:psrr`. The signed offset has a mean of 22.3 mV and a sigma of 19.0 mV over the samples (24.4 and 22.6 mV on the earlier sizes); without mismatch the extracted tia has 21.4 mV (offset_nominal), the layout's systematic offset, listed as `miss:tia:systematic_offset`. The stage-1 input pair's threshold mismatch and the small drain and load resistors remain the likely main random terms. The area stretch row is missed: the bounding box of tia is 72,021 um² against 10,000 um² (`miss:tia:area`).
 
 ## 9. Faults
 
@@ -261,15 +266,15 @@ The faults of `signoff/tia.toml` are planted by sign-off in a copy, rebuilt with
 
 | Fault | Patch | Outcome |
 |---|---|---|
-| cg_w_halved | the CG devices at half the finger count (14.2 um in 4 fingers) | not caught: the bandwidth is 414.3, 402.4 and 442.9 MHz at tt, ss_125c and ff_m40c against 350 MHz |
-| cf_deleted | Cf left out of the tia_fb layout procedure and the device list | caught by spec:peaking: 3.6 to 5.2 dB |
+| cg_w_halved | the CG devices at half the finger count (14.2 um in 4 fingers) | caught by spec:bw_3db: 347.5 MHz at ss_125c against 350 MHz (388.1 at tt, 456.0 at ff_m40c) |
+| cf_deleted | Cf left out of the tia_fb layout procedure and the device list | caught by spec:peaking: 4.0 to 4.3 dB |
 | rf_shorted | metal2 across Rf | caught by lvs: inp shorted to outn, inn to outp |
 | cut_spacing | the ring's bottom row of cuts moved 0.2 um | caught by drc: licon.2 |
 | guard_ring_removed | the ring of tia_fb left out | caught by `make check-guard`: `FAIL  fbp/feedback:fbp/feedback_ring` |
 | guard_ring_opened | a 2 um gap in the input pair's ring | caught by `make check-guard`: `FAIL  amp/input_pair:amp/input_pair_ring` |
-| startup_removed | Msu left out of the device list and the layout | caught by spec:startup: 70.8 to 81.2 percent low |
+| startup_removed | Msu left out of the device list and the layout | caught by spec:startup: 71.7 to 80.5 percent low |
 
-cf_deleted and startup_removed patch the layout and the device list together, so that the patched copy still matches its schematic and only the row judges the loss. A first run counted cg_w_halved as caught at 70 MHz: with four fingers the CG gate tracks ended short of the vgcg spine and the gates floated. The layout now runs a short track out to its spine on metal2, `tia_layout-fault-1` holds the patched tia_amp to its schematic through signoff extract, and the fault stands in `signoff/pending` as `tia:faults:cg_w_halved` with the bandwidths above (design review, finding 5). The design is not slowed to catch it.
+cf_deleted and startup_removed patch the layout and the device list together, so that the patched copy still matches its schematic and only the row judges the loss. A first run counted cg_w_halved as caught at 70 MHz: with four fingers the CG gate tracks ended short of the vgcg spine and the gates floated. The layout now runs a short track out to its spine on metal2, and `tia_layout-fault-1` holds the patched tia_amp to its schematic through signoff extract. On the earlier sizes the fault was not caught (414.3, 402.4 and 442.9 MHz) and stood in `signoff/pending`. On the sizes of section 16 the bandwidth at ss_125c fell from 456.9 to 396.6 MHz, a side effect of the levels fix at 1.71 V (Mt4 at 42 units), and the halved CG devices now take it to 347.5 MHz, so the row catches the fault by 2.5 MHz; a design with more bandwidth would not catch it (design review, finding 5). The sizes were not chosen to catch it.
 
 ## 10. Crossing corners
 
@@ -284,38 +289,38 @@ The crossing corners cross the transistor corners with the passive corners, the 
 | tt_125c | tt | 125 | 1.8 | typical | third review, case 1 |
 | ss_m40c | ss | −40 | 1.8 | high | slow and cold with high resistance |
 
-The rows at the six crossing corners are given below, from `signoff run signoff/crossing.toml` of 2026-12-24, on the same layout and extraction as `signoff/tia.toml`. T0 is the loop gain at 1 MHz of the extracted cells.
+The rows at the six crossing corners are given below, from `signoff run signoff/crossing.toml` of 2026-12-24 on the sizes of section 16, on the same layout as `signoff/tia.toml` (the configuration extracts it again; its own runs at the three specification corners agree with section 4 within 2 percent, the largest gap the rise at ss_125c, 1054 against 1074 ps). T0 is the loop gain at 1 MHz of the extracted cells.
 
 | Row | Limit | ss_125c_res_low | ff_m40c_res_high | ff_125c_res_low | ff_125c_res_low_171 | tt_125c | ss_m40c |
 |---|---|---|---|---|---|---|---|
-| tz_1mhz (Ohm) | ≥ 2000 | 2783 | 3592 | 2649 | 2490 | 3341 | 3378 |
-| bw_3db (MHz) | ≥ 350 | 525 | 390 | 453 | 392 | 464 | 373 |
+| tz_1mhz (Ohm) | ≥ 2000 | 2653 | 3647 | 2528 | 2378 | 3186 | 3346 |
+| bw_3db (MHz) | ≥ 350 | 472 | 434 | 413 | 365 | 409 | 367 |
 | peaking (dB) | ≤ 1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| phase_margin (deg) | ≥ 45 | 85.5 | 86.3 | 104.8 | 118.6 | 86.3 | 92.9 |
-| noise (nA rms) | ≤ 250 | 239.0 | 192.0 | 236.6 | 242.6 | 234.3 | 203.1 |
-| supply_current (mA) | ≤ 10 | 6.96 | 3.65 | 7.03 | 6.83 | 6.02 | 3.62 |
-| startup (%) | ≤ 2 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
-| overshoot (%, stretch) | ≤ 10 | 11.8, missed | 2.1 | 3.4 | 1.1 | 5.6 | 0.8 |
-| rise_time (ps, stretch) | ≤ 1000 | 713 | 939 | 819 | 915 | 847 | 1063, missed |
-| T0 at 1 MHz | | 2.01 | 2.26 | 1.69 | 1.45 | 2.14 | 1.98 |
+| phase_margin (deg) | ≥ 45 | 94.0 | 80.4 | 112.9 | 127.4 | 95.4 | 93.4 |
+| noise (nA rms) | ≤ 250 | 242.9 | 188.7 | 241.5 | 247.1 | 239.7 | 202.5 |
+| supply_current (mA) | ≤ 10 | 6.71 | 3.78 | 6.86 | 6.70 | 5.84 | 3.67 |
+| startup (%) | ≤ 2 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | 0.002 |
+| overshoot (%, stretch) | ≤ 10 | 7.5 | 3.5 | 2.3 | 0.6 | 2.3 | 0.5 |
+| rise_time (ps, stretch) | ≤ 1000 | 820 | 912 | 902 | 992 | 975 | 1107, missed |
+| T0 at 1 MHz | | 1.77 | 2.38 | 1.51 | 1.31 | 1.87 | 1.92 |
 
-Every binding row and the startup row are met at all nine corners after extraction. The least margins are the noise at ff_125c_res_low_171, 242.6 nA against 250 nA, and the bandwidth at ss_m40c, 373 MHz against 350 MHz. The stretch rows overshoot (ss_125c_res_low) and rise_time (ss_m40c) are missed at one corner each and stand in `signoff/pending`. The offset and PSRR rows run at tt only and repeat the figures of section 8. The sixth review ran 20 mismatch samples at ss_m40c: 9 fell below 350 MHz, the least at 252 MHz (`miss:tia:bw_reference_mismatch`).
+Every binding row and the startup row are met at all nine corners after extraction. The least margins are the noise at ff_125c_res_low_171, 247.1 nA against 250 nA, and the bandwidth at ff_125c_res_low_171 and ss_m40c, 365 and 367 MHz against 350 MHz; on the earlier sizes they were 242.6 nA and 373 MHz. The overshoot row is now met at every corner (11.8 percent at ss_125c_res_low before). The rise_time row is missed at ss_m40c and, in this run, at ss_125c (1054 ps), and stands in `signoff/pending`. The offset and PSRR rows run at tt only and repeat the figures of section 8. The sixth review ran 20 mismatch samples at ss_m40c on the earlier sizes: 9 fell below 350 MHz, the least at 252 MHz (`miss:tia:bw_reference_mismatch`); the schematic's figure on the new sizes is in section 16.3.
 
 ## 11. Second checks
 
-Every kind of figure that the benches report is compared once with a closed-form calculation or a second simulation by `tools/check_figures.tcl` (`make check-figures`), and the target fails when any pair disagrees beyond its tolerance or a figure is missing. The port figures come from the last sign-off run in `build/signoff/tia/spec`. The device figures (Rf, the branch sums, the stage-2 node voltages, the supply current they are summed against, and the noise terms) come from the last levels run on the schematic in `build/levels/spec`, so CI runs the target after `make signoff` and `make levels`. The loop gain comes from the sign-off run, measured on the extracted cells. Since this release two pairs compare closed loops with the extracted tia's ac bench (design review, finding 10): the closed loop that the loop-gain bench predicts, 2 Zf T / (1 + T) with Zf measured on a third tia_fb, and the closed loop of the extracted cells (ac_cells), each within 5 percent in bandwidth and 0.5 dB in peaking. In `make check-figures` of the CI run of 2026-12-24 the prediction is 0.8 to 1.2 percent under the tia's bandwidth and the cells 2.1 to 4.3 percent over, with every peaking below 0.001 dB, and all 70 checks pass. They replace the two-pole peaking pair, which no two-pole loop with real poles could form at the trimmed Cf. The table below is of the earlier release, on the schematic with Cf of 90 fF. `tests/check_figures.test` holds a case just inside and one just past each tolerance. The table below is from `tclsh tools/check_figures.tcl` of 2026-12-24, on `signoff run signoff/tia.toml` and `make levels` of the same day, at tt, ss_125c and ff_m40c. All 61 checks pass.
+Every kind of figure that the benches report is compared once with a closed-form calculation or a second simulation by `tools/check_figures.tcl` (`make check-figures`), and the target fails when any pair disagrees beyond its tolerance or a figure is missing. The port figures come from the last sign-off run in `build/signoff/tia/spec`. The device figures (Rf, the branch sums, the stage-2 node voltages, the supply current they are summed against, and the noise terms) come from the last levels run on the schematic in `build/levels/spec`, so CI runs the target after `make signoff` and `make levels`. The loop gain comes from the sign-off run, measured on the extracted cells. Since this release two pairs compare closed loops with the extracted tia's ac bench (design review, finding 10): the closed loop that the loop-gain bench predicts, 2 Zf T / (1 + T) with Zf measured on a third tia_fb, and the closed loop of the extracted cells (ac_cells), each within 5 percent in bandwidth and 0.5 dB in peaking. In `make check-figures` of the CI run of 2026-12-24 the prediction is 0.8 to 1.2 percent under the tia's bandwidth and the cells 2.1 to 4.3 percent over, with every peaking below 0.001 dB, and all 70 checks pass. They replace the two-pole peaking pair, which no two-pole loop with real poles could form at the trimmed Cf. The table below is of the earlier release, on the schematic with Cf of 90 fF. `tests/check_figures.test` holds a case just inside and one just past each tolerance. The step rise row replaces the earlier 0.35 / bw_3db at 20 percent, which held only for a response near one pole: on the sizes of section 16 the rise at ss_125c was 21.7 percent over it (1074 against 883 ps), while the step of the AC curve gives 1078 ps; its figures in the table are from `make check-figures` on `signoff run signoff/tia.toml` of 2026-12-24, on the sizes of section 16, and the other rows of the table are of the release they name. The table below is from `tclsh tools/check_figures.tcl` of 2026-12-24, on `signoff run signoff/tia.toml` and `make levels` of the same day, at tt, ss_125c and ff_m40c. All 61 checks pass.
 
 | Figure | Bench value | Second value | Tolerance | tt | ss_125c | ff_m40c |
 |---|---|---|---|---|---|---|
-| bandwidth | step rise_ps | 0.35 / bw_3db | 20 % | 641 / 633 ps | 714 / 694 ps | 553 / 553 ps |
+| step rise | step rise_ps | the 10 to 90 percent rise of the step that the model bench's AC curve of the same extracted tia gives, by the step bench's definitions (2/π ∫ Re H(ω) sin(ωt)/ω dω, summed exactly in Si over the curve's rows) | 5 % | 891 / 899 ps | 1074 / 1078 ps | 708 / 717 ps |
 | transimpedance | tz_1mhz_ohm | 2 Rf T0 / (1 + T0), T0 and Rf from the levels run | 2 % | 3103 / 3113 | 3942 / 3952 | 2466 / 2474 |
 | noise, sink term | noise_sink_na of the terms bench | √(4kTB / Rs) / √2, Rs from the tables | 5 % | 53.6 / 53.8 nA | 56.8 / 57.0 nA | 51.4 / 51.6 nA |
 | noise, Rf term | noise_rf_na of the terms bench | √(4kTB / Rf) / √2, Rf from the levels bench | 5 % | 35.5 / 35.5 nA | 36.9 / 37.4 nA | 34.6 / 34.1 nA |
 | phase margin | peaking_db | peaking of the two-pole loop with the schematic's T0, crossover and margin | 0.5 dB | 0.00 / 0.23 dB | 0.00 / 0.30 dB | 0.01 / 0.19 dB |
 | supply current | idd_ma of the op bench | MOS branch currents, the stage-2 RF currents and the Rf DC currents, from the levels bench | 1 % | 5.118 / 5.118 mA | 5.475 / 5.475 mA | 4.966 / 4.966 mA |
-| offset | vos_mv of each sample | the input current that nulls the output, times the DC transimpedance | 2 % + 0.05 mV | 40 of 40 samples agree | | |
+| offset | vos_mv of the offset_null bench, once at tt without mismatch | the input current that nulls the output, times the DC transimpedance, in the same bench | 2 % + 0.05 mV | (table of the earlier release: 40 of 40 samples agree) | | |
 
-The noise terms other than the sink and Rf (CG drain resistors, CG devices, both Cherry-Hooper stages, followers, bias and reference) are printed by name and not checked. The total must be at least the root sum of the two checked terms, and it is (175.7 against 64.3 nA at tt). The two-pole model always shows more peaking than the bench, because the bench's loop holds Cf's phantom zero, which the model lacks. At ss_125c the gap is 0.30 dB of the 0.5 dB allowed. In each offset sample the null method gives an offset up to 1.5 percent smaller, because the DC transimpedance is taken as the slope between −10 and +10 uA while the null lies up to 23 uA out. The PSRR arithmetic is checked by `tia-psrr-1` in `tests/tia_schematic.test`. A supply coupling of 0.01 V/V gives 40 dB and 0.1 V/V gives 20 dB, so a larger figure is better.
+The noise terms other than the sink and Rf (CG drain resistors, CG devices, both Cherry-Hooper stages, followers, bias and reference) are printed by name and not checked. The total must be at least the root sum of the two checked terms, and it is (175.7 against 64.3 nA at tt). The two-pole model always shows more peaking than the bench, because the bench's loop holds Cf's phantom zero, which the model lacks. At ss_125c the gap is 0.30 dB of the 0.5 dB allowed. In each offset sample of the earlier release the null method gave an offset up to 1.5 percent smaller, because the DC transimpedance is taken as the slope between −10 and +10 uA while the null lay up to 23 uA out. Since then the offset bench of the 40 samples prints the operating point's offset only, and the null sweep runs once, in the offset_null bench at tt without mismatch on the extracted tia, whose offset is the layout's own (23.20 mV against 23.13 mV by the null, in the CI run of the commit that split the bench); its figure is also the stretch row offset_nominal (section 4). The PSRR arithmetic is checked by `tia-psrr-1` in `tests/tia_schematic.test`. A supply coupling of 0.01 V/V gives 40 dB and 0.1 V/V gives 20 dB, so a larger figure is better.
 
 ## 12. Layout of tia_fb
 
@@ -352,7 +357,7 @@ The three faults that `tia_fb` carries are planted by sign-off in a copy. The ou
 
 ## 13. Layout of tia_amp
 
-`tia_amp` is drawn by the same generator (`layout::tia_amp` in `design/tia/layout.tcl`), every device through a primitive of `lib/`, and is signed off with drc on both decks, lvs with pins and sizes, and pex with parasitics "rc" by `signoff run signoff/tia.toml` of 2026-12-24. The cell measures 218.08 by 295.53 um, 64,449 um² (`build/tia/tia_amp.info`); it grew by the vss feeds of the two tia_fb rings (metal4 from the top vss strap out to x = ±(outputs + 7.06 um) and up to a via stack under the top edge) and by the outputs' spacing, which tia_amp now takes from the drawn tia_fb's a and b pads (8.56 um with the 10.80 um Cf). The picture below is made by `make pictures` (`tools/layout_picture.py`, KLayout's renderer, because Magic's batch plot draws only the outlines of subcells) and is committed as a small view.
+`tia_amp` is drawn by the same generator (`layout::tia_amp` in `design/tia/layout.tcl`), every device through a primitive of `lib/`, and is signed off with drc on both decks, lvs with pins and sizes, and pex with parasitics "rc" by `signoff run signoff/tia.toml` of 2026-12-24. The cell measures 217.88 by 299.73 um, 65,305 um² (`build/tia/tia_amp.info`, on the sizes of section 16; 64,449 um² before); it grew by the vss feeds of the two tia_fb rings (metal4 from the top vss strap out to x = ±(outputs + 7.06 um) and up to a via stack under the top edge) and by the outputs' spacing, which tia_amp now takes from the drawn tia_fb's a and b pads (8.56 um with the 10.80 um Cf). The picture below is made by `make pictures` (`tools/layout_picture.py`, KLayout's renderer, because Magic's batch plot draws only the outlines of subcells) and is committed as a small view.
 
 ![tia_amp](img/tia_amp.png)
 
@@ -375,7 +380,7 @@ The wiring capacitance of each signal node, the node and its `NODE__*` pieces su
 | out, output | 188.3 | 194.3 | 50 | over |
 | in, input | 35.7 | 35.5 | 100 | within |
 
-About 130 fF of each b and out node is the two 170 um output tracks of the one-array nfet mirror, which run under its metal3 source plane; about 57 fF of x2 is to s3, most likely the stage-2 pfet pair's own n-well, and 56 fF of y2 is to s4. The nodes were not moved in this release. Their effect on the rows was measured on the extracted cells with the earlier Cf of 90 fF, given below; section 14 gives the rows with the trimmed Cf. The loop-gain row is judged by sign-off on the extracted tia_amp and two tia_fb (`signoff run signoff/tia.toml`), and the closed loop of the same extracted cells by the bench `ac_cells` (`signoff sim signoff/tia.toml ac_cells --corner C`); the schematic columns are the same benches with `--schematic`, all of 2026-12-24.
+The table is of the earlier sizes. On the sizes of section 16 the wider nfet mirror unit lengthens the sinks' drain tracks: in the extracted tia b carries 216 and 218 fF and out, with the tia_fb branch, 221 and 235 fF, while d1, x1, y1, x2, y2 and the inputs are within 0.2 fF of the table (`tclsh tools/node_caps.tcl build/signoff/tia/netlists/tia.spice -prefix xamp_`, 2026-12-24). About 130 fF of each b and out node is the two 170 um output tracks of the one-array nfet mirror, which run under its metal3 source plane; about 57 fF of x2 is to s3, most likely the stage-2 pfet pair's own n-well, and 56 fF of y2 is to s4. The nodes were not moved in this release. Their effect on the rows was measured on the extracted cells with the earlier Cf of 90 fF, given below; section 14 gives the rows with the trimmed Cf. The loop-gain row is judged by sign-off on the extracted tia_amp and two tia_fb (`signoff run signoff/tia.toml`), and the closed loop of the same extracted cells by the bench `ac_cells` (`signoff sim signoff/tia.toml ac_cells --corner C`); the schematic columns are the same benches with `--schematic`, all of 2026-12-24.
 
 | Figure | tt, schematic | tt, extracted | ss_125c, schematic | ss_125c, extracted | ff_m40c, schematic | ff_m40c, extracted |
 |---|---|---|---|---|---|---|
@@ -395,7 +400,7 @@ Node inp of tia_amp is checked against a piece-by-piece sum of its extraction in
 
 ### 14.1 Drawing
 
-`layout::tia` places one tia_amp (instance `amp`) at the origin and two tia_fb standing on its top edge: `fbp` unmirrored over the p half with a on outn and b on inp, `fbn` mirrored over the n half with a on outp and b on inn. Each tia_fb's a, b and vss pads lie on tia_amp's outn or outp, inp or inn, and vss feed pads of its half, so the two cells' pads coincide; the procedure stops with an error if a pad misses its partner. The signal pins of tia are brought to its top edge in the gap between the two tia_fb: each input on metal2 from its pad, each output on metal4 from a via on its pad, through tia_fb's bottom margin, where neither cell has metal4. vdd and vss are labelled on tia_amp's metal4 straps. The cell measures 226.19 by 314.19 um, 71,134 um², and the picture is made by `make pictures`.
+`layout::tia` places one tia_amp (instance `amp`) at the origin and two tia_fb standing on its top edge: `fbp` unmirrored over the p half with a on outn and b on inp, `fbn` mirrored over the n half with a on outp and b on inn. Each tia_fb's a, b and vss pads lie on tia_amp's outn or outp, inp or inn, and vss feed pads of its half, so the two cells' pads coincide; the procedure stops with an error if a pad misses its partner. The signal pins of tia are brought to its top edge in the gap between the two tia_fb: each input on metal2 from its pad, each output on metal4 from a via on its pad, through tia_fb's bottom margin, where neither cell has metal4. vdd and vss are labelled on tia_amp's metal4 straps. The cell measures 225.99 by 318.39 um, 71,953 um², in `build/tia/tia.info`, and 72,021 um² as the bounding box that sign-off measures (71,134 um² before the sizes of section 16); the picture is made by `make pictures`.
 
 ![tia](img/tia.png)
 
@@ -412,7 +417,7 @@ tia's own wiring on each joined node, the node in the extracted tia less the sam
 | outn | 2.40 | within |
 | outp | 2.40 | within |
 
-The node table of section 13 holds for tia_amp inside tia. With the tia_fb branch the output nodes carry 206 fF (outp) and 216 fF (outn), and the inputs 58.5 and 58.3 fF (`tclsh tools/node_caps.tcl build/extracted/tia.spice -prefix xamp_`). b, x2, y2 and out remain over their 50 fF budgets (`miss:tia:node_budget`).
+The node table of section 13 holds for tia_amp inside tia. With the tia_fb branch the output nodes carry 221 fF (outp) and 235 fF (outn), and the inputs 58.5 and 58.3 fF (`tclsh tools/node_caps.tcl build/signoff/tia/netlists/tia.spice -prefix xamp_` on the sign-off run of 2026-12-24; 206 and 216 fF on the earlier sizes). b, x2, y2 and out remain over their 50 fF budgets (`miss:tia:node_budget`).
 
 ### 14.3 Cf trimmed on the extracted netlist
 
@@ -437,9 +442,139 @@ This trim is not the phantom-zero compensation of the architecture. The feedback
 
 | Corner | tz0 (Ohm) | f0 (MHz) | q | fz (MHz) | gain error (dB) | phase error (deg) |
 |---|---|---|---|---|---|---|
-| tt | 2566 | 316.4 | 1.133 | 610 | 2.22 | 21.4 |
-| ss_125c | 3861 | 289.3 | 1.068 | 1747 | 3.52 | 34.1 |
-| ff_m40c | 2266 | 362.0 | 0.883 | 585 | 1.12 | 10.6 |
+| tt | 3011 | 294.4 | 0.996 | 932 | 2.34 | 22.8 |
+| ss_125c | 3379 | 251.9 | 1.236 | 1437 | 3.54 | 34.7 |
+| ff_m40c | 2260 | 359.8 | 0.943 | 583 | 1.24 | 11.9 |
 
-The errors are those of the model bench in the CI run of 2026-12-24. Both model rows are missed at every corner. The fit minimises the worst error, which the rows judge, and gives up DC accuracy to do it (tz0 of 2566 Ohm against 3181 Ohm at tt); a least-squares fit keeps tz0 within 2.3 percent and misses the gain by more (4.34, 6.64 and 2.30 dB). The extracted magnitude at tt is 1.3 dB down at 380 MHz and 13.0 dB down at 692 MHz, and its phase passes −186 degrees at 437 MHz: more than two poles and one zero can follow. The rows stand in `signoff/pending` with these figures; the crossing corners have no fitted parameters yet.
+The parameters and errors are those of `make fit-model` on the model bench's curves of `signoff run signoff/tia.toml` of 2026-12-24, on the sizes of section 16; the fit computes its errors with the bench's procedure on the view's rounded values. The earlier sizes gave 2.22, 3.52 and 1.12 dB and 21.4, 34.1 and 10.6 degrees (CI run of 2026-12-24). Both model rows are missed at every corner. The fit minimises the worst error, which the rows judge, and gives up DC accuracy to do it (tz0 of 3011 Ohm against 3091 Ohm at tt; 2566 against 3181 Ohm on the earlier sizes); a least-squares fit on the earlier sizes kept tz0 within 2.3 percent and missed the gain by more (4.34, 6.64 and 2.30 dB). On the earlier sizes the extracted magnitude at tt was 1.3 dB down at 380 MHz and 13.0 dB down at 692 MHz, and its phase passed −186 degrees at 437 MHz: more than two poles and one zero can follow. The rows stand in `signoff/pending` with these figures; the crossing corners have no fitted parameters yet.
 
+## 16. Bias chain matching, cold levels and power-up
+
+### 16.1 Study
+
+The bandwidth moves with every bias current together (design review, finding 23), so the study measures each branch current of the bias chain in every mismatch sample, with the closed-loop bandwidth of the same sample. `make bias-study` (`tools/bias_study.tcl study`) writes the schematic netlist of each variant of `params.tcl`, runs the bias bench (`benches/tia/bias.sch`, which probes the devices by their schematic names) with `signoff sim --schematic` at 40 fixed-seed samples at tt and 20 at ss_m40c, and the nominal run at each, and prints the sigma over the mean of each branch current. The branches are the PTAT core (iptat, Mpa), the current the reference delivers to the bias diode (iref, Mrout), the pbias branch (pref, Mpref), the replica source and device (rsrc, rep), each CG device (cgp, cgn), the four tails (t1 to t4) and the four follower sinks (bsp, bsn, osp, osn). `committed` is `params.tcl` as committed; `before` takes every group back to its size before this study; each `no_` variant takes one group back; the last two try more. The added area is the change in gate area W L and resistor body area against the committed sizes. The tables are from `make bias-study` of 2026-12-24 (build/bias_study/table.md).
+
+Sigma over mean in percent at ss_m40c, 20 samples, and the least sample's bandwidth over the nominal:
+
+| variant | added area (um2) | iptat | iref | pref | rsrc | rep | cgp | cgn | t1 | t2 | t3 | t4 | bsp | bsn | osp | osn | least / nominal BW |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| committed | 0 | 5.98 | 5.50 | 7.84 | 7.33 | 7.33 | 10.00 | 10.01 | 6.07 | 6.15 | 8.23 | 6.89 | 6.23 | 6.44 | 6.49 | 6.70 | 0.895 (200.4 / 223.8 MHz) |
+| before | -1017 | 7.05 | 6.68 | 8.04 | 7.98 | 7.98 | 10.77 | 10.79 | 6.27 | 6.77 | 8.56 | 7.39 | 6.64 | 6.87 | 7.16 | 6.81 | 0.892 (197.6 / 221.5 MHz) |
+| no_core | -100 | 6.21 | 5.86 | 8.16 | 7.60 | 7.60 | 10.47 | 10.46 | 6.39 | 6.46 | 8.53 | 7.23 | 6.55 | 6.77 | 6.82 | 7.03 | 0.887 (195.7 / 220.6 MHz) |
+| no_amp | -384 | 6.36 | 5.88 | 8.22 | 7.71 | 7.71 | 10.52 | 10.59 | 6.44 | 6.54 | 8.69 | 7.31 | 6.64 | 6.83 | 6.91 | 7.10 | 0.891 (199.5 / 223.8 MHz) |
+| no_res | -299 | 6.45 | 5.93 | 8.20 | 7.66 | 7.66 | 10.52 | 10.52 | 6.35 | 6.50 | 8.61 | 7.27 | 6.54 | 6.77 | 6.79 | 7.03 | 0.884 (198.1 / 224.2 MHz) |
+| no_rep | -30 | 5.98 | 5.50 | 7.84 | 7.34 | 7.34 | 9.97 | 9.89 | 6.26 | 6.13 | 8.02 | 6.89 | 6.24 | 6.18 | 6.55 | 6.63 | 0.886 (198.1 / 223.7 MHz) |
+| no_unit | -254 | 13.95 | 19.67 | 19.43 | 1.32 | 1.32 | 2.54 | 2.19 | 42.37 | 17.34 | 15.45 | 19.12 | 348.48 | 386.47 | 25.75 | 25.55 | 0.971 (120.8 / 124.4 MHz) |
+| pbias2 | 50 | 5.98 | 5.50 | 7.39 | 6.91 | 6.91 | 9.53 | 9.49 | 6.08 | 6.15 | 7.77 | 6.86 | 6.23 | 6.44 | 6.48 | 6.70 | 0.899 (201.3 / 223.9 MHz) |
+| core_x2 | 820 | 0.20 | 0.97 | 1.38 | 0.59 | 0.59 | 0.50 | 0.90 | 8.64 | 0.74 | 0.49 | 0.67 | 59.40 | 37.78 | 1.03 | 0.73 | 0.971 (120.0 / 123.5 MHz) |
+
+Sigma over mean in percent at tt, 40 samples:
+
+| variant | added area (um2) | iptat | iref | pref | rsrc | rep | cgp | cgn | t1 | t2 | t3 | t4 | bsp | bsn | osp | osn |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| committed | 0 | 3.86 | 3.62 | 5.36 | 5.03 | 5.03 | 6.48 | 6.39 | 4.21 | 4.35 | 5.78 | 4.85 | 4.41 | 4.40 | 4.57 | 4.65 |
+| before | -1017 | 4.91 | 4.67 | 5.61 | 5.38 | 5.38 | 6.80 | 6.59 | 4.53 | 4.87 | 5.75 | 5.15 | 4.74 | 5.00 | 5.13 | 5.05 |
+| no_core | -100 | 3.99 | 3.78 | 5.49 | 5.12 | 5.12 | 6.61 | 6.51 | 4.34 | 4.48 | 5.88 | 4.98 | 4.53 | 4.54 | 4.71 | 4.79 |
+| no_amp | -384 | 4.18 | 3.95 | 5.67 | 5.30 | 5.30 | 6.81 | 6.76 | 4.54 | 4.68 | 6.09 | 5.20 | 4.75 | 4.73 | 4.93 | 4.98 |
+| no_res | -299 | 4.37 | 4.10 | 5.83 | 5.45 | 5.45 | 7.04 | 6.93 | 4.61 | 4.81 | 6.25 | 5.35 | 4.85 | 4.85 | 5.02 | 5.10 |
+| no_rep | -30 | 3.86 | 3.62 | 5.36 | 5.00 | 5.00 | 6.44 | 6.50 | 4.22 | 4.34 | 5.69 | 4.83 | 4.49 | 4.48 | 4.69 | 4.74 |
+| no_unit | -254 | 9.17 | 11.97 | 11.82 | 1.06 | 1.06 | 1.45 | 1.71 | 9.66 | 10.26 | 9.56 | 11.62 | 354.18 | 371.62 | 24.03 | 22.95 |
+| pbias2 | 50 | 3.86 | 3.62 | 5.07 | 4.68 | 4.68 | 6.14 | 6.06 | 4.22 | 4.35 | 5.40 | 4.83 | 4.41 | 4.40 | 4.57 | 4.64 |
+| core_x2 | 820 | 18.28 | 28.88 | 28.39 | 1.60 | 1.60 | 2.31 | 2.39 | 14.32 | 20.62 | 19.27 | 23.98 | 302.36 | 303.01 | 47.28 | 47.39 |
+
+What the study shows:
+
+- Every branch current moves with the reference. In the committed sizes each branch current of the 20 samples at ss_m40c correlates with the bandwidth at 0.85 (iptat) to 0.95 (t2), and the bandwidth moves 0.42 (cgn) to 0.73 (iref) percent for each percent of one branch current (a straight-line fit over the samples by a one-off script on the study's runs, not kept).
+- The core sets the floor. Its current error is the pfet sources' mismatch times (Vt + I Rsh) / (Vt ln 8), about 5 with the earlier three-unit Rsh and about 3.5 with two units, plus the error amplifier's offset over Vt ln 8, 54 mV at 27 C. Rsh and Rptat on the 2p85 body (no_res) and the error amplifier's pair at four times its gate area (no_amp) each take about 0.5 percent off the spread at tt; the wider core sources less (no_core).
+- Each mirror step adds its own share. Mpref, with four units, adds about 5 percent at ss_m40c between iref and pref; twice its units and the pfet diode's (pbias2) take 0.45 percent off, for 50 um2 and 50 uA more.
+- The replica's share is small. Resizing it, or widening the sink resistors, left the CG spread unchanged within the sampling (no_rep; an exploration run with both sinks on the 2p85 body, build/bias_probe, not kept). The CG spread beyond the replica source's (about 20 uA at tt) comes about half from the DC current in Rf, which follows the output common mode and the offset of each sample: −23 to +32 uA, sigma 13.1 uA, over the 40 samples at tt (`signoff sim signoff/levels.toml levels --corner tt --samples 40 --schematic`), against a CG sigma of 31.2 uA.
+- Two variants, no_unit and core_x2, are not usable: their operating points land in another state of the reference, no_unit at 374 uA (ss_m40c) and 451 uA (tt) with 12.3 and 13.9 mA of supply current, core_x2 at 967 uA (ss_m40c) and 141 uA (tt), instead of about 35 and 49 uA, and so do nearly all their samples (their sigma and bandwidth columns above are those of that state). The power-up transient of no_unit settles at 35.6 and 49.6 uA at 5 us (startup_ref at ss_m40c and tt on the variant's netlist, build/nu_st). The reference loop therefore has a second DC solution that the operating-point solver can reach; on the committed sizes every operating point of every run in this section is the intended one (reference current 35 to 71 uA, section 16.3), but the case stands as `miss:tia:reference_second_state`.
+
+### 16.2 Sizes chosen
+
+The committed sizes differ from the earlier ones as follows; together they add 1,017 um2 of gate and resistor body (the `before` row), and the bounding box of tia grew from 71,134 to 72,021 um2 (sign-off, section 4).
+
+| Group | Before | Now | Why |
+|---|---|---|---|
+| Mpa, Mpb (ref_source) | W 40, L 4, 4 fingers | W 80, L 4, 8 fingers | half the core's pfet mismatch; 60 mV more Vds − Vdsat for Mea cold at 1.71 V |
+| Mrout (ref_out) | W 100, L 4 | W 90, L 2 | keeps the delivered current at 49.4 uA at tt (2.5 times the core's at L 2) in the reference block's width |
+| Mea, Meb (ref_pair) | W 16, L 4, 2 fingers | W 64, L 4, 8 fingers | error amplifier offset; lower overdrive cold |
+| Rptat, Rsh (ref_ptat, ref_shift) | 1p41; Rsh three units | 2p85 at the same unit resistance; Rsh two units | resistor mismatch; a third less lift, so less gain from the core's pfet mismatch and 50 mV more for Mea cold |
+| nfet mirror unit (Mref, Mpref, tails, sinks) | W 4.2, L 0.5 | W 6.3, L 0.5, the same currents | mirror mismatch; 11 mV more Vds − Vdsat for the tails |
+| Mt4 (ch2_tfb) | 48 units | 42 units | less Vgs on M4 and less Vdsat, so more room for Mt4 cold at 1.71 V; M3 hot at 1.71 V keeps 60.9 mV |
+| replica (Mrep, Mrsrc, Rrep) | an eighth of the CG current | a quarter, Mrep and Mrsrc at twice the width, Rrep four sink units | twice the replica's gate area |
+| Msu (start_pull) | W 4.2, L 0.5 | W 0.84, L 4 | power-up overshoot (section 16.4) |
+
+The layout generator draws the new sizes in the same floorplan: the error amplifier's pair in eight rows of one finger a side, Msu on side A alone with side B tied off, and the second lower row of the reference block with 2.8 um between parts, at which Magic's resistance extraction keeps every pnp unit's collector on vss (at 2.0 to 2.4 um pex failed on a pnp collector). Wider pfet loads Mla and Mlb (W 32 um) were tried and left out: the generator's connection of the 4:4 mirror shorted pg and dl to vdd, which lvs caught. tia_amp grew from 64,449 to 65,305 um² and tia from 71,134 to 72,021 um² (sign-off's bounding box), and lvs, drc and pex pass on all three cells (`signoff run signoff/tia.toml` of 2026-12-24).
+
+### 16.3 The project's rows of the bias chain
+
+The current that the reference delivers through Mrout and the current of a CG device flow in no net of the extracted tia, so their spread cannot be read after extraction. `signoff` judges no row on a configuration without a layout ("no binding row is measured by a bench"), so these rows are the project's own, held on the schematic by `make bias-rows` (`tools/bias_study.tcl rows`), which CI runs after `make levels`. The PTAT core current, which the drop across Rsh gives from net voltages, stays a stretch row of `signoff/tia.toml` on the extracted tia, renamed core_spread (section 4). `make bias-rows` of 2026-12-24:
+
+| Row | Corner | Figure | Limit | Status |
+|---|---|---|---|---|
+| reference_spread, sigma/mean of iref over 40 samples | tt | 0.0362 | ≤ 0.05 | met |
+| cg_spread, sigma/mean of the p half's CG current over 40 samples | tt | 0.0648 | ≤ 0.05 | missed, `miss:tia:cg_spread` |
+| bw_ratio_cold, least of 20 samples' bandwidth over the nominal | ss_m40c | 0.895 (200.4 / 223.8 MHz) | ≥ 0.93 | missed, `miss:tia:bw_reference_mismatch` |
+
+The same 20 samples by the command of the issue, `signoff sim signoff/crossing.toml ac --corner ss_m40c --samples 20 --schematic`, give 200.35 to 233.56 MHz (sigma 10.1 MHz) against 223.78 MHz nominal, 0.895, where the earlier sizes gave 197.6 against 221.5 MHz, 0.892. The second check of each spread is signoff sim's own sigma of the same samples: 1.782 against 1.78 uA for iref and 31.18 against 31.2 uA for cgp, within 0.2 percent (the target fails beyond 3 percent).
+
+The bandwidth ratio was tried three times, each run recorded:
+
+1. The committed sizes: 0.895 (above).
+2. The core sources, their mirror and the error amplifier at four times the earlier gate area, Rsh on the 2p85 body in three units and the replica at a quarter (3,139 um2 more, exploration runs of the study tool on the earlier sizes, build/bias_probe, not kept): 0.939. It was not taken: Mrout at W 400 um and L 4 um does not fit the reference block's row, Mpa and Mpb drawn in eight rows broke DRC (poly and licon spacing inside the pair), and on a step with three Rsh units and the core at twice its gate area Mea kept 33.1 mV at ff_m40c and 1.71 V (`make levels` on that step).
+3. pbias2 on the committed sizes (table above): 0.899.
+
+Between variants the least sample moves by more than their spreads do (0.884 to 0.939 for sigmas of iref from 5.5 to 6.7 percent at ss_m40c), since it is one sample of 20. The bandwidth's sigma over its mean at ss_m40c is 4.61 percent in the committed sizes and 4.58 percent before (the study's 20 samples). With the least of 20 about 1.9 sigma under a mean near the nominal, 0.93 needs about 3 percent, an estimate: about two thirds of every branch's spread together, not one group.
+
+### 16.4 Levels at 1.71 V and −40 C
+
+`signoff/levels.toml` now holds ss_m40c_171 and ff_m40c_171, the slow and fast corners at −40 C and 1.71 V (fifth review, case 33), and `make levels` holds every transistor to 50 mV there too. `make levels` of 2026-12-24 on the committed sizes, all 34 checks pass:
+
+| Corner | Least Vds − Vdsat (mV) | Device |
+|---|---|---|
+| tt | 171.3 | Mt4 |
+| ss_125c | 153.3 | Mrsrc |
+| ff_m40c | 95.7 | Mt3 |
+| ss_125c_res_low | 111.7 | Mrsrc |
+| ff_m40c_res_high | 106.8 | Mt3 |
+| ff_125c_res_low | 92.7 | M3p |
+| ff_125c_res_low_171 | 60.9 | M3p |
+| tt_125c | 126.5 | M3p |
+| ss_m40c | 68.0 | Mt3 |
+| ss_m40c_171 | 54.7 | Mt3 |
+| ff_m40c_171 | 59.4 | Mea |
+
+Before this change Mea kept 21.1 mV at ss_m40c_171 and 5.4 mV at ff_m40c_171, and Mt4 30.5 mV at ss_m40c_171 (fifth review, case 33). Mea gained from the wider core sources (a lower Vsg, so a higher pg, about 50 mV at ff_m40c_171 in the runs of this study) and the smaller lift of two Rsh units; Mt4 from the wider mirror unit and six fewer units, which lower both its Vdsat and the Vgs of M4 above it. A wider M4 (W 190 um) was tried first and met the rule too, but it added capacitance at x2, and the extracted tia then overshot 12.8 percent at ff_m40c and rose in 1063 ps at ss_125c (sign-off run of 2026-12-24 on that step). The margins left cold at 1.71 V are 4.7 and 9.4 mV.
+
+### 16.5 Power-up and the startup sense
+
+The startup benches now print the peak reference and supply currents on the 1 us ramp (`iref_peak_ua` and `idd_peak_ma` of startup_ref, and `idd_peak_pct` of the sign-off startup bench against the operating point). The strong startup pull-down Msu held the pfet gates low until the replica had charged the CG gate line, and the reference peaked at 183 uA at tt and the supply at 13.1 mA at ff_m40c (fifth review, case 35). Msu at W 0.84 um and L 4 um only starts the core, and the error amplifier takes over. Runs of the startup_ref bench on trial sizes of Msu at tt, on the sizes of an intermediate step of this study (build/st_try, not kept): W 4.2 L 0.5, 266 uA and 10.8 mA; W 1.05 L 0.5, 211 uA and 11.6 mA; W 0.42 L 1, 140 uA and 10.4 mA; W 0.42 L 4, 89 uA and 7.9 mA. The committed W 0.84 L 4, from `make levels` of 2026-12-24:
+
+| Corner | Reference at its operating point (uA) | Peak reference on the ramp (uA) | Supply at its operating point (mA) | Peak supply on the ramp (mA) | Reference within 2 % after (us) |
+|---|---|---|---|---|---|
+| tt | 49.4 | 118.5 | 5.10 | 9.32 | 1.04 |
+| ss_125c | 53.2 | 98.9 | 5.28 | 8.01 | 1.02 |
+| ff_m40c | 47.5 | 137.0 | 5.13 | 10.51 | 1.05 |
+| ss_125c_res_low | 71.1 | 103.9 | 6.99 | 9.06 | 1.07 |
+| ff_m40c_res_high | 36.0 | 126.0 | 3.89 | 8.93 | 1.02 |
+| ff_125c_res_low | 71.5 | 111.3 | 7.13 | 9.72 | 0.94 |
+| ff_125c_res_low_171 | 71.5 | 108.4 | 6.97 | 9.27 | 0.98 |
+| tt_125c | 60.8 | 106.2 | 6.04 | 8.87 | 0.98 |
+| ss_m40c | 35.5 | 101.9 | 3.78 | 7.63 | 1.28 |
+| ss_m40c_171 | 35.3 | 68.6 | 3.67 | 5.76 | 1.78 |
+| ff_m40c_171 | 47.2 | 104.6 | 4.97 | 8.38 | 1.13 |
+
+The overshoot is bounded, not removed: the reference peaks at 1.5 to 3.5 times its operating current and the supply at 1.3 to 2.3 times, 10.5 mA at most (ff_m40c). The supply row's 10 mA is a limit on the operating current, and no row limits the peak; it stands as `miss:tia:startup_overshoot` with these figures.
+
+The startup sense Msi still conducts once vdd stands more than a threshold above the CG gate, from about 1.98 V (fifth review, case 34), but the weak Msu can no longer pull the pfet gates with it. The levels bench at 1.8, 1.98 and 2.1 V (`signoff sim signoff/levels.toml levels --schematic --corner C --at vdd=1.8,1.98,2.1`, 2026-12-24) gives the reference current:
+
+| Corner | 1.8 V (uA) | 1.98 V (uA) | 2.1 V (uA) | 2.1 V against 1.8 V |
+|---|---|---|---|---|
+| tt | 49.42 | 49.48 | 49.51 | +0.18 % |
+| ss_125c | 53.20 | 53.26 | 53.29 | +0.16 % |
+| ff_m40c | 47.50 | 47.59 | 47.62 | +0.24 % |
+| ff_m40c_res_high | 36.00 | 36.06 | 36.09 | +0.26 % |
+| ss_m40c | 35.46 | 35.53 | 35.55 | +0.25 % |
+
+Before, the reference was 17 percent high at 2.1 V. Msi's own current at the high supply was not measured.
