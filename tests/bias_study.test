@@ -129,3 +129,16 @@ tcltest::test bias_study-main-1 {an unknown mode, variant or option fails} -body
         lindex [split $message \n] 0
     }
 } -result {{usage: tclsh tools/bias_study.tcl study|rows [-out DIR] [-jobs N] [-variants NAME,NAME]} {usage: tclsh tools/bias_study.tcl study|rows [-out DIR] [-jobs N] [-variants NAME,NAME]} {bias_study: no variant "nothing"} {bias_study: -variants is for the study} {bias_study: -jobs must be a whole number above zero}}
+
+tcltest::test bias_study-edits-1 {before takes every group back, a no_ variant its own and its further edits} -body {
+    list [llength [study::edits before]] [llength [dict keys $study::earlier]] \
+        [lmap edit [study::edits no_res] {lrange $edit 0 1}] [study::edits committed]
+} -result {16 16 {{resistor ref_ptat} {resistor ref_shift}} {}}
+
+tcltest::test bias_study-edits-2 {a variant that takes back an unknown group, or no variant, fails} -body {
+    set saved $study::variants
+    dict set study::variants broken {"takes back a group with no earlier size" {ref_nothing} {}}
+    set code [catch {study::edits broken} message]
+    set study::variants $saved
+    list $code $message [catch {study::edits nothing} other] $other
+} -result {1 {bias_study: variant broken takes back ref_nothing, which has no earlier size} 1 {bias_study: no variant "nothing"}}

@@ -41,86 +41,71 @@ namespace eval study {
     # branch currents of the bias bench, in the table's order
     variable branches {iptat iref pref rsrc rep cgp cgn t1 t2 t3 t4 bsp bsn osp osn}
 
-    # Variants in the order of the table, each {about EDITS}; an edit is
-    # {device|resistor|replica ROLE SPEC} and replaces that entry of
-    # params.tcl whole.
-    # Variants in the order of the table, each {about EDITS}; an edit is
-    # {device|resistor|replica ROLE SPEC} and replaces that entry of
-    # params.tcl whole. Each no_ variant takes one group of the committed
-    # sizes back to its size before the study; the last two try more.
-    variable variants {
-        committed {
-            "params.tcl as committed" {}
-        }
-        before {
-            "every group at its size before the study" {
-                {device   ref_source  {type pfet_01v8 w 40     l 4    nf 4}}
-                {device   ref_out     {type pfet_01v8 w 100    l 4    nf 10}}
-                {device   ref_pair    {type nfet_01v8 w 16     l 4    nf 2}}
-                {resistor ref_ptat    {width 1p41 units 1 length 10.785}}
-                {resistor ref_shift   {width 1p41 units 3 length 13.500}}
-                {device   cg_replica  {type nfet_01v8 w 3.56   l 0.15 nf 4}}
-                {device   rep_source  {type pfet_01v8 w 94.2   l 0.5  nf 20}}
-                {replica  ratio 8}
-                {device   ch1_tail    {type nfet_01v8 w 201.6  l 0.5  nf 48}}
-                {device   ch1_tfb     {type nfet_01v8 w 201.6  l 0.5  nf 48}}
-                {device   ch2_tfb     {type nfet_01v8 w 201.6  l 0.5  nf 48}}
-                {device   buf_sink    {type nfet_01v8 w 100.8  l 0.5  nf 24}}
-                {device   out_sink    {type nfet_01v8 w 100.8  l 0.5  nf 24}}
-                {device   bias_ref    {type nfet_01v8 w 16.8   l 0.5  nf 4}}
-                {device   bias_nfet   {type nfet_01v8 w 16.8   l 0.5  nf 4}}
-                {device   ch2_fb      {type nfet_01v8 w 158.4  l 0.15 nf 30}}
-                {device   start_pull  {type nfet_01v8 w 4.2    l 0.5  nf 4}}
-            }
-        }
-        no_core {
-            "the core sources Mpa and Mpb at half the width, and Mrout back at L 4 um" {
-                {device   ref_source  {type pfet_01v8 w 40     l 4    nf 4}}
-                {device   ref_out     {type pfet_01v8 w 100    l 4    nf 10}}
-            }
-        }
-        no_amp {
-            "the error amplifier's pair Mea and Meb back at a quarter of the gate area" {
-                {device   ref_pair    {type nfet_01v8 w 16     l 4    nf 2}}
-            }
-        }
-        no_res {
-            "Rptat and Rsh back on the 1p41 body at the same resistance" {
-                {resistor ref_ptat    {width 1p41 units 1 length 10.785}}
-                {resistor ref_shift   {width 1p41 units 2 length 13.500}}
-            }
-        }
-        no_rep {
-            "the replica back at an eighth of the CG current, Mrep and Mrsrc at half the width" {
-                {device   cg_replica  {type nfet_01v8 w 3.56   l 0.15 nf 4}}
-                {device   rep_source  {type pfet_01v8 w 94.2   l 0.5  nf 20}}
-                {replica  ratio 8}
-            }
-        }
-        no_unit {
-            "the nfet mirror unit back at W 4.2 um, the currents kept" {
-                {device   ch1_tail    {type nfet_01v8 w 201.6  l 0.5  nf 48}}
-                {device   ch1_tfb     {type nfet_01v8 w 201.6  l 0.5  nf 48}}
-                {device   ch2_tfb     {type nfet_01v8 w 176.4  l 0.5  nf 42}}
-                {device   buf_sink    {type nfet_01v8 w 100.8  l 0.5  nf 24}}
-                {device   out_sink    {type nfet_01v8 w 100.8  l 0.5  nf 24}}
-                {device   bias_ref    {type nfet_01v8 w 16.8   l 0.5  nf 4}}
-                {device   bias_nfet   {type nfet_01v8 w 16.8   l 0.5  nf 4}}
-            }
-        }
-        pbias2 {
-            "Mpref and the pfet diode Mpdio at twice the units, so the pbias branch carries twice the current" {
-                {device   bias_nfet   {type nfet_01v8 w 50.4   l 0.5  nf 8}}
-                {device   bias_pdiode {type pfet_01v8 w 150.72 l 0.5  nf 32}}
-            }
-        }
-        core_x2 {
-            "Mpa, Mpb and Mrout at twice the committed gate area" {
-                {device   ref_source  {type pfet_01v8 w 160    l 4    nf 16}}
-                {device   ref_out     {type pfet_01v8 w 180    l 2    nf 20}}
-            }
-        }
+    # Each group's sizes before the study, one edit each: {device|resistor|
+    # replica ROLE SPEC}, which replaces that entry of params.tcl whole.
+    variable earlier {
+        ref_source  {device   ref_source  {type pfet_01v8 w 40     l 4    nf 4}}
+        ref_out     {device   ref_out     {type pfet_01v8 w 100    l 4    nf 10}}
+        ref_pair    {device   ref_pair    {type nfet_01v8 w 16     l 4    nf 2}}
+        ref_ptat    {resistor ref_ptat    {width 1p41 units 1 length 10.785}}
+        ref_shift   {resistor ref_shift   {width 1p41 units 3 length 13.500}}
+        cg_replica  {device   cg_replica  {type nfet_01v8 w 3.56   l 0.15 nf 4}}
+        rep_source  {device   rep_source  {type pfet_01v8 w 94.2   l 0.5  nf 20}}
+        ratio       {replica  ratio 8}
+        ch1_tail    {device   ch1_tail    {type nfet_01v8 w 201.6  l 0.5  nf 48}}
+        ch1_tfb     {device   ch1_tfb     {type nfet_01v8 w 201.6  l 0.5  nf 48}}
+        ch2_tfb     {device   ch2_tfb     {type nfet_01v8 w 201.6  l 0.5  nf 48}}
+        buf_sink    {device   buf_sink    {type nfet_01v8 w 100.8  l 0.5  nf 24}}
+        out_sink    {device   out_sink    {type nfet_01v8 w 100.8  l 0.5  nf 24}}
+        bias_ref    {device   bias_ref    {type nfet_01v8 w 16.8   l 0.5  nf 4}}
+        bias_nfet   {device   bias_nfet   {type nfet_01v8 w 16.8   l 0.5  nf 4}}
+        start_pull  {device   start_pull  {type nfet_01v8 w 4.2    l 0.5  nf 4}}
     }
+
+    # Variants in the order of the table, each {about BACK EDITS}: the
+    # groups of `earlier` taken back (all for *), then further edits. Each
+    # no_ variant takes one group of the committed sizes back to its size
+    # before the study, keeping what the others rely on; the last two try
+    # more.
+    variable variants {
+        committed {"params.tcl as committed" {} {}}
+        before    {"every group at its size before the study" * {}}
+        no_core   {"the core sources Mpa and Mpb at half the width, and Mrout back at L 4 um"
+                   {ref_source ref_out} {}}
+        no_amp    {"the error amplifier's pair Mea and Meb back at a quarter of the gate area"
+                   {ref_pair} {}}
+        no_res    {"Rptat and Rsh back on the 1p41 body at the same resistance"
+                   {ref_ptat} {{resistor ref_shift {width 1p41 units 2 length 13.500}}}}
+        no_rep    {"the replica back at an eighth of the CG current, Mrep and Mrsrc at half the width"
+                   {cg_replica rep_source ratio} {}}
+        no_unit   {"the nfet mirror unit back at W 4.2 um, the currents kept"
+                   {ch1_tail ch1_tfb buf_sink out_sink bias_ref bias_nfet}
+                   {{device ch2_tfb {type nfet_01v8 w 176.4 l 0.5 nf 42}}}}
+        pbias2    {"Mpref and the pfet diode Mpdio at twice the units, so the pbias branch carries twice the current"
+                   {} {{device bias_nfet {type nfet_01v8 w 50.4 l 0.5 nf 8}}
+                       {device bias_pdiode {type pfet_01v8 w 150.72 l 0.5 nf 32}}}}
+        core_x2   {"Mpa, Mpb and Mrout at twice the committed gate area"
+                   {} {{device ref_source {type pfet_01v8 w 160 l 4 nf 16}}
+                       {device ref_out {type pfet_01v8 w 180 l 2 nf 20}}}}
+    }
+}
+
+# The edits of one variant: its groups taken back to `earlier`, then its
+# own edits. A group that `earlier` lacks fails.
+proc study::edits {name} {
+    variable variants
+    variable earlier
+    if {![dict exists $variants $name]} {error "bias_study: no variant \"$name\""}
+    lassign [dict get $variants $name] about back more
+    if {$back eq "*"} {set back [dict keys $earlier]}
+    set out {}
+    foreach group $back {
+        if {![dict exists $earlier $group]} {
+            error "bias_study: variant $name takes back $group, which has no earlier size"
+        }
+        lappend out [dict get $earlier $group]
+    }
+    return [concat $out $more]
 }
 
 #------------------------------------------------------------------------------
@@ -348,8 +333,8 @@ proc study::table {rows} {
 proc study::run_variant {name out jobs base_area} {
     variable variants
     variable runs
-    lassign [dict get $variants $name] about edits
-    set design [design $edits]
+    set about [lindex [dict get $variants $name] 0]
+    set design [design [edits $name]]
     set folder [file join $out $name]
     file delete -force $folder
     file mkdir [file join $folder schematic]

@@ -413,6 +413,13 @@ proc tzfit::worst {errs} {
                       [dict get $errs phase_err_deg] / $phase_limit)}]
 }
 
+# This fit and polelist::two_pole_fit share the two-pole shape but not the
+# search: the pole-list fit grid-searches f0, Q and fz against a normalised
+# pole-list response with the gain offset free (can any two-pole shape
+# follow?), while this one fits tz0 too, by Levenberg-Marquardt on the
+# complex curve, because the model bench judges the absolute model against
+# the absolute extracted response.
+#
 # Least squares from a linear start, then sums of ever higher powers of the
 # residuals from each result in turn, which approach the smallest worst
 # error. The result of the stage with the smallest worst error is kept,

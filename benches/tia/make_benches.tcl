@@ -90,17 +90,26 @@ proc bench::write {name title control} {
 # operating point
 #------------------------------------------------------------------------------
 
+# The ngspice vector of one transistor of tia_amp, by its schematic name:
+# @m.xdut.xamp.xNAME.mMODEL[param]. A name that the device list lacks fails.
+proc bench::probe {name param} {
+    set record [lsearch -inline -index 0 [tia::amp_records] $name]
+    if {$record eq "" || [lindex $record 1] ni {nfet pfet}} {
+        error "make_benches: tia_amp has no transistor $name"
+    }
+    set model sky130_fd_pr__[dict get [lindex $record 2] model]
+    return "@m.xdut.xamp.x[string tolower $name].m$model\[$param\]"
+}
+
 # Vds - Vdsat of every transistor of tia_amp, each by its own name.
 proc bench::margin_lines {} {
     set out {}
     set names {}
     foreach record [tia::amp_records] {
-        lassign $record name kind values
+        lassign $record name kind
         if {$kind ni {nfet pfet}} {continue}
-        set model sky130_fd_pr__[dict get $values model]
-        set m "@m.xdut.xamp.x[string tolower $name].m$model"
         set var m_[string tolower $name]
-        lappend out "let $var = (abs($m\[vds\]) - abs($m\[vdsat\])) * 1e3"
+        lappend out "let $var = (abs([probe $name vds]) - abs([probe $name vdsat])) * 1e3"
         lappend names $var
     }
     foreach var $names {
@@ -116,9 +125,7 @@ proc bench::branch_lines {} {
     set out {}
     set terms {}
     foreach name {Mcgp Mcgn Mt1 Mt2 Mt3 Mt4 Mbsp Mbsn Mosp Mosn Mref Mpref Mrsrc Mpa Mpb Mla Mlb} {
-        set record [lsearch -inline -index 0 [tia::amp_records] $name]
-        set model sky130_fd_pr__[dict get [lindex $record 2] model]
-        lappend terms "abs(@m.xdut.xamp.x[string tolower $name].m$model\[id\])"
+        lappend terms "abs([probe $name id])"
     }
     lappend out "let branch_sum_ma = ([join $terms { + }]) * 1e3"
     lappend out "let x2_v = v(xdut.xamp.x2p)"
@@ -345,10 +352,7 @@ proc bench::bias {} {
     set out {}
     set names {}
     foreach {key name} $bias_branches {
-        set record [lsearch -inline -index 0 [tia::amp_records] $name]
-        if {$record eq ""} {error "make_benches: no device $name for the bias bench"}
-        set model sky130_fd_pr__[dict get [lindex $record 2] model]
-        lappend out "let i_${key}_ua = abs(@m.xdut.xamp.x[string tolower $name].m$model\[id\]) * 1e6"
+        lappend out "let i_${key}_ua = abs([probe $name id]) * 1e6"
         lappend names i_${key}_ua
     }
     set control [string map [list ".control\n" ".control\nop\n[join $out \n]\nprint [join $names { }]\n"] \
