@@ -189,7 +189,7 @@ simulated.
        benches, with grounded capacitors, still pass.
      - high
      - The datasheet and port table state the photodiode connection (each
-       diode to its own bias node, at most 2 pF to ground per input), and the
+       diode to its own bias node, 2 pF to ground per input), and the
        benches build that source network.
      - The ac, noise, op and loopgain benches give each input its own
        {cpd} to ground and drive one current source across the pair
@@ -241,9 +241,9 @@ name their runs below.
        ss_125c to 363 MHz and 80 uA to 316 MHz; at ff_m40c 150 uA collapses
        Tz. No row covers it.
      - medium
-     - A datasheet limit of 50 uA (``doc/tia.md``, section 2). A DC servo
-       would lift it.
-     - None in the project yet; the limit comes from the review's runs.
+     - A datasheet limit of 50 uA, withdrawn because it fails the bandwidth
+       row on the current design. A DC servo would lift it.
+     - None in the project yet.
    * - 17
      - No input clamp: a 5 mA, 5 ns pulse takes an input to 4.2 V at tt, and
        Rf pulls the output common mode above vdd.
@@ -342,8 +342,8 @@ yet names that part, and is brought up to date as the part lands.
      - 100 uA of DC on one input at ss_125c gives 258 MHz; 200 uA collapses
        Tz to 117 Ohm.
      - medium
-     - No DC-restore loop in this release; the datasheet's 50 uA limit
-       stands.
+     - No DC-restore loop in this release; the 50 uA limit fails on the
+       current design and is withdrawn.
      - Not built yet: the op and ac benches with 50 uA on one input, with
        the hand-over views.
    * - 26
@@ -612,3 +612,9 @@ primitives other than the diff_pair unit and the tests were not read.
      - None: the row is read as it is defined; the study gives every
        branch's sigma beside it.
      - ``make bias-study``.
+   * - 50
+     - The tia document allowed 50 uA DC on one input, tenths of a pF per
+       input, vdd 1.71 V; each fails a binding row.
+     - medium
+     - Withdrawn; sections 1, 2 and 4 state the conditions.
+     - None; no bench runs them.

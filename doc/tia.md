@@ -10,18 +10,18 @@ The ports are listed below in the order of the cell's subcircuit.
 |---|---|---|
 | inp, inn | input | differential current input, one photodiode on each |
 | outp, outn | output | differential voltage output |
-| vdd | supply | 1.8 V |
+| vdd | supply | 1.8 V (section 4) |
 | vss | supply | ground and substrate |
 
 ## 2. Photodiode connection
 
-Each input takes one photodiode, with its anode at the input and its cathode at a reverse-bias node of its own, so each input sees its diode's capacitance to ground and nothing across the pair. The inputs are DC coupled and sit at 0.40 to 0.63 V over the nine corners of section 5.2 that the op bench runs. The capacitance from each input to ground must be at most 2 pF. With the anodes at the inputs, photocurrent only flows into inp and into inn, and the differential output is vod = outp − outn = Tz (Ip − In) / 2, where Tz is the differential transimpedance of section 4 and Ip and In are the two diodes' currents. A single lit diode therefore sees half of Tz. The bench's current source between the inputs stands for complementary currents, Ip − In = 2 i. At tt, 10 uA drawn out of inp and into inn gives outp − outn = −9.5 mV on the extracted tia (`dvout_10ua_mv` of the op bench in `signoff run signoff/tia.toml` of 2026-12-24): −30.9 mV of signal, Tz of 3091 Ohm times 10 uA, on the layout's own offset of +21.4 mV (section 4), which is the sign this formula gives.
+Each input takes one photodiode, with its anode at the input and its cathode at a reverse-bias node of its own, so each input sees its diode's capacitance to ground and nothing across the pair. The inputs are DC coupled and sit at 0.40 to 0.63 V over the nine corners of section 5.2 that the op bench runs. The rows of section 4 are met with 2 pF from each input to ground. With much less, a few tenths of a picofarad a side, the bandwidth row fails at ss_125c. With the anodes at the inputs, photocurrent only flows into inp and into inn, and the differential output is vod = outp − outn = Tz (Ip − In) / 2, where Tz is the differential transimpedance of section 4 and Ip and In are the two diodes' currents. A single lit diode therefore sees half of Tz. The bench's current source between the inputs stands for complementary currents, Ip − In = 2 i. At tt, 10 uA drawn out of inp and into inn gives outp − outn = −9.5 mV on the extracted tia (`dvout_10ua_mv` of the op bench in `signoff run signoff/tia.toml` of 2026-12-24): −30.9 mV of signal, Tz of 3091 Ohm times 10 uA, on the layout's own offset of +21.4 mV (section 4), which is the sign this formula gives.
 
-The limits below come from the third review of the design (`doc/design_review.rst`). The review measured them on the previous release, which had a fixed 50 uA bias, and they have not been measured again on the current design. They are not rows of the specification.
+The input conditions below are not rows of the specification. No limit is given for the DC difference of the two input currents. The other three limits come from the design review (Third review), whose runs were on the previous release with a fixed 50 uA bias, and they have not been measured again on the current design.
 
 | Condition | Limit | Reason |
 |---|---|---|
-| DC difference of the two input currents | 50 uA | at ss_125c 60 uA took the bandwidth to 363 MHz and 80 uA to 316 MHz, and at ff_m40c 150 uA collapsed Tz |
+| DC difference of the two input currents | none | 50 uA of DC into inp fails the bandwidth row at ss_125c on the current design, and no difference that keeps every row has been measured |
 | common DC input current (dark current) | 200 uA | Tz changed by 1.5 percent and the bandwidth stayed at 522 MHz at tt |
 | input current pulse | 2 mA | there is no input clamp, and above about 2.1 mA the input rose past 1.95 V and Rf pulled the output common mode above vdd |
 | cathode bias of each diode | at most 1.3 V above vss | so that the diode itself clamps a large pulse |
@@ -87,7 +87,7 @@ The MIM capacitors are squares. Each CG drain carries cdom as two 15.06 um squar
 
 ## 4. Specification after extraction
 
-Every row is judged on the extracted `tia` (Magic, parasitics "rc" on tia and tia_amp, "c" on tia_fb), drawn as section 14 describes; the phase_margin row on the extracted tia_amp with two extracted tia_fb, the cells that the loop-gain bench breaks at its Tian probes. The figures below are from `signoff run signoff/tia.toml` of 2026-12-24 on the sizes of the bias chain study (section 16; build/signoff/tia/spec), with the schematic's figures beside them from `signoff sim signoff/tia.toml op ac loopgain --corner tt,ss_125c --schematic` of the same day, both with Cf of 240 fF. Every binding row is met at every corner after extraction. On the schematic with the same Cf the bandwidth row fails at all three corners, because the trimmed Cf is matched to the extracted loop (section 14.3).
+The rows are given at vdd of 1.8 V. At 1.71 V the bandwidth row fails at ss, −40 C, high resistance and capacitance (the crossing corner ss_m40c of section 10) and the noise row at ss_125c. The corners at 1.71 V of sections 10 and 16.4 are studies and set no supply range. Every row is judged on the extracted `tia` (Magic, parasitics "rc" on tia and tia_amp, "c" on tia_fb), drawn as section 14 describes; the phase_margin row on the extracted tia_amp with two extracted tia_fb, the cells that the loop-gain bench breaks at its Tian probes. The figures below are from `signoff run signoff/tia.toml` of 2026-12-24 on the sizes of the bias chain study (section 16; build/signoff/tia/spec), with the schematic's figures beside them from `signoff sim signoff/tia.toml op ac loopgain --corner tt,ss_125c --schematic` of the same day, both with Cf of 240 fF. Every binding row is met at every corner after extraction. On the schematic with the same Cf the bandwidth row fails at all three corners, because the trimmed Cf is matched to the extracted loop (section 14.3).
 
 | Row | Limit | tt | ss_125c | ff_m40c | Margin at the worst corner | Schematic, tt / ss_125c |
 |---|---|---|---|---|---|---|
