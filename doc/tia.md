@@ -17,7 +17,7 @@ The ports are listed below in the order of the cell's subcircuit.
 
 Each input takes one photodiode, with its anode at the input and its cathode at a reverse-bias node of its own, so each input sees its diode's capacitance to ground and nothing across the pair. The inputs are DC coupled and sit at 0.40 to 0.63 V over the nine corners of section 5.2 that the op bench runs. The rows of section 4 are met with 2 pF from each input to ground. With much less, a few tenths of a picofarad a side, the bandwidth row fails at ss_125c. With the anodes at the inputs, photocurrent only flows into inp and into inn, and the differential output is vod = outp − outn = Tz (Ip − In) / 2, where Tz is the differential transimpedance of section 4 and Ip and In are the two diodes' currents. A single lit diode therefore sees half of Tz. The bench's current source between the inputs stands for complementary currents, Ip − In = 2 i. At tt, 10 uA drawn out of inp and into inn gives outp − outn = −9.5 mV on the extracted tia (`dvout_10ua_mv` of the op bench in `signoff run signoff/tia.toml` of 2026-12-24): −30.9 mV of signal, Tz of 3091 Ohm times 10 uA, on the layout's own offset of +21.4 mV (section 4), which is the sign this formula gives.
 
-The input conditions below are not rows of the specification. No limit is given for the DC difference of the two input currents. The other three limits come from the design review (Third review), whose runs were on the previous release with a fixed 50 uA bias, and they have not been measured again on the current design.
+The input conditions below are not rows of the specification. The limits of the last three come from the design review (Third review), whose runs were on the previous release with a fixed 50 uA bias, and they have not been measured again on the current design.
 
 | Condition | Limit | Reason |
 |---|---|---|
